@@ -1,0 +1,65 @@
+# Ankora build and checks
+
+PDK_ROOT ?= /opt/pdk
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+PYTHON ?= python3
+CORNER ?= tt_1v20_27c
+
+.PHONY: all rtl gates gmid test audio signoff check clean
+
+all: rtl gates
+
+# Icarus elaboration of the control logic
+rtl: build/rtl/ankora_ctrl.vvp
+
+build/rtl/ankora_ctrl.vvp: rtl/ankora_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# Gate-level control logic: kit cells for power, XSPICE gates for the long transients
+gates: build/gates/ankora_ctrl.spice build/gates/ankora_ctrl_xspice.spice
+
+build/gates/stdcell_typ.lib: $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	mkdir -p build/gates
+	cp $< $@
+
+build/gates/ankora_ctrl.json: rtl/ankora_ctrl.sv tools/synth_ctrl.ys build/gates/stdcell_typ.lib
+	TMPDIR=/tmp yosys -q -l build/gates/synth.log -s tools/synth_ctrl.ys
+
+build/gates/ankora_ctrl.spice: build/gates/ankora_ctrl.json tools/ctrl_netlist.py
+	$(PYTHON) tools/ctrl_netlist.py kit $< $@ --kit-spice $(KIT_CELLS)/spice/sg13g2_stdcell.spice
+
+build/gates/ankora_ctrl_generic.json: rtl/ankora_ctrl.sv tools/synth_ctrl_xspice.ys
+	mkdir -p build/gates
+	TMPDIR=/tmp yosys -q -l build/gates/synth_xspice.log -s tools/synth_ctrl_xspice.ys
+
+build/gates/ankora_ctrl_xspice.spice: build/gates/ankora_ctrl_generic.json tools/ctrl_netlist.py
+	$(PYTHON) tools/ctrl_netlist.py xspice $< $@
+
+# gm/ID tables for sizing
+gmid:
+	$(PYTHON) tools/gmid.py
+
+# Measurement tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Main job: the typical audio transient and its SNDR
+audio: all
+	signoff sim signoff/ankora.toml tran_audio --corner $(CORNER)
+
+signoff: all
+	signoff run signoff/ankora.toml
+
+clean:
+	rm -rf build
+
+# Tests, then every sign-off configuration, then the open items
+check: all
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "check: signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "check: open items in signoff/pending"; cat signoff/pending; exit $$status

@@ -1,0 +1,1 @@
+# Ankora measurement package

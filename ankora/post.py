@@ -1,0 +1,217 @@
+# Ankora bench post-processing
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from ankora import measure
+
+OSR = {"audio": 32, "emg": 64}
+HOLD_BEFORE = 2e-9
+
+
+class Table:
+    def __init__(self, path):
+        self.path = path
+        self.names, self.data = read_wrdata(path)
+
+    def column(self, name):
+        wanted = {name.lower(), f"v({name.lower()})"}
+        found = [index for index, header in enumerate(self.names) if header.lower() in wanted]
+        if not found:
+            raise ValueError(f"column {name} missing from {self.path} "
+                             f"(columns: {' '.join(self.names)})")
+        if len(found) > 1:
+            raise ValueError(f"column {name} appears more than once in {self.path}")
+        return self.data[:, found[0]]
+
+
+def read_wrdata(path):
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+
+    # Read the vector names
+    if not lines or not lines[0].split():
+        raise ValueError(f"{path} has no header line")
+    names = lines[0].split()
+    if names[0].lower() != "time":
+        raise ValueError(f"{path} starts with column {names[0]}, not time")
+    if len({name.lower() for name in names}) != len(names):
+        raise ValueError(f"{path} repeats a column name")
+
+    # Parse the rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise ValueError(f"{path} line {number} has {len(fields)} fields, "
+                             f"header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path} line {number} is not numeric: {line.strip()[:80]}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise ValueError(f"{path} line {number} holds a non-finite value")
+        rows.append(row)
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds fewer than two rows of data")
+    return names, np.array(rows)
+
+
+def progress(text):
+    print(text.replace("=", ":"), flush=True)
+
+
+def figure_line(name, value):
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {value}"
+    return f"{name} = {value:.6g}"
+
+
+def run_tran(table, args):
+    osr = OSR[args.mode]
+    if args.cycles < 64 or args.cycles % (2 * osr):
+        raise ValueError(f"--cycles {args.cycles} must be at least 64 and a multiple of {2 * osr}")
+    if args.skip_cycles < 0:
+        raise ValueError("--skip-cycles must not be negative")
+    time = table.column("time")
+    clock = table.column("clk")
+    bits = [table.column(f"dout{index}") for index in range(4)]
+    first, second, reset = table.column("v1"), table.column("v2"), table.column("rst")
+
+    # Find the reset release
+    release = measure.clock_edges(time, reset, "falling", "rst")[0]
+
+    # Pick the record after the skipped cycles
+    rises = measure.clock_edges(time, clock, "rising")
+    rises = rises[rises > release]
+    available = max(rises.size - args.skip_cycles, 0)
+    if available < args.cycles:
+        raise ValueError(f"record holds {available} cycles after the reset and "
+                         f"{args.skip_cycles} skipped, fewer than {args.cycles}")
+    record = rises[args.skip_cycles:args.skip_cycles + args.cycles]
+
+    # Find the end of phi1 in every recorded cycle
+    ends = measure.clock_edges(time, clock, "falling")
+    ends = ends[ends > record[0]][:args.cycles]
+    if ends.size < args.cycles:
+        raise ValueError("record ends before phi1 of its last cycle ends")
+    if np.any(ends[:-1] >= record[1:]):
+        raise ValueError("clk edges do not alternate inside the record")
+    again = measure.clock_edges(time, reset, "both", "rst")
+    if np.any((again > release) & (again <= ends[-1])):
+        raise ValueError("rst is asserted again inside the record")
+    progress(f"record of {args.cycles} cycles from {record[0]:.6g} s to {ends[-1]:.6g} s, "
+             f"reset released at {release:.6g} s")
+
+    # Measure the codes and held integrator outputs
+    codes = measure.codes_from_bits(time, bits, clock, edges=record)
+    held_first = measure.sample_at(time, first, ends - HOLD_BEFORE, "v1")
+    held_second = measure.sample_at(time, second, ends - HOLD_BEFORE, "v2")
+    return [("sndr_db", measure.sndr_db(codes, args.tone_bin, args.cycles // (2 * osr))),
+            ("v1_peak_mv", measure.peak_abs(held_first) * 1e3),
+            ("v2_mean_mv", float(np.mean(held_second)) * 1e3),
+            ("cycles", int(codes.size))]
+
+
+def run_wake(table, args):
+    time = table.column("time")
+    phase_ends = measure.held_times(time, table.column("clk"), "both", HOLD_BEFORE)
+    terms = measure.wake_components(
+        time, table.column("en"), table.column("ibias"),
+        [table.column("v1cm"), table.column("v2cm")], args.vcm, table.column("rst"),
+        phase_ends, after=args.after_us * 1e-6)
+    figures = [(name, terms[name]) for name in ("wake_us", "bias_us", "release_us")]
+    if terms["cm_us"] is None:
+        progress("no common-mode excursion after the reset release")
+    else:
+        figures.append(("cm_us", terms["cm_us"]))
+    return figures
+
+
+def run_sleep(table, args):
+    pins = ("i_vdd", "i_refp", "i_refn", "i_vcm")
+    currents = {pin: table.column(pin) for pin in pins}
+    return [("idd_na", measure.sleep_current_na(currents, table.column("time"),
+                                                args.from_us * 1e-6, args.to_us * 1e-6))]
+
+
+def run_start(table, args):
+    time, supply = table.column("time"), table.column("vdd")
+    phase_ends = measure.held_times(time, table.column("clk"), "both", HOLD_BEFORE)
+    terms = measure.wake_components(
+        time, supply, table.column("ibias"),
+        [table.column("v1cm"), table.column("v2cm")], args.vcm, table.column("rst"),
+        phase_ends, after=args.after_us * 1e-6)
+
+    # Count from the start of the ramp, not from its midpoint
+    midpoint = measure.clock_edges(time, supply, "rising", "vdd")[0]
+    return [("settle_us", terms["wake_us"] + (midpoint - time[0]) * 1e6),
+            ("ramp_midpoint_us", (midpoint - time[0]) * 1e6)]
+
+
+def run_settle(table, args):
+    time, output = table.column("time"), table.column("v1")
+    errors = [measure.settling_error_pct(time, output, *window) for window in args.window]
+    for number, error in enumerate(errors, start=1):
+        progress(f"window {number}: error {error:.4g} %")
+    return [("error_pct", max(errors))]
+
+
+def parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--data", required=True, help="ngspice wrdata file")
+    top = argparse.ArgumentParser(prog="python3 -m ankora.post")
+    kinds = top.add_subparsers(dest="kind", required=True)
+
+    tran = kinds.add_parser("tran", parents=[common])
+    tran.add_argument("--mode", required=True, choices=sorted(OSR))
+    tran.add_argument("--cycles", required=True, type=int)
+    tran.add_argument("--tone-bin", required=True, type=int)
+    tran.add_argument("--skip-cycles", required=True, type=int)
+    tran.set_defaults(run=run_tran)
+
+    wake = kinds.add_parser("wake", parents=[common])
+    wake.add_argument("--vcm", required=True, type=float)
+    wake.add_argument("--after-us", required=True, type=float)
+    wake.set_defaults(run=run_wake)
+
+    sleep = kinds.add_parser("sleep", parents=[common])
+    sleep.add_argument("--from-us", required=True, type=float)
+    sleep.add_argument("--to-us", required=True, type=float)
+    sleep.set_defaults(run=run_sleep)
+
+    start = kinds.add_parser("start", parents=[common])
+    start.add_argument("--vcm", required=True, type=float)
+    start.add_argument("--after-us", required=True, type=float)
+    start.set_defaults(run=run_start)
+
+    settle = kinds.add_parser("settle", parents=[common])
+    settle.add_argument("--window", required=True, type=float, nargs=3, action="append",
+                        metavar=("START", "END", "FINAL"), help="seconds; the worst window is printed")
+    settle.set_defaults(run=run_settle)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        table = Table(args.data)
+        progress(f"{args.kind}: read {table.data.shape[0]} rows of {len(table.names)} columns")
+        lines = [figure_line(name, value) for name, value in args.run(table, args)]
+    except (OSError, ValueError) as error:
+        print(f"ankora.post {args.kind}: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print figures only once every one is measured
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

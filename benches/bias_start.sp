@@ -1,0 +1,28 @@
+Ankora start-up from a supply ramp with EN tied high
+
+.include ankora_blocks.spice
+.include ../build/gates/ankora_ctrl_xspice.spice
+.include ankora_stimulus.spice
+
+* EN follows the supply ramp
+.param vdd=1.2 vdd_start=0 ramp=10u en_start=0 t_en=0 en_ramp=10u clock_start=0
+.param audio=1 fs=1.048576e6 cycles=512 tone_bin=2
+.param fin={tone_bin*fs/cycles} amplitude=0.15
+.options xtrtol=7
+.tran 5n 160u 0 100n uic
+
+.control
+set num_threads=1
+save v(clk) v(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.rst) @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids]
+run
+let clk = v(clk)
+let vdd = v(vdd)
+let ibias = @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids]
+let v1cm = (v(xdut.v1p) + v(xdut.v1n)) / 2
+let v2cm = (v(xdut.v2p) + v(xdut.v2n)) / 2
+let rst = v(xdut.rst)
+set wr_singlescale
+set wr_vecnames
+wrdata start.dat clk vdd ibias v1cm v2cm rst
+.endc
+.end

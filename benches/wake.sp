@@ -1,0 +1,27 @@
+Ankora wake from a transient sleep
+
+.include ankora_blocks.spice
+.include ../build/gates/ankora_ctrl_xspice.spice
+.include ankora_stimulus.spice
+
+.param vdd=1.2 vdd_start={vdd} ramp=1n en_start=0 t_en=10u en_ramp=1n clock_start=0
+.param audio=1 fs={audio > 0.5 ? 1.048576e6 : 262.144e3} cycles=512 tone_bin=2
+.param fin={tone_bin*fs/cycles} amplitude=0.15
+.options xtrtol=7
+.tran 5n {t_en + 150u} 0 100n uic
+
+.control
+set num_threads=1
+save v(clk) v(en) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.rst) @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids]
+run
+let clk = v(clk)
+let en = v(en)
+let ibias = @n.xdut.xbias.xmo1.nsg13_lv_nmos[ids]
+let v1cm = (v(xdut.v1p) + v(xdut.v1n)) / 2
+let v2cm = (v(xdut.v2p) + v(xdut.v2n)) / 2
+let rst = v(xdut.rst)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat clk en ibias v1cm v2cm rst
+.endc
+.end

@@ -1,0 +1,53 @@
+* Ankora bias generator
+
+.subckt ankora_bias en vcm ib_ota1 ib_ota2 vcmfb1_pre vcmfb2_pre vcmi ready vdd vss
+
+* Enable and its complement
+xen1 pd en vdd vss sg13g2_inv_1
+xen2 en_buf pd vdd vss sg13g2_inv_1
+
+* Constant-gm core, I = n UT ln(4) / R = 0.5 uA with both NMOS in weak inversion
+xmnb nb nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit, gm/ID about 25
+xmna pg nb ns vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 4 x unit sets ln(4)
+xrs ns vss vss rppd w=0.5u l=62u b=5 ; 6 x 62 um, about 190 kohm
+xmpa pg pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long L for mirror accuracy
+xmpb nb pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xmpa
+xcpg pg vdd cap_cmim w=8u l=8u ; 100 fF, keeps the mirror quiet when the flash kicks the supply
+
+* Start-up: a skewed inverter senses nb and pulls pg down while the core is off
+xms1 pg st vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; kick, off once nb rises
+xms2 st pd vdd vdd sg13_lv_pmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-up, about 40 nA
+xms3 st nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; trips near 0.25 V on nb
+xms4 st pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; hold the kick off in sleep
+
+* Power-down clamps
+xmpd1 pg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; mirror off
+xmpd2 nb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; sinks off
+
+* OTA reference sinks, 0.5 uA each
+xmo1 ib_ota1 nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1:1 with xmnb
+xmo2 ib_ota2 nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1:1 with xmnb
+
+* CMFB preset replicas of one OTA output pull-up
+xmr1s vcmfb1_pre nb vss vss sg13_lv_nmos w=3.8u l=2u ng=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u ; 0.95 uA, one OTA1 branch
+xmr1p vcmfb1_pre vcmfb1_pre vdd vdd sg13_lv_pmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of an OTA1 pull-up
+xcr1 vcmfb1_pre vdd cap_cmim w=18u l=18u ; 0.5 pF holds the preset against the CMFB charge
+xmr2s vcmfb2_pre nb vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1.0 uA, one OTA2 branch
+xmr2p vcmfb2_pre vcmfb2_pre vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of an OTA2 pull-up
+xcr2 vcmfb2_pre vdd cap_cmim w=18u l=18u ; 0.5 pF holds the preset against the CMFB charge
+
+* VCMI divider from VCM, cut in sleep
+xrv1 vcm vcmi vss rhigh w=0.5u l=22u b=5 ; 6 x 22 um, about 400 kohm, 0.75 uA from VCM
+xrv2 vcmi vb vss rhigh w=0.5u l=22u b=5
+xmv vb en_buf vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; divider switch
+xcv vcmi vss cap_cmim w=26u l=26u ; 1 pF for the top-plate charge
+xcvcm vcm vss cap_cmim w=58u l=58u ; 5 pF on VCM
+
+* Ready once a copy of the core current has charged a timing capacitor
+xmpr rr pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1/16 of xmpa, about 30 nA
+xcrr rr vss cap_cmim w=18u l=18u ; 0.5 pF, about 10 us to the inverter threshold
+xmrr rr pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; discharge in sleep
+xrd1 ready_b rr vdd vss sg13g2_inv_1
+xrd2 ready ready_b vdd vss sg13g2_inv_1
+
+.ends ankora_bias

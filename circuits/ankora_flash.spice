@@ -1,0 +1,131 @@
+* Ankora flash quantizer
+
+.subckt ankora_flash_comparator inp inn refa refb strobe_b strobe_d comp vdd vss
+
+* Input devices with sources fixed at vdd, clocked at their drains
+XM1 dp inp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; offset
+XM2 dp refa vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; same as the signal device
+XM3 dq inn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; offset
+XM4 dq refb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; same as the signal device
+XM5 sp strobe_b dp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6 sq strobe_b dq vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Regenerative latch
+XM7 outp outq sp vdd sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM8 outq outp sq vdd sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM9 outp outq vss vss sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM10 outq outp vss vss sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+XC1 sp vss cap_cmim w=5u l=5u
+XC2 sq vss cap_cmim w=5u l=5u
+* Reset while strobe is low
+XM11 outp strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM12 outq strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM13 sp strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM14 sq strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Buffer the latch outputs so the set-reset latch state never loads them
+XM15 setn outq vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM16 setn outq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM17 resetn outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM18 resetn outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* NAND set-reset latch, holds until the next decision
+XM19 q setn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM20 q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM21 q setn n1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM22 n1 qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM23 qb resetn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM24 qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM25 qb resetn n2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM26 n2 q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Output buffer
+XM27 comp qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM28 comp qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends ankora_flash_comparator
+
+.subckt ankora_flash inp inn refp refn strobe comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14 pd vdd vss
+
+* Strobe complement for all comparators
+XMB1P sb1 strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB1N sb1 strobe vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMB2P sb2 sb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMB2N sb2 sb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB3P strobe_b sb2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 15 tails and 60 resets
+XMB3N strobe_b sb2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 15 tails and 60 resets
+
+* Delayed strobe for the latch foot
+XMD1P sd1 strobe_b vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow stage for delay
+XMD1N sd1 strobe_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow stage for delay
+XMD2P sd2 sd1 vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow stage for delay
+XMD2N sd2 sd1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow stage for delay
+XMD3P strobe_d sd2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 15 latch feet
+XMD3N strobe_d sd2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 15 latch feet
+
+* Ladder power-down switches
+XMPD ltop pd refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; few hundred ohms against the ladder
+XMNDI pd_b pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNDN pd_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMND lbot pd_b refn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; few hundred ohms against the ladder
+
+* Threshold ladder
+XRT0 ltop lt0 vss rppd w=0.5u l=48.3u b=0
+XRT1 lt0 lt1 vss rppd w=0.5u l=48.3u b=0
+XRT2 lt1 lt2 vss rppd w=0.5u l=48.3u b=0
+XRT3 lt2 lad14 vss rppd w=0.5u l=48.3u b=0
+XRM14 lad14 lad13 vss rppd w=0.5u l=4.07u b=0
+XRM13 lad13 lad12 vss rppd w=0.5u l=4.07u b=0
+XRM12 lad12 lad11 vss rppd w=0.5u l=4.07u b=0
+XRM11 lad11 lad10 vss rppd w=0.5u l=4.07u b=0
+XRM10 lad10 lad9 vss rppd w=0.5u l=4.07u b=0
+XRM9 lad9 lad8 vss rppd w=0.5u l=4.07u b=0
+XRM8 lad8 lad7 vss rppd w=0.5u l=4.07u b=0
+XRM7 lad7 lad6 vss rppd w=0.5u l=4.07u b=0
+XRM6 lad6 lad5 vss rppd w=0.5u l=4.07u b=0
+XRM5 lad5 lad4 vss rppd w=0.5u l=4.07u b=0
+XRM4 lad4 lad3 vss rppd w=0.5u l=4.07u b=0
+XRM3 lad3 lad2 vss rppd w=0.5u l=4.07u b=0
+XRM2 lad2 lad1 vss rppd w=0.5u l=4.07u b=0
+XRM1 lad1 lad0 vss rppd w=0.5u l=4.07u b=0
+XRB0 lad0 lb0 vss rppd w=0.5u l=48.3u b=0
+XRB1 lb0 lb1 vss rppd w=0.5u l=48.3u b=0
+XRB2 lb1 lb2 vss rppd w=0.5u l=48.3u b=0
+XRB3 lb2 lbot vss rppd w=0.5u l=48.3u b=0
+
+* Tap decoupling
+XCD0 lad0 vss cap_cmim w=9.4u l=9.4u
+XCD1 lad1 vss cap_cmim w=9.4u l=9.4u
+XCD2 lad2 vss cap_cmim w=9.4u l=9.4u
+XCD3 lad3 vss cap_cmim w=9.4u l=9.4u
+XCD4 lad4 vss cap_cmim w=9.4u l=9.4u
+XCD5 lad5 vss cap_cmim w=9.4u l=9.4u
+XCD6 lad6 vss cap_cmim w=9.4u l=9.4u
+XCD7 lad7 vss cap_cmim w=9.4u l=9.4u
+XCD8 lad8 vss cap_cmim w=9.4u l=9.4u
+XCD9 lad9 vss cap_cmim w=9.4u l=9.4u
+XCD10 lad10 vss cap_cmim w=9.4u l=9.4u
+XCD11 lad11 vss cap_cmim w=9.4u l=9.4u
+XCD12 lad12 vss cap_cmim w=9.4u l=9.4u
+XCD13 lad13 vss cap_cmim w=9.4u l=9.4u
+XCD14 lad14 vss cap_cmim w=9.4u l=9.4u
+
+* Comparators
+XC0 inp inn lad14 lad0 strobe_b strobe_d comp0 vdd vss ankora_flash_comparator
+XC1 inp inn lad13 lad1 strobe_b strobe_d comp1 vdd vss ankora_flash_comparator
+XC2 inp inn lad12 lad2 strobe_b strobe_d comp2 vdd vss ankora_flash_comparator
+XC3 inp inn lad11 lad3 strobe_b strobe_d comp3 vdd vss ankora_flash_comparator
+XC4 inp inn lad10 lad4 strobe_b strobe_d comp4 vdd vss ankora_flash_comparator
+XC5 inp inn lad9 lad5 strobe_b strobe_d comp5 vdd vss ankora_flash_comparator
+XC6 inp inn lad8 lad6 strobe_b strobe_d comp6 vdd vss ankora_flash_comparator
+XC7 inp inn lad7 lad7 strobe_b strobe_d comp7 vdd vss ankora_flash_comparator
+XC8 inp inn lad6 lad8 strobe_b strobe_d comp8 vdd vss ankora_flash_comparator
+XC9 inp inn lad5 lad9 strobe_b strobe_d comp9 vdd vss ankora_flash_comparator
+XC10 inp inn lad4 lad10 strobe_b strobe_d comp10 vdd vss ankora_flash_comparator
+XC11 inp inn lad3 lad11 strobe_b strobe_d comp11 vdd vss ankora_flash_comparator
+XC12 inp inn lad2 lad12 strobe_b strobe_d comp12 vdd vss ankora_flash_comparator
+XC13 inp inn lad1 lad13 strobe_b strobe_d comp13 vdd vss ankora_flash_comparator
+XC14 inp inn lad0 lad14 strobe_b strobe_d comp14 vdd vss ankora_flash_comparator
+
+.ends ankora_flash

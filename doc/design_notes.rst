@@ -1,0 +1,44 @@
+Design notes
+============
+
+Each entry is a failure met while the circuit was built, with its cause and the fix taken.
+
+Control logic in co-simulation
+------------------------------
+
+The control logic first ran in the whole-modulator transients through ngspice's d_cosim model with Icarus. With a 1 ps time precision the run printed "Error: time reversal in Icarus Shim VPI" on every rejected analog step, and with a 1 ns precision it stopped at 2.4 us with "XSPICE time is behind vtime". The cause is that d_cosim cannot roll the Verilog simulation back when ngspice rejects a time step after a digital event. The transients now run the same RTL after synthesis by Yosys to generic gates, written as XSPICE digital gates behind logic-level bridges (tools/ctrl_netlist.py), which the event-driven simulator rolls back with the analog solution. The power and sleep benches use the synthesis onto the kit's standard cells instead, so that the logic's power and leakage count.
+
+Time steps in the long transients
+---------------------------------
+
+A maximum step left at its default (the print step of 2 ns) gave about 700 time points per audio cycle. The XSPICE bridges also cut the truncation tolerance trtol from 7 to 1. The transients now set the maximum step to 100 ns and keep trtol at 7 with the xtrtol option, which gave about a quarter of the time points for the same waveforms.
+
+Operating point in sleep
+------------------------
+
+With EN low the ladder, the bias core and the OTAs are cut off, so several nodes float and the operating point failed after gmin and source stepping ("singular matrix" on the ladder). Every whole-macro bench now starts from zero state with uic and lets the macro settle in a simulated sleep before EN rises, which is also what the wake definition asks for.
+
+Bias current
+------------
+
+The first constant-gm core had a 96 kohm rppd resistor and gave 1.07 uA instead of 0.5 uA, because the slope factor of the 2 um long devices is larger than the 1.3 assumed. The resistor is now 190 kohm (6 segments of 62 um), which gives 0.54 uA at tt.
+
+Top-plate switch overlap
+------------------------
+
+phi1e, taken early from the phi1 chain, rose one gate delay after phi2 fell, so the DAC top plates could reach VCMI while the phi2 switch to the summing node was still turning off. phi1e now also waits for phi2_b in a three-input NAND.
+
+CMFB preset replicas
+--------------------
+
+The bias generator's first replicas were 2 um by 2 um devices, not copies of the OTA pull-ups, and would have preset the CMFB capacitors to a control voltage that puts the output common mode off VCM. They are now exact copies (OTA1 1/6 um at 0.95 uA, OTA2 1/4 um at 1.0 uA).
+
+Whole-modulator transient at the flash strobe
+---------------------------------------------
+
+With default tolerances the whole-modulator transient stops with "Timestep too small" within the first few microseconds after EN rises, each time at a strobe edge or at phi2d, and the node named changes from run to run (vdd, vcm, refp, phi2_b, or none). A bench of the clock generator, the adder and the flash alone fails in the same way, while the clock generator and the adder with the flash replaced by its input capacitance run cleanly, so the cause lies in the 15 comparators regenerating at once. A plain NMOS StrongARM in place of the PMOS design failed the same way, and so did ideal resistors in place of the ladder. Gear integration with reltol 1e-4 runs through, as the flash's own benches do, but at about 40 s of CPU for each audio cycle of the whole macro (tt, this machine), about 15 times the plan's 1 to 3 s. The long transients therefore cannot finish in CI yet, and their rows stay open.
+
+Simulation cost
+---------------
+
+At about 1100 transistors, mostly PSP 103 through OSDI, one Newton iteration of the whole macro costs about 10 ms, and the flash strobe adds many iterations per time point. The largest single cost is the flash (about 420 transistors). The first integrator bench leaves the flash out and keeps only its input capacitance on the adder node, since the flash is two stages away from the first integrator.
