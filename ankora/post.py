@@ -118,13 +118,17 @@ def run_tran(table, args):
             ("cycles", int(codes.size))]
 
 
-def run_wake(table, args):
+def wake_terms(table, args, enable):
     time = table.column("time")
     phase_ends = measure.held_times(time, table.column("clk"), "both", HOLD_BEFORE)
-    terms = measure.wake_components(
-        time, table.column("en"), table.column("ibias"),
+    return measure.wake_components(
+        time, table.column(enable), table.column("ibias"),
         [table.column("v1cm"), table.column("v2cm")], args.vcm, table.column("rst"),
         phase_ends, after=args.after_us * 1e-6)
+
+
+def run_wake(table, args):
+    terms = wake_terms(table, args, "en")
     figures = [(name, terms[name]) for name in ("wake_us", "bias_us", "release_us")]
     if terms["cm_us"] is None:
         progress("no common-mode excursion after the reset release")
@@ -142,11 +146,7 @@ def run_sleep(table, args):
 
 def run_start(table, args):
     time, supply = table.column("time"), table.column("vdd")
-    phase_ends = measure.held_times(time, table.column("clk"), "both", HOLD_BEFORE)
-    terms = measure.wake_components(
-        time, supply, table.column("ibias"),
-        [table.column("v1cm"), table.column("v2cm")], args.vcm, table.column("rst"),
-        phase_ends, after=args.after_us * 1e-6)
+    terms = wake_terms(table, args, "vdd")
 
     # Count from the start of the ramp, not from its midpoint
     midpoint = measure.clock_edges(time, supply, "rising", "vdd")[0]
@@ -175,20 +175,16 @@ def parser():
     tran.add_argument("--skip-cycles", required=True, type=int)
     tran.set_defaults(run=run_tran)
 
-    wake = kinds.add_parser("wake", parents=[common])
-    wake.add_argument("--vcm", required=True, type=float)
-    wake.add_argument("--after-us", required=True, type=float)
-    wake.set_defaults(run=run_wake)
+    for name, run in (("wake", run_wake), ("start", run_start)):
+        wake = kinds.add_parser(name, parents=[common])
+        wake.add_argument("--vcm", required=True, type=float)
+        wake.add_argument("--after-us", required=True, type=float)
+        wake.set_defaults(run=run)
 
     sleep = kinds.add_parser("sleep", parents=[common])
     sleep.add_argument("--from-us", required=True, type=float)
     sleep.add_argument("--to-us", required=True, type=float)
     sleep.set_defaults(run=run_sleep)
-
-    start = kinds.add_parser("start", parents=[common])
-    start.add_argument("--vcm", required=True, type=float)
-    start.add_argument("--after-us", required=True, type=float)
-    start.set_defaults(run=run_start)
 
     settle = kinds.add_parser("settle", parents=[common])
     settle.add_argument("--window", required=True, type=float, nargs=3, action="append",
