@@ -38,9 +38,9 @@ The figures below come from `signoff sim signoff/ankora.toml BENCH --corner tt_1
 | First-OTA common-mode phase margin, audio / EMG | at least 45 deg | 90.2 / 91.3 deg | schematic, ota1_ac |
 | Second-OTA phase margin | at least 60 deg | 79.1 deg | schematic, ota2_ac |
 | Second-OTA common-mode phase margin | at least 45 deg | 88.1 deg | schematic, ota2_ac |
-| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.063 % | schematic, int1_settle |
+| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.063 % (0.066 % at ss, 1.08 V, 70 C and 0.044 % at ff, 1.32 V, 0 C; the ss, 1.08 V, 0 C run stops with a convergence error) | schematic, int1_settle |
 | Power-down current, clock stopped | at most 200 nA | 58.9 nA | schematic, sleep |
-| Adder attenuation with the flash as load | 0.123 to 0.151 | 0.137 | schematic, adder_alpha |
+| Adder attenuation with the flash as load | 0.123 to 0.151 | 0.137 (0.129 to 0.149 over the four corners) | schematic, adder_alpha |
 | OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 8.8e-10 V^2 (estimate) | schematic, ota1_noise |
 | OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 5.2e-10 V^2 (estimate) | schematic, ota1_noise |
 | Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | tran_audio, tran_emg |
@@ -48,7 +48,9 @@ The figures below come from `signoff sim signoff/ankora.toml BENCH --corner tt_1
 | Wake-up and start-up | at most 50 us | not measured | wake, bias_start |
 | Model SNDR and model agreement | 70 dB, 78 dB, 10 % | the model is not built | model |
 
-The whole-modulator transient costs about 40 s of CPU per audio clock cycle (Gear integration, reltol 1e-4, tt, on this project's 8-core build machine), so one 512-cycle record takes about 6 hours. With default tolerances it stops with "timestep too small" at a flash strobe within the first microseconds. The transient rows stay open until both are solved (see doc/design_notes.rst).
+The whole-modulator transient costs about 40 s of CPU per audio clock cycle (Gear integration, reltol 1e-4, tt, on this project's 8-core build machine), so one 512-cycle record takes about 6 hours. With default tolerances it stops with "timestep too small" at a flash strobe within the first microseconds. The transient rows stay open until both are solved (see doc/design_notes.rst). The EMG transient's CPU per cycle is not measured yet, because every EMG run stopped before it reached a steady state.
+
+A whole `.ci/run` on a clean clone took 40 minutes of wall time on 8 cores (189 minutes of CPU), most of it in the 15-minute caps of the whole-macro benches and the 30-minute cap of flash_dc.
 
 ## Using the project
 
