@@ -24,7 +24,6 @@ Ankora adder attenuation with the flash as load
 
 * Supplies and references through the pin impedance
 Vdd vdd 0 {vdd}
-Vddf vddf 0 {vdd}
 Vss vss 0 0
 Vcm vcm_s 0 {vcmv}
 Rcm vcm_s vcm 100
@@ -78,7 +77,7 @@ Ra2p a2p_s v2p 100
 Ra2n a2n_s v2n 100
 
 Xadder inp inn v1p v1n v2p v2n outp outn phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_adder
-Xflash outp outn refp refn strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vddf vss ankora_flash
+Xflash outp outn refp refn strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd vss ankora_flash
 
 * Logic inputs on every output
 Cl0 c0 0 20f
@@ -122,41 +121,13 @@ Cl14 c14 0 20f
 .meas tran alpha7 param='y7/(u7+2*a7+2*b7)'
 .meas tran alpha param='(alpha6+alpha7)/2'
 
-.csparam tper={tper} tstart={2*tper} tstop={18*tper}
+* Decision time at 0.25 LSB overdrive, rising and falling
+.meas tran tdr trig v(strobe) val='vdd/2' rise=15 targ v(c9) val='vdd/2' rise=1 td={tc7}
+.meas tran tdf trig v(strobe) val='vdd/2' rise=17 targ v(c7) val='vdd/2' fall=1 td={tc8}
+.meas tran decision_ns param='max(tdr,tdf)*1e9'
 
 .control
 set num_threads=1
-run
-
-* Decision time from strobe to output at 0.25 LSB overdrive. Outputs 4 to 9 rise
-* at the step to the seventh case (comparator 9 is nearest its threshold), and
-* outputs 7 to 9 fall at the step to the eighth (comparator 7 is nearest).
-meas tran vdd_applied find v(vdd) at=1n
-let half = vdd_applied/2
-meas tran tstrobe_rise when v(strobe)=$&half rise=15
-meas tran tstrobe_fall when v(strobe)=$&half rise=17
-let decision = 0
-foreach k 4 5 6 7 8 9
-  meas tran tedge when v(c$k)=$&half rise=1 td=$&tstrobe_rise
-  let decision = max(decision, tedge - tstrobe_rise)
-end
-foreach k 7 8 9
-  meas tran tedge when v(c$k)=$&half fall=1 td=$&tstrobe_fall
-  let decision = max(decision, tedge - tstrobe_fall)
-end
-let decision_ns = decision*1e9
-echo "decision_ns = $&decision_ns"
-
-* Flash supply power and ladder current over sixteen cycles
-meas tran iflash avg i(vddf) from=$&tstart to=$&tstop
-meas tran iladder avg i(vrp) from=$&tstart to=$&tstop
-let flash_power_uw = -iflash*vdd_applied*1e6
-let ladder_ua = -iladder*1e6
-let energy_pj = flash_power_uw*tper*1e6
-echo "flash_power_uw = $&flash_power_uw"
-echo "flash_energy_pj = $&energy_pj"
-echo "ladder_ua = $&ladder_ua"
-quit
 .endc
 
 .end

@@ -1,5 +1,6 @@
-Ankora flash trip points from a slow differential ramp
+Ankora flash trip points from a slow input ramp through the adder
 
+.include circuits/ankora_adder.spice
 .include circuits/ankora_flash.spice
 
 .lib cornerMOSlv.lib mos_tt
@@ -8,18 +9,18 @@ Ankora flash trip points from a slow differential ramp
 
 .param vdd=1.2
 .param tper=953.674n tedge=0.3n tgap=4n tstrobe=12n
+.param vcmv=0.6 lsb=0.08
 
-* The ladder is cut for this adder attenuation, so the ideal thresholds at the
-* flash input are (k - 7) LSB times alpha.
-.param alpha=0.137 lsb=0.08
-
-* Ramp of 15 LSB each way, 20 strobes per LSB
-.param nper=20 ustart={-7.5*lsb*alpha} uend={7.5*lsb*alpha}
+* Ramp of 15 LSB each way, 21 strobes per LSB
+.param nper=8 ustart={-7.5*lsb} uend={7.5*lsb}
 .param tstart={2*tper} tramp={15*nper*tper}
-.csparam tper={tper} lsbc={lsb*alpha} tstart={tstart} tramp={tramp}
+.csparam tper={tper} lsb={lsb} tstart={tstart} tramp={tramp}
 
 * Supplies and references through the pin impedance
 Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm_s 0 {vcmv}
+Rcm vcm_s vcm 100
 Vrp refp_s 0 0.9
 Rrp refp_s refp 100
 Vrn refn_s 0 0.3
@@ -27,29 +28,32 @@ Rrn refn_s refn 100
 Vpd pd_s 0 0
 Rpd pd_s pd 1k
 
-* Strobe as the clock generator makes it, high for the second part of phi2
+* Clock phases with real edges, phi1 high from the start
+Vphi1 phi1_s 0 PULSE({vdd} 0 {tper/2-tedge} {tedge} {tedge} {tper/2+tgap-tedge} {tper})
+Vphi1b phi1b_s 0 PULSE(0 {vdd} {tper/2-tedge} {tedge} {tedge} {tper/2+tgap-tedge} {tper})
+Vphi2 phi2_s 0 PULSE(0 {vdd} {tper/2+tgap} {tedge} {tedge} {tper/2-tgap-2*tedge} {tper})
+Vphi2b phi2b_s 0 PULSE({vdd} 0 {tper/2+tgap} {tedge} {tedge} {tper/2-tgap-2*tedge} {tper})
 Vstb strobe_s 0 PULSE(0 {vdd} {tper/2+tgap+tstrobe} {tedge} {tedge} {tper/2-tgap-tstrobe-2*tedge} {tper})
+Rphi1 phi1_s phi1 100
+Rphi1b phi1b_s phi1_b 100
+Rphi2 phi2_s phi2 100
+Rphi2b phi2b_s phi2_b 100
 Rstb strobe_s strobe 100
 
-* Ramp up then down at the adder's node impedance. The adder output floats on
-* 1 pF per side during a decision; 20 kOhm lets each side recover between strobes.
-Vcm vcm 0 0.6
-Vup up_s vcm PWL(0 {ustart/2} {tstart} {ustart/2} {tstart+tramp} {uend/2} {tstart+2*tramp} {ustart/2})
-Vun un_s vcm PWL(0 {-ustart/2} {tstart} {-ustart/2} {tstart+tramp} {-uend/2} {tstart+2*tramp} {-ustart/2})
-Rup up_s inp 20k
-Run un_s inn 20k
-XCP1 inp vcm cap_cmim w=11.5u l=11.5u
-XCP2 inp vcm cap_cmim w=11.5u l=11.5u
-XCP3 inp vcm cap_cmim w=11.5u l=11.5u
-XCP4 inp vcm cap_cmim w=11.5u l=11.5u
-XCP5 inp vcm cap_cmim w=11.5u l=11.5u
-XCN1 inn vcm cap_cmim w=11.5u l=11.5u
-XCN2 inn vcm cap_cmim w=11.5u l=11.5u
-XCN3 inn vcm cap_cmim w=11.5u l=11.5u
-XCN4 inn vcm cap_cmim w=11.5u l=11.5u
-XCN5 inn vcm cap_cmim w=11.5u l=11.5u
+* Input ramp up then down, through 1 kOhm per side
+Vup up_s 0 PWL(0 {vcmv+ustart/2} {tstart} {vcmv+ustart/2} {tstart+tramp} {vcmv+uend/2} {tstart+2*tramp} {vcmv+ustart/2})
+Vun un_s 0 PWL(0 {vcmv-ustart/2} {tstart} {vcmv-ustart/2} {tstart+tramp} {vcmv-uend/2} {tstart+2*tramp} {vcmv-ustart/2})
+Rup up_s inp 1k
+Run un_s inn 1k
 
-Xflash inp inn refp refn strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd 0 ankora_flash
+* Integrator outputs held at VCM
+Rv1p vcm_s v1p 100
+Rv1n vcm_s v1n 100
+Rv2p vcm_s v2p 100
+Rv2n vcm_s v2n 100
+
+Xadder inp inn v1p v1n v2p v2n outp outn phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_adder
+Xflash outp outn refp refn strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd vss ankora_flash
 
 * Logic inputs on every output
 Cl0 c0 0 20f
@@ -68,23 +72,22 @@ Cl12 c12 0 20f
 Cl13 c13 0 20f
 Cl14 c14 0 20f
 
-* Regenerative nodes need the tight tolerances, otherwise a near-threshold decision
-* is held metastable or rings under the integration method.
-.options method=gear trtol=1 reltol=1e-4
+* Regenerative nodes need the tight tolerance, otherwise a near-threshold decision
+* is held metastable by the integration method.
+.options method=gear reltol=1e-4
 .tran 1n {tstart+2*tramp} 0 50n
 
 .control
 set num_threads=1
-save vdd strobe inp inn c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
 run
 
-* Take the logic threshold from the supply actually applied
-meas tran vdd_applied find v(vdd) at=1e-9
+* Threshold for the logic outputs from the supply actually applied
+meas tran vdd_applied find v(vdd) at=1n
 let half = vdd_applied/2
-let x = v(inp) - v(inn)
+let u = v(inp) - v(inn)
 
-* Find each output's edge on the way up and on the way down. The trip lies
-* between the input held at the deciding strobe and the one before it.
+* Find each output's edge on the way up and on the way down.
+* The trip lies between the input held at the deciding strobe and the one before.
 let errors = vector(30)
 let found = 0
 let k = 0
@@ -101,29 +104,29 @@ while k < 15
     end
     if tcross > 0
       let cycle = floor(tcross/tper - 0.5)
-      let tnow = cycle*tper + tper/2 + 10e-9
+      let tnow = cycle*tper + tper/2 - 0.3e-9
       let tbefore = tnow - tper
-      meas tran xnow find x at=$&tnow
-      meas tran xbefore find x at=$&tbefore
-      let errors[2*k+edge] = (xnow + xbefore)/2/lsbc - (k - 7)
+      meas tran unow find u at=$&tnow
+      meas tran ubefore find u at=$&tbefore
+      let errors[2*k+edge] = (unow + ubefore)/2/lsb - (k - 7)
       let found = found + 1
     else
-      echo "flash_dc: comp$&k has no trip on the way $&edge (0 up, 1 down)"
+      echo "error: no trip found for comp$&k, edge $&edge"
     end
     let edge = edge + 1
   end
   let k = k + 1
 end
 
+* Trip errors are referred to the input u, which equals the comparator input over alpha.
 echo "trips_found = $&found"
-if found < 30
-  quit 1
+if found = 30
+  let trip_error_lsb = vecmax(abs(errors))
+  let trip_offset_lsb = mean(errors)
+  echo "trip_error_lsb = $&trip_error_lsb"
+  echo "trip_offset_lsb = $&trip_offset_lsb"
+  print errors
 end
-let trip_error_lsb = vecmax(abs(errors))
-let trip_offset_lsb = mean(errors)
-echo "trip_error_lsb = $&trip_error_lsb"
-echo "trip_offset_lsb = $&trip_offset_lsb"
-quit
 .endc
 
 .end

@@ -3,21 +3,21 @@
 .subckt ankora_flash_comparator inp inn refa refb strobe_b strobe_d comp vdd vss
 
 * Input devices with sources fixed at vdd, clocked at their drains
-XM1 dp inp vdd vdd sg13_lv_pmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; offset
-XM2 dp refa vdd vdd sg13_lv_pmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as the signal device
-XM3 dq inn vdd vdd sg13_lv_pmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; offset
-XM4 dq refb vdd vdd sg13_lv_pmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as the signal device
+XM1 dp inp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; offset
+XM2 dp refa vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; same as the signal device
+XM3 dq inn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; offset
+XM4 dq refb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; same as the signal device
 XM5 sp strobe_b dp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6 sq strobe_b dq vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Regenerative latch
-XM7 outp outq sp vdd sg13_lv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XM8 outq outp sq vdd sg13_lv_pmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XM9 outp outq vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM10 outq outp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM7 outp outq sp vdd sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM8 outq outp sq vdd sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM9 outp outq vss vss sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM10 outq outp vss vss sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-XC1 sp vss cap_cmim w=6u l=6u
-XC2 sq vss cap_cmim w=6u l=6u
+XC1 sp vss cap_cmim w=5u l=5u
+XC2 sq vss cap_cmim w=5u l=5u
 * Reset while strobe is low
 XM11 outp strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM12 outq strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -75,20 +75,20 @@ XRT0 ltop lt0 vss rppd w=0.5u l=48.3u b=0
 XRT1 lt0 lt1 vss rppd w=0.5u l=48.3u b=0
 XRT2 lt1 lt2 vss rppd w=0.5u l=48.3u b=0
 XRT3 lt2 lad14 vss rppd w=0.5u l=48.3u b=0
-XRM14 lad14 lad13 vss rppd w=0.5u l=5.31u b=0
-XRM13 lad13 lad12 vss rppd w=0.5u l=5.31u b=0
-XRM12 lad12 lad11 vss rppd w=0.5u l=5.31u b=0
-XRM11 lad11 lad10 vss rppd w=0.5u l=5.31u b=0
-XRM10 lad10 lad9 vss rppd w=0.5u l=5.31u b=0
-XRM9 lad9 lad8 vss rppd w=0.5u l=5.31u b=0
-XRM8 lad8 lad7 vss rppd w=0.5u l=5.31u b=0
-XRM7 lad7 lad6 vss rppd w=0.5u l=5.31u b=0
-XRM6 lad6 lad5 vss rppd w=0.5u l=5.31u b=0
-XRM5 lad5 lad4 vss rppd w=0.5u l=5.31u b=0
-XRM4 lad4 lad3 vss rppd w=0.5u l=5.31u b=0
-XRM3 lad3 lad2 vss rppd w=0.5u l=5.31u b=0
-XRM2 lad2 lad1 vss rppd w=0.5u l=5.31u b=0
-XRM1 lad1 lad0 vss rppd w=0.5u l=5.31u b=0
+XRM14 lad14 lad13 vss rppd w=0.5u l=4.07u b=0
+XRM13 lad13 lad12 vss rppd w=0.5u l=4.07u b=0
+XRM12 lad12 lad11 vss rppd w=0.5u l=4.07u b=0
+XRM11 lad11 lad10 vss rppd w=0.5u l=4.07u b=0
+XRM10 lad10 lad9 vss rppd w=0.5u l=4.07u b=0
+XRM9 lad9 lad8 vss rppd w=0.5u l=4.07u b=0
+XRM8 lad8 lad7 vss rppd w=0.5u l=4.07u b=0
+XRM7 lad7 lad6 vss rppd w=0.5u l=4.07u b=0
+XRM6 lad6 lad5 vss rppd w=0.5u l=4.07u b=0
+XRM5 lad5 lad4 vss rppd w=0.5u l=4.07u b=0
+XRM4 lad4 lad3 vss rppd w=0.5u l=4.07u b=0
+XRM3 lad3 lad2 vss rppd w=0.5u l=4.07u b=0
+XRM2 lad2 lad1 vss rppd w=0.5u l=4.07u b=0
+XRM1 lad1 lad0 vss rppd w=0.5u l=4.07u b=0
 XRB0 lad0 lb0 vss rppd w=0.5u l=48.3u b=0
 XRB1 lb0 lb1 vss rppd w=0.5u l=48.3u b=0
 XRB2 lb1 lb2 vss rppd w=0.5u l=48.3u b=0

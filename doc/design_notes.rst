@@ -36,7 +36,7 @@ The bias generator's first replicas were 2 um by 2 um devices, not copies of the
 Whole-modulator transient at the flash strobe
 ---------------------------------------------
 
-With default tolerances the whole-modulator transient stops with "Timestep too small" within the first few microseconds after EN rises, each time at a strobe edge or at phi2d, and the node named changes from run to run (vdd, vcm, refp, phi2_b, or none). A bench of the clock generator, the adder and the flash alone fails in the same way, while the clock generator and the adder with the flash replaced by its input capacitance run cleanly, so the cause lies in the 15 comparators regenerating at once. A plain NMOS StrongARM in place of the PMOS design failed the same way, and so did ideal resistors in place of the ladder. Gear integration with reltol 1e-4 runs through, as the flash's own benches do, but at about 40 s of CPU for each audio cycle of the whole macro (tt, this machine), about 15 times the plan's 1 to 3 s. The long transients therefore cannot finish in CI yet, and their rows stay open.
+With default tolerances the whole-modulator transient stops with "Timestep too small" within the first few microseconds after EN rises, each time at a strobe edge or at phi2d, and the node named changes from run to run (vdd, vcm, refp, phi2_b, or none). A bench of the clock generator, the adder and the flash alone fails in the same way, while the clock generator and the adder with the flash replaced by its input capacitance run cleanly, so the cause lies in the 15 comparators regenerating at once. A plain NMOS StrongARM in place of the PMOS design failed the same way, and so did ideal resistors in place of the ladder. Gear integration with reltol 1e-4 ran the whole macro through the 18 us that were tried (tt), as it runs the flash's own benches, but at about 40 s of CPU for each audio cycle on this machine, about 15 times the plan's 1 to 3 s. The long transients therefore cannot finish in CI yet, and their rows stay open.
 
 Simulation cost
 ---------------

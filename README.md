@@ -48,7 +48,7 @@ The figures below come from `signoff sim signoff/ankora.toml BENCH --corner tt_1
 | Wake-up and start-up | at most 50 us | not measured | wake, bias_start |
 | Model SNDR and model agreement | 70 dB, 78 dB, 10 % | the model is not built | model |
 
-The whole-modulator transient costs about 40 s of CPU per audio clock cycle (Gear integration, reltol 1e-4, tt, on this project's 8-core build machine), so one 512-cycle record takes about 6 hours. With default tolerances it stops with "timestep too small" at a flash strobe within the first microseconds. The transient rows stay open until both are solved (see doc/design_notes.rst). The EMG transient's CPU per cycle is not measured yet, because every EMG run stopped before it reached a steady state.
+The whole-modulator transient costs about 40 s of CPU per audio clock cycle (Gear integration, reltol 1e-4, tt, measured over the first 18 us on this project's 8-core build machine), so one 512-cycle record takes about 6 hours. With default tolerances it stops with "timestep too small" at a flash strobe within the first microseconds. The transient rows stay open until both are solved (see doc/design_notes.rst). The EMG transient's CPU per cycle is not measured yet, because every EMG run stopped before it reached a steady state.
 
 A whole `.ci/run` on a clean clone took 40 minutes of wall time on 8 cores (189 minutes of CPU), most of it in the 15-minute caps of the whole-macro benches and the 30-minute cap of flash_dc.
 
