@@ -16,12 +16,12 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - The DAC step at phi2d couples through Ci1, so v1 first moves about 0.7 of the step the wrong way, and a 2 LSB step slews the weak-inversion pair. With a 54 ns time constant at ss, 1.08 V, 0 C the error after 420 ns is 0.13 %.
      - high
      - Closed-loop time constant at most 52 ns at the worst corner and 40 ns at tt, B gm1 about 75 uS, GBW at least 9 MHz.
-     - int1_settle, two 2 LSB steps of opposite sign with the real DAC, switches and loads, error against the same circuit's settled value, every corner (row settle_audio).
+     - int1_settle, two 2 LSB steps of opposite sign with the real DAC, switches and loads, error against the same circuit's settled value, every corner (row settle_audio; the ss, 1.08 V, 0 C run stops with a convergence error).
    * - R2
      - Thresholds on the DAC levels give code 8 for a zero input, so v2 carries a -20 mV offset that eats half its swing.
      - medium
      - Thresholds at (k - 7) LSB, between the DAC levels and symmetric about VCM.
-     - flash_dc sweeps all 15 trip points up and down against their ideal places; tran_audio prints the mean held v2.
+     - flash_dc sweeps all 15 trip points up and down against their ideal places, but does not yet finish within its CI time cap; tran_audio prints the mean held v2 once it runs.
    * - R3
      - An adder attenuation of 0.17 leaves about 6 fF of gate for each comparator input, so the offset misses its budget, and a larger pair lowers alpha and the quantizer gain.
      - high
