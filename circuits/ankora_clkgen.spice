@@ -1,6 +1,6 @@
 * Ankora clock phase generator
 
-.subckt ankora_clkgen clk en clk_buf phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b strobe vdd vss
+.subckt ankora_clkgen clk en clk_buf phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b strobe capture vdd vss
 
 * Square up the clock
 xin1 clk_n clk vdd vss sg13g2_inv_1
@@ -39,6 +39,10 @@ xrs phi2 ds vss rhigh w=0.5u l=14u b=0 ; 41 kohm, with 250 fF puts strobe 9 ns a
 xcs ds vss cap_cmim w=13u l=13u
 xs1 strobe_b phi2 ds vdd vss sg13g2_nand2_1
 xs2 strobe strobe_b vdd vss sg13g2_inv_2
+
+* Capture edge for the control logic
+xc1 capture_b strobe vdd vss sg13g2_inv_1
+xc2 capture capture_b vdd vss sg13g2_inv_1
 
 xrr phi2 dr vss rhigh w=0.5u l=27u b=0 ; 80 kohm, with 350 fF puts phi2d 25 ns after phi2
 xcr dr vss cap_cmim w=15.3u l=15.3u
