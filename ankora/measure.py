@@ -136,6 +136,14 @@ def clock_edges(t, clk, edge="rising", name="clk"):
     return edges
 
 
+def clock_period(t, clk, name="clk"):
+    """Median spacing of the rising edges of a clock."""
+    edges = clock_edges(t, clk, "rising", name)
+    if edges.size < 2:
+        raise ValueError(f"{name} has fewer than two rising edges, so no period")
+    return float(np.median(np.diff(edges)))
+
+
 def sample_at(t, v, times, name="v"):
     """Linear interpolation of v at times, all of which must lie in the record."""
     time = _time(t)

@@ -62,6 +62,27 @@ def read_wrdata(path):
     return names, np.array(rows)
 
 
+def read_rusage(path):
+    """Transient CPU seconds and accepted time points from ngspice's `rusage all` output."""
+    wanted = {"Transient analysis time": float, "Accepted timepoints": int}
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            name, _, value = line.partition("=")
+            name = name.strip()
+            if name in wanted:
+                try:
+                    found[name] = wanted[name](value.strip())
+                except ValueError:
+                    raise ValueError(f"{path}: {name} is not a number: {value.strip()!r}") from None
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise ValueError(f"{path} has no {' or '.join(missing)} line")
+    if found["Transient analysis time"] <= 0 or found["Accepted timepoints"] <= 0:
+        raise ValueError(f"{path} reports no transient analysis")
+    return found["Transient analysis time"], found["Accepted timepoints"]
+
+
 def progress(text):
     print(text.replace("=", ":"), flush=True)
 
@@ -112,19 +133,27 @@ def run_tran(table, args):
     codes = measure.codes_from_bits(time, bits, clock, edges=record)
     held_first = measure.sample_at(time, first, ends - HOLD_BEFORE, "v1")
     held_second = measure.sample_at(time, second, ends - HOLD_BEFORE, "v2")
-    return [("sndr_db", measure.sndr_db(codes, args.tone_bin, args.cycles // (2 * osr))),
-            ("v1_peak_mv", measure.peak_abs(held_first) * 1e3),
-            ("v2_mean_mv", float(np.mean(held_second)) * 1e3),
-            ("cycles", int(codes.size))]
+    figures = [("sndr_db", measure.sndr_db(codes, args.tone_bin, args.cycles // (2 * osr))),
+               ("v1_peak_mv", measure.peak_abs(held_first) * 1e3),
+               ("v2_mean_mv", float(np.mean(held_second)) * 1e3),
+               ("cycles", int(codes.size))]
+
+    # Divide the run's cost by every clock cycle it simulated, sleep and wake included
+    cpu, points = read_rusage(args.rusage)
+    simulated = (time[-1] - time[0]) / measure.clock_period(time, clock)
+    progress(f"{cpu:.6g} s of CPU and {points} time points over {simulated:.1f} clock cycles")
+    return figures + [("cpu_s_per_cycle", cpu / simulated),
+                      ("timepoints_per_cycle", points / simulated)]
 
 
 def wake_terms(table, args, enable):
-    time = table.column("time")
-    phase_ends = measure.held_times(time, table.column("clk"), "both", HOLD_BEFORE)
+    time, clock = table.column("time"), table.column("clk")
+    phase_ends = measure.held_times(time, clock, "both", HOLD_BEFORE)
+    after = args.after_cycles * measure.clock_period(time, clock)
     return measure.wake_components(
         time, table.column(enable), table.column("ibias"),
         [table.column("v1cm"), table.column("v2cm")], args.vcm, table.column("rst"),
-        phase_ends, after=args.after_us * 1e-6)
+        phase_ends, after=after)
 
 
 def run_wake(table, args):
@@ -173,12 +202,14 @@ def parser():
     tran.add_argument("--cycles", required=True, type=int)
     tran.add_argument("--tone-bin", required=True, type=int)
     tran.add_argument("--skip-cycles", required=True, type=int)
+    tran.add_argument("--rusage", required=True, help="ngspice `rusage all` output of the same run")
     tran.set_defaults(run=run_tran)
 
     for name, run in (("wake", run_wake), ("start", run_start)):
         wake = kinds.add_parser(name, parents=[common])
         wake.add_argument("--vcm", required=True, type=float)
-        wake.add_argument("--after-us", required=True, type=float)
+        wake.add_argument("--after-cycles", required=True, type=int,
+                          help="clock cycles after the reset release in which the common mode is checked")
         wake.set_defaults(run=run)
 
     sleep = kinds.add_parser("sleep", parents=[common])

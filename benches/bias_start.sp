@@ -3,13 +3,14 @@ Ankora start-up from a supply ramp with EN tied high
 .include ankora_blocks.spice
 .include ../build/gates/ankora_ctrl_xspice.spice
 .include ankora_stimulus.spice
+.include ankora_options.spice
 
 * EN follows the supply ramp
 .param vdd=1.2 vdd_start=0 ramp=10u en_start=0 t_en=0 en_ramp=10u clock_start=0
 .param audio=1 fs=1.048576e6 cycles=512 tone_bin=2
 .param fin={tone_bin*fs/cycles} amplitude=0.15
-.options xtrtol=7
-.tran 5n 160u 0 100n uic
+* Run to 32 cycles past the latest reset release after the ramp
+.tran 5n {ramp + 30u + 42/fs} 0 100n uic
 
 .control
 set num_threads=1

@@ -3,12 +3,12 @@ Ankora power in audio mode, logic as kit cells
 .include ankora_blocks.spice
 .include ../build/gates/ankora_ctrl.spice
 .include ankora_stimulus.spice
+.include ankora_options.spice
 
 .param vdd=1.2 vdd_start={vdd} ramp=1n en_start=0 t_en=2u en_ramp=1n clock_start=0
 .param audio=1 fs=1.048576e6 cycles=512 tone_bin=2
 .param fin={tone_bin*fs/cycles} amplitude=0.15
 .param t_from={t_en + 28/fs + 12u} t_to={t_from + 16/fs}
-.options xtrtol=7
 .tran 5n {t_to} 0 100n uic
 
 * Average power delivered by each source

@@ -3,6 +3,7 @@ Ankora sleep current, clock stopped, logic as kit cells
 .include ankora_blocks.spice
 .include ../build/gates/ankora_ctrl.spice
 .include ankora_stimulus.spice
+.include ankora_options.spice
 
 * EN stays low and the clock never starts
 .param vdd=1.2 vdd_start={vdd} ramp=1n en_start=0 t_en=1 en_ramp=1n clock_start=1

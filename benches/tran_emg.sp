@@ -3,18 +3,19 @@ Ankora whole modulator, EMG mode, -6 dBFS tone after a wake
 .include ankora_blocks.spice
 .include ../build/gates/ankora_ctrl_xspice.spice
 .include ankora_stimulus.spice
+.include ankora_options.spice
 
 .param vdd=1.2 vdd_start={vdd} ramp=1n en_start=0 t_en=2u en_ramp=1n clock_start=0
 .param audio=0 fs=262.144e3 cycles=512 tone_bin=1
 .param fin={tone_bin*fs/cycles} amplitude=0.15
 .param tstop={t_en + 40u + (cycles + 20)/fs}
-.options xtrtol=7
 .tran 5n {tstop} 0 100n uic
 
 .control
 set num_threads=1
 save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.rst)
 run
+rusage all > rusage.txt
 let v1 = v(xdut.v1p) - v(xdut.v1n)
 let v2 = v(xdut.v2p) - v(xdut.v2n)
 let clk = v(clk)

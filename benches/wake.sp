@@ -3,12 +3,13 @@ Ankora wake from a transient sleep
 .include ankora_blocks.spice
 .include ../build/gates/ankora_ctrl_xspice.spice
 .include ankora_stimulus.spice
+.include ankora_options.spice
 
 .param vdd=1.2 vdd_start={vdd} ramp=1n en_start=0 t_en=10u en_ramp=1n clock_start=0
 .param audio=1 fs={audio > 0.5 ? 1.048576e6 : 262.144e3} cycles=512 tone_bin=2
 .param fin={tone_bin*fs/cycles} amplitude=0.15
-.options xtrtol=7
-.tran 5n {t_en + 150u} 0 100n uic
+* Run to 32 cycles past the latest reset release (ready within 20 us, 2 synchroniser and 8 wake cycles)
+.tran 5n {t_en + 30u + 42/fs} 0 100n uic
 
 .control
 set num_threads=1

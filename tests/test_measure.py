@@ -74,6 +74,46 @@ def test_sndr_short_record_matches_analytic_noise():
     assert abs(mean_noise_error_db(512, 32, 2, 200)) < 1.0
 
 
+@pytest.mark.parametrize("length, osr", [(256, 32), (512, 64)])
+def test_sndr_record_lengths_in_use(length, osr):
+    # Four in-band bins with the tone in bin 1, as tran_audio and tran_emg record.
+    # The Hann window leaks about 1 dB of the shaped noise at the band edge into
+    # band, so the mean lies within 1.5 dB, which still catches a factor of 2.
+    print(f"sndr: 300 records of {length} at OSR {osr}, tone in bin 1")
+    assert abs(mean_noise_error_db(length, osr, 1, 300)) < 1.5
+
+
+def ideal_loop_codes(length, tone_bin, amplitude_lsb, phase=0.3):
+    """Codes of the ideal loop: delaying integrators a1 = 1, a2 = 0.5, adder 1:2:2, 4-bit flash."""
+    sample = np.arange(length)
+    drive = amplitude_lsb * np.sin(2 * np.pi * tone_bin * sample / length + phase)
+    thresholds = np.arange(15) - 7
+    first = second = 0.0
+    codes = np.empty(length, dtype=int)
+    for index, u in enumerate(drive):
+        codes[index] = np.count_nonzero(u + 2 * first + 2 * second > thresholds)
+        first, second = first + u - (codes[index] - 7.5), second + 0.5 * first
+    return codes
+
+
+@pytest.mark.parametrize("length, osr", [(256, 32), (512, 64)])
+def test_sndr_ideal_loop_short_windows(length, osr):
+    # Cut one long record of a -6 dBFS tone (3.75 LSB) into windows of the record
+    # length in use. The long record must read near the linear model of a 1 LSB
+    # quantizer under (1 - z^-1)^2 shaping, and the windows' median near the long
+    # record, which an edge-term error in the fit would pull down.
+    print(f"sndr: ideal loop, windows of {length} at OSR {osr}")
+    windows, amplitude = 64, 3.75
+    codes = ideal_loop_codes(windows * length, windows, amplitude)
+    whole = measure.sndr_db(codes, windows, windows * length // (2 * osr))
+    parts = [measure.sndr_db(codes[start:start + length], 1, length // (2 * osr))
+             for start in range(0, codes.size, length)]
+    linear_db = 10 * np.log10(amplitude ** 2 / 2 / (np.pi ** 4 / (12 * 5 * osr ** 5)))
+    print(f"sndr: long {whole:.1f} dB, linear model {linear_db:.1f} dB, median {np.median(parts):.1f} dB")
+    assert abs(whole - linear_db) < 2.5
+    assert abs(np.median(parts) - whole) < 2.5
+
+
 def test_sndr_white_noise_normalisation():
     print("sndr: white noise gives sigma^2 / OSR in band")
     sigma, osr, amplitude = 0.01, 32, 0.5
@@ -488,14 +528,37 @@ def tran_columns():
     return {"time": grid, **dict(zip(names, values))}, record, held_second[first:first + cycles]
 
 
+RUSAGE = """Total iterations = 40123
+Transient iterations = 40120
+Transient timepoints = 7291
+Accepted timepoints = 7200
+Rejected timepoints = 91
+Total analysis time (seconds) = 37.1
+Transient analysis time = 36
+Transient iterations for the last time point = 3
+AC analysis time = 0
+"""
+
+
+def write_rusage(path, text=RUSAGE):
+    path.write_text(text)
+    return path
+
+
 def test_post_tran(tmp_path):
     print("post tran: synthetic record")
     columns, record, held_second = tran_columns()
     data = write_wrdata(tmp_path / "tran.txt", columns)
+    rusage = write_rusage(tmp_path / "rusage.txt")
     result, figures = run_post("tran", "--mode", "audio", "--cycles", 64, "--tone-bin", 1,
-                               "--skip-cycles", 2, "--data", data)
+                               "--skip-cycles", 2, "--rusage", rusage, "--data", data)
     assert result.returncode == 0, result.stderr
-    assert set(figures) == {"sndr_db", "v1_peak_mv", "v2_mean_mv", "cycles"}
+    assert set(figures) == {"sndr_db", "v1_peak_mv", "v2_mean_mv", "cycles", "cpu_s_per_cycle",
+                            "timepoints_per_cycle"}
+
+    # The record spans 72 clock cycles of 1 us
+    assert figures["cpu_s_per_cycle"] == pytest.approx(36 / 72, rel=1e-3)
+    assert figures["timepoints_per_cycle"] == pytest.approx(100, rel=1e-3)
     assert figures["sndr_db"] == pytest.approx(measure.sndr_db(record, 1, 1), abs=1e-3)
     assert figures["v1_peak_mv"] == pytest.approx(83, abs=1e-3)
     assert figures["v2_mean_mv"] == pytest.approx(1e3 * np.mean(held_second), abs=1e-4)
@@ -503,8 +566,26 @@ def test_post_tran(tmp_path):
     assert all(" = " in line or "=" not in line for line in result.stdout.splitlines())
 
     result, figures = run_post("tran", "--mode", "audio", "--cycles", 64, "--tone-bin", 1,
-                               "--skip-cycles", 3, "--data", data)
+                               "--skip-cycles", 3, "--rusage", rusage, "--data", data)
     assert result.returncode == 0 and figures["v1_peak_mv"] > 300
+
+
+@pytest.mark.parametrize("fault", ["missing", "no_time", "no_points", "garbled", "zero"])
+def test_post_tran_rejects_bad_rusage(tmp_path, fault):
+    print(f"post tran: {fault} rusage fails")
+    columns, record, held_second = tran_columns()
+    data = write_wrdata(tmp_path / "tran.txt", columns)
+    text = {"missing": None,
+            "no_time": RUSAGE.replace("Transient analysis time", "Transient analysis"),
+            "no_points": RUSAGE.replace("Accepted timepoints = 7200\n", ""),
+            "garbled": RUSAGE.replace("= 36", "= 3x6"),
+            "zero": RUSAGE.replace("= 36", "= 0")}[fault]
+    rusage = tmp_path / "rusage.txt"
+    if text is not None:
+        write_rusage(rusage, text)
+    result, figures = run_post("tran", "--mode", "audio", "--cycles", 64, "--tone-bin", 1,
+                               "--skip-cycles", 2, "--rusage", rusage, "--data", data)
+    assert result.returncode != 0 and "error" in result.stderr and not figures
 
 
 @pytest.mark.parametrize("options", [
@@ -516,7 +597,8 @@ def test_post_tran(tmp_path):
 def test_post_tran_rejects_short_record_and_bad_options(tmp_path, options):
     columns, record, held_second = tran_columns()
     data = write_wrdata(tmp_path / "tran.txt", columns)
-    result, figures = run_post("tran", *options, "--data", data)
+    rusage = write_rusage(tmp_path / "rusage.txt")
+    result, figures = run_post("tran", *options, "--rusage", rusage, "--data", data)
     assert result.returncode != 0 and result.stderr and not figures
 
 
@@ -536,8 +618,9 @@ def test_post_rejects_bad_file(tmp_path, fault):
     data = write_wrdata(tmp_path / "tran.txt", columns, garble)
     if fault == "empty":
         data.write_text("")
+    rusage = write_rusage(tmp_path / "rusage.txt")
     result, figures = run_post("tran", "--mode", "audio", "--cycles", 64, "--tone-bin", 1,
-                               "--skip-cycles", 2, "--data", data)
+                               "--skip-cycles", 2, "--rusage", rusage, "--data", data)
     assert result.returncode != 0
     assert "error" in result.stderr and not figures
     if fault == "missing":
@@ -576,20 +659,30 @@ def test_post_wake(tmp_path):
     columns = {"time": grid, "en": en, "ibias": ibias, "v1cm": v1cm, "v2cm": np.full(grid.size, 0.6),
                "clk": clk, "rst": rst}
     data = write_wrdata(tmp_path / "wake.txt", columns)
-    result, figures = run_post("wake", "--vcm", 0.6, "--after-us", 100, "--data", data)
+    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 100, "--data", data)
     assert result.returncode == 0, result.stderr
     assert figures["wake_us"] == pytest.approx(40.248, abs=1e-4)
     assert figures["cm_us"] == pytest.approx(40.248, abs=1e-4)
     assert figures["release_us"] == pytest.approx(20, abs=1e-4)
     assert figures["bias_us"] == pytest.approx(2 * np.log(100), abs=0.01)
 
+    # The excursion ends 20.6 cycles after the release, so a 32-cycle window
+    # sees it and a 16-cycle window does not.
+    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 32, "--data", data)
+    assert result.returncode == 0 and figures["cm_us"] == pytest.approx(40.248, abs=1e-4)
+    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 16, "--data", data)
+    assert result.returncode == 0 and "cm_us" not in figures
+    assert figures["wake_us"] == pytest.approx(20, abs=1e-4)
+    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 0, "--data", data)
+    assert result.returncode != 0 and not figures
+
     columns["v1cm"] = np.full(grid.size, 0.6)
     write_wrdata(data, columns)
-    result, figures = run_post("wake", "--vcm", 0.6, "--after-us", 100, "--data", data)
+    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 100, "--data", data)
     assert result.returncode == 0 and "cm_us" not in figures
     assert figures["wake_us"] == pytest.approx(20, abs=1e-4)
 
-    result, figures = run_post("wake", "--vcm", 0.6, "--after-us", 110, "--data", data)
+    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 110, "--data", data)
     assert result.returncode != 0 and not figures
 
 
@@ -632,11 +725,11 @@ def test_post_start(tmp_path):
     columns = {"time": grid, "vdd": vdd, "ibias": ibias, "v1cm": np.full(grid.size, 0.6),
                "v2cm": np.full(grid.size, 0.6), "clk": clk, "rst": rst}
     data = write_wrdata(tmp_path / "start.txt", columns)
-    result, figures = run_post("start", "--vcm", 0.6, "--after-us", 100, "--data", data)
+    result, figures = run_post("start", "--vcm", 0.6, "--after-cycles", 100, "--data", data)
     assert result.returncode == 0, result.stderr
     assert figures["ramp_midpoint_us"] == pytest.approx(5, abs=1e-3)
     assert figures["settle_us"] == pytest.approx(25, abs=1e-3)
     del columns["vdd"]
     write_wrdata(data, columns)
-    result, figures = run_post("start", "--vcm", 0.6, "--after-us", 100, "--data", data)
+    result, figures = run_post("start", "--vcm", 0.6, "--after-cycles", 100, "--data", data)
     assert result.returncode != 0 and not figures
