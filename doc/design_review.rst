@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by reading and hand calculation. Each finding below gives the failing case, its severity, the fix taken into the plan (or the reason for none) and the test or run that covers it. A second review of the plan added C1 to C3.
+The plan was reviewed before design work by reading and hand calculation. Each finding below gives the failing case, its severity, the fix taken into the plan (or the reason for none) and the test or run that covers it. A second review of the plan added C1 to C3. After the first build, in which no whole-modulator transient ran, the changed parts of the plan were reviewed again, partly from runs of the first cut at tt, which added R11 to R18.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,43 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - medium
      - The tone sits in bin 1 in EMG mode and bin 2 in audio mode (third harmonic in bins 3 and 6, inside the band), and the offset is fitted with the tone before windowing.
      - tran_audio and tran_emg.
+   * - R11
+     - One first-cut comparator given 1 mV, strobed from a source with a 10 ns maximum step at the truncation tolerance of 7 that the whole-macro benches set, held both latch outputs near 0.46 V for 390 ns under Gear and decided at random under trapezoidal integration. At trtol=1 it decided within nanoseconds, so every flash decision in the first whole-macro runs was numerically meaningless.
+     - high
+     - The comparator must reach a full-rail decision within 3 ns of the strobe at ss, 1.08 V, 0 C for 0.05 LSB. Every bench in which a latch decides includes one set of options (Gear, trtol=1, KLU), and a decision counts only where it also holds at a tenfold tighter tolerance and a tenth of the maximum step.
+     - flash_decide at every corner, at the bench options and at the tighter ones (rows flash_wrong_decisions and flash_decide_time).
+   * - R12
+     - At the first strobe the floating adder output fell 65 mV in common mode and ladder tap lad7 fell 32 mV, against an LSB of about 11 mV at the comparators.
+     - medium
+     - The threshold error at the moment of decision, kickback included, counts in the 0.25 LSB budget and is measured with the real comparators strobed.
+     - flash_decide prints kickback_mv; flash_dc strobes the real comparators over a slow ramp (row flash_trip_error) at every corner. The mismatch samples that feed the model are not run yet.
+   * - R13
+     - Registering SEL on a CLK edge feeds the previous cycle's code back, the loop polynomial gains poles of magnitude 1.52 and the quantizer overloads within about five cycles. The default XSPICE gate delay of 1 ns would also stretch the COMP to SEL path past phi2d.
+     - high
+     - The control logic captures the comparators' decision at a strobe-delayed edge, SEL is combinational from that code and the DWA pointer (registered on CLK rising), the DAC's kit-cell drivers gate SEL with phi2d, and the XSPICE gate delays are near the kit cells' own.
+     - tran_audio and tran_emg converting (rows function_audio and function_emg); clkgen_edges holds the time from capture to phi2d (row clkgen_select). The logic bench and the flow's COMP to SEL check are not built yet.
+   * - R14
+     - An EMG cycle spans four times the simulated time of an audio cycle, and at the first cut's rate of about 100 time points per microsecond even asleep, 512 EMG cycles would cost over two hours at tt and the whole-macro runs would exceed the CI limit. flash_dc's strobe count was not budgeted.
+     - high
+     - CPU budgets per clock cycle for the whole macro at tt, EMG measured rather than assumed, the idle time-point rate brought down, flash_dc held to at most 400 strobes a corner.
+     - tran_audio and tran_emg print cpu_s_per_cycle and timepoints_per_cycle from ngspice's own rusage in the same run, and the README records them with the CI wall time.
+   * - R15
+     - Fitting the tone and offset with equal weights before windowing carries the record-edge terms of the shaped noise into band on 256 and 512 cycles, so an ideal loop reads several dB low.
+     - high
+     - The fit is weighted by the Hann window, as the measurement already did, and the plan's wording is corrected.
+     - Known-answer tests of the SNDR measurement at 256 and 512 samples: shaped noise of known in-band power, and an ideal loop cut into windows against its own long record and the linear quantization-noise model.
+   * - R16
+     - With four in-band bins, an ideal loop's reading spreads from about 7 dB below to 6 dB above its long-record value, so a loop truly at 74 dB reads under 70 dB in about a quarter of records.
+     - medium
+     - None beyond the record lengths. The transistor rows show that the loop works, and the datasheet's SNDR will come from the model's long records. A fit of the noise shape was not taken, because it would hide in-band tones and distortion.
+     - tran_audio and tran_emg at every corner; the model bench, which is not built yet.
+   * - R17
+     - The held v1 peak of a 256-cycle closed-loop record is a random extreme that spreads by about 7 % between records, so a closed-loop model and the transistors can differ by that much with nothing wrong.
+     - medium
+     - The model's first integrator is replayed on the transistor run's own input and DOUT sequence, and the held peaks are compared on the same sequence.
+     - tran_audio's swing_error_pct (row model_agreement), which comes with the model and is not built yet.
+   * - R18
+     - With Gear and trtol=1 the first whole macro still stopped with "timestep too small" at a strobe. The clock generator and the flash together on the bench's 1 Ohm supply stopped at the fourteenth strobe, while each ran alone. The strobe was the AND of phi2 and an RC-delayed copy, so its slow edge held the flash's large strobe buffer in its linear region while that current through the supply moved the thresholds that shape the edge. The ramps also cost the clock generator 322 time points per cycle.
+     - high
+     - Every phase, strobe and capture edge comes from inverter-chain delays with clean edges, no RC ramp drives a logic input (the bias generator's ready output goes through a Schmitt trigger), every clock generator stage is gated by EN, and the flash carries the macro's VDD decoupling, sized from its charge per strobe.
+     - clkgen_edges prints its edge times and time points per cycle at every corner (rows clkgen_nonoverlap, clkgen_capture, clkgen_select, clkgen_phi2d and clkgen_window); every whole-macro bench gives a figure at every corner.
