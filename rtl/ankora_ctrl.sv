@@ -5,12 +5,9 @@ module ankora_ctrl (
     input  logic        en,
     input  logic        mode,
     input  logic        ready,
-    input  logic        phi2d,
+    input  logic        capture,
     input  logic [14:0] comp,
-    output logic [14:0] up,
-    output logic [14:0] up_b,
-    output logic [14:0] down,
-    output logic [14:0] down_b,
+    output logic [14:0] sel,
     output logic [3:0]  dout,
     output logic [2:0]  br,
     output logic        rst,
@@ -20,17 +17,21 @@ module ankora_ctrl (
     localparam int unsigned WakeAudio = 8;
     localparam int unsigned WakeEmg = 2;
 
-    logic       arst_n;
-    logic [1:0] release_sync;
-    logic [1:0] mode_sync;
-    logic       mode_latch;
-    logic [3:0] wake_count;
-    logic       wake_done;
-    logic       running;
-    logic [3:0] code;
-    logic [3:0] pointer;
-    logic [4:0] pointer_sum;
-    logic [14:0] sel;
+    logic        arst_n;
+    logic [1:0]  release_sync;
+    logic [1:0]  mode_sync;
+    logic        mode_latch;
+    logic [3:0]  wake_count;
+    logic        wake_done;
+    logic        running;
+    logic [14:0] captured;
+    logic [3:0]  code;
+    logic [3:0]  pointer;
+    logic [4:0]  pointer_sum;
+    logic        wrap;
+    logic [3:0]  pointer_next;
+    logic [14:0] from_pointer;
+    logic [14:0] below_next;
 
     // Asynchronous reset from EN low or bias not ready
     assign arst_n = en & ready;
@@ -73,37 +74,40 @@ module ankora_ctrl (
 
     assign br = {3{mode_latch}};
 
-    // Count the thermometer code, bubbles included
+    // Capture the comparator decisions while the strobe is high
+    always_ff @(posedge capture or negedge arst_n) begin
+        if (!arst_n) captured <= 15'd0;
+        else captured <= comp;
+    end
+
+    // Count the captured code, bubbles included
     always_comb begin
         code = 4'd0;
-        for (int i = 0; i < 15; i++) code = code + 4'(comp[i]);
+        for (int i = 0; i < 15; i++) code = code + 4'(captured[i]);
     end
 
     assign dout = rst ? 4'd8 : code;
 
-    // Rotate the DWA pointer by the code, modulo 15
+    // Advance the DWA pointer by the code, modulo 15
     assign pointer_sum = {1'b0, pointer} + {1'b0, code};
+    assign wrap = pointer_sum >= 5'd15;
+    assign pointer_next = wrap ? 4'(pointer_sum - 5'd15) : pointer_sum[3:0];
 
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) pointer <= 4'd0;
         else if (rst) pointer <= 4'd0;
-        else pointer <= pointer_sum >= 5'd15 ? 4'(pointer_sum - 5'd15) : pointer_sum[3:0];
+        else pointer <= pointer_next;
     end
 
-    // Select code units starting at the pointer
-    logic [4:0] offset [15];
-
+    // Select the units from the pointer up to the next pointer, modulo 15
+    // A code with bubbles selects a block of as many units as DOUT counts.
     always_comb begin
         for (int i = 0; i < 15; i++) begin
-            offset[i] = 5'(i) >= {1'b0, pointer} ? 5'(i) - {1'b0, pointer} : 5'(i) + 5'd15 - {1'b0, pointer};
-            sel[i] = offset[i] < {1'b0, code};
+            from_pointer[i] = 4'(i) >= pointer;
+            below_next[i] = 4'(i) < pointer_next;
         end
     end
 
-    // Drive the DAC switches while phi2d is high
-    assign up = phi2d ? sel : 15'd0;
-    assign down = phi2d ? ~sel : 15'd0;
-    assign up_b = ~up;
-    assign down_b = ~down;
+    assign sel = wrap ? from_pointer | below_next : from_pointer & below_next;
 
 endmodule
