@@ -17,6 +17,9 @@ build/rtl/ankora_ctrl.vvp: rtl/ankora_ctrl.sv
 	iverilog -g2012 -o $@ $^
 
 # Gate-level control logic: kit cells for power, XSPICE gates for the long transients
+# Every output port leaves through a kit-cell buffer, larger where it runs across the macro or to a pin.
+CTRL_BUFFERS := --buffer dout=sg13g2_buf_2 --buffer rst=sg13g2_buf_2 --buffer pd=sg13g2_buf_2
+
 gates: build/gates/ankora_ctrl.spice build/gates/ankora_ctrl_xspice.spice
 
 build/gates/stdcell_typ.lib: $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -27,14 +30,14 @@ build/gates/ankora_ctrl.json: rtl/ankora_ctrl.sv tools/synth_ctrl.ys build/gates
 	TMPDIR=/tmp yosys -q -l build/gates/synth.log -s tools/synth_ctrl.ys
 
 build/gates/ankora_ctrl.spice: build/gates/ankora_ctrl.json tools/ctrl_netlist.py
-	$(PYTHON) tools/ctrl_netlist.py kit $< $@ --kit-spice $(KIT_CELLS)/spice/sg13g2_stdcell.spice
+	$(PYTHON) tools/ctrl_netlist.py kit $< $@ --kit-spice $(KIT_CELLS)/spice/sg13g2_stdcell.spice $(CTRL_BUFFERS)
 
 build/gates/ankora_ctrl_generic.json: rtl/ankora_ctrl.sv tools/synth_ctrl_xspice.ys
 	mkdir -p build/gates
 	TMPDIR=/tmp yosys -q -l build/gates/synth_xspice.log -s tools/synth_ctrl_xspice.ys
 
 build/gates/ankora_ctrl_xspice.spice: build/gates/ankora_ctrl_generic.json tools/ctrl_netlist.py
-	$(PYTHON) tools/ctrl_netlist.py xspice $< $@
+	$(PYTHON) tools/ctrl_netlist.py xspice $< $@ $(CTRL_BUFFERS)
 
 # gm/ID tables for sizing
 gmid:
