@@ -9,6 +9,7 @@ Ankora first integrator settling, 2 LSB steps with feedthrough, audio mode
 .include ../circuits/ankora_ota2.spice
 .include ../circuits/ankora_adder.spice
 .include sg13g2_stdcell.spice
+.include ankora_options.spice
 
 .param vdd=1.2 fs=1.048576e6 period={1/fs}
 .param t_a={24*period} t_b={t_a + 12u} t_long=10u
@@ -33,43 +34,53 @@ vclk clk_pulses 0 pulse(0 {vdd} 0 1n 1n {0.5*period - 1n} {period} 24)
 vclk2 clk_source clk_pulses pwl(0 0 {t_a} 0 {t_a + 1n} {vdd} {t_a + 0.5*period} {vdd} {t_a + 0.5*period + 1n} 0
 + {t_b} 0 {t_b + 1n} {vdd} {t_b + 0.5*period} {vdd} {t_b + 0.5*period + 1n} 0)
 rclk clk_source clk 50
-ven en 0 pwl(0 0 1u 0 1.001u {vdd})
-vrst rst 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 1n} 0)
-vpd pd 0 0
-vbr br 0 {vdd}
 
-* Code 10 in the first long cycle (step -2 LSB), code 6 in the second (+2 LSB)
-vsel_b sel_b 0 pwl(0 1 {t_b + 0.25*period} 1 {t_b + 0.25*period + 1n} 0)
-bup_a up_a 0 v=v(phi2d)
-bdown_a down_a 0 v=0
-bup_b up_b 0 v=v(phi2d)*v(sel_b)
-bdown_b down_b 0 v=v(phi2d)*(1 - v(sel_b))
-bup_c up_c 0 v=0
-bdown_c down_c 0 v=v(phi2d)
-bupn_a upn_a 0 v={vdd} - v(up_a)
-bdownn_a downn_a 0 v={vdd} - v(down_a)
-bupn_b upn_b 0 v={vdd} - v(up_b)
-bdownn_b downn_b 0 v={vdd} - v(down_b)
-bupn_c upn_c 0 v={vdd} - v(up_c)
-bdownn_c downn_c 0 v={vdd} - v(down_c)
+* Control lines from the logic's output buffers
+ven en_source 0 pwl(0 0 1u 0 1.001u {vdd})
+ren en_source en 1k
+vrst rst_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 1n} 0)
+rrst rst_source rst 1k
+vpd pd_source 0 0
+rpd pd_source pd 1k
+vbr br_source 0 {vdd}
+rbr br_source br 1k
+
+* Code 10 up to the second long cycle (step -2 LSB), then code 6 (+2 LSB)
+* Units 6 to 9 are deselected while CLK is high, with phi2d low.
+vsel_a sel_a 0 {vdd}
+vsel_b sel_b 0 pwl(0 {vdd} {t_b + 0.25*period} {vdd} {t_b + 0.25*period + 1n} 0)
+vsel_c sel_c 0 0
+rsel0 sel_a sel0 1k
+rsel1 sel_a sel1 1k
+rsel2 sel_a sel2 1k
+rsel3 sel_a sel3 1k
+rsel4 sel_a sel4 1k
+rsel5 sel_a sel5 1k
+rsel6 sel_b sel6 1k
+rsel7 sel_b sel7 1k
+rsel8 sel_b sel8 1k
+rsel9 sel_b sel9 1k
+rsel10 sel_c sel10 1k
+rsel11 sel_c sel11 1k
+rsel12 sel_c sel12 1k
+rsel13 sel_c sel13 1k
+rsel14 sel_c sel14 1k
 
 * First integrator with its real loads
 xbias en vcm ib1 ib2 vcmfb1 vcmfb2 vcmi ready vdd vss ankora_bias
-xclkgen clk en clk_buf phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b strobe vdd vss ankora_clkgen
-xdac inp inn refp refn vcmi topp topn
-+ up_a up_a up_a up_a up_a up_a up_b up_b up_b up_b up_c up_c up_c up_c up_c
-+ upn_a upn_a upn_a upn_a upn_a upn_a upn_b upn_b upn_b upn_b upn_c upn_c upn_c upn_c upn_c
-+ down_a down_a down_a down_a down_a down_a down_b down_b down_b down_b down_c down_c down_c down_c down_c
-+ downn_a downn_a downn_a downn_a downn_a downn_a downn_b downn_b downn_b downn_b downn_c downn_c downn_c downn_c downn_c
-+ phi1 phi1e vdd vss ankora_dac
+xclkgen clk en clk_buf phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b strobe capture vdd vss ankora_clkgen
+xdac inp inn refp refn vcmi topp topn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 phi1 phi1e phi2d vdd vss ankora_dac
 xint1 topp topn sum1p sum1n v1p v1n vcmi vcm phi2 rst vdd vss ankora_int1
 xota1 sum1p sum1n v1n v1p br br br phi1 phi1_b phi2 phi2_b rst vcm vcmfb1 ib1 pd vdd vss ankora_ota1
 xint2 v1p v1n sum2p sum2n v2p v2n vcmi vcm phi1 phi1e phi2 rst vdd vss ankora_int2
 xota2 sum2p sum2n v2n v2p phi1 phi1_b phi2 phi2_b rst vcm vcmfb2 ib2 pd vdd vss ankora_ota2
 xadder inp inn v1p v1n v2p v2n yp yn phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_adder
-* The flash is two stages away, so only its input capacitance is kept
+
+* The flash and the logic are two stages away, so only their input capacitance is kept
 xcyp yp vss cparasitic c=60f
 xcyn yn vss cparasitic c=60f
+xcstrobe strobe vss cparasitic c=10f ; strobe buffer input and wire
+xccapture capture vss cparasitic c=40f ; 15 flip-flop clock pins and wire
 
 .tran 2n {t_b + 0.5*period + t_long + 0.5u} 0 50n uic
 
@@ -77,6 +88,7 @@ xcyn yn vss cparasitic c=60f
 set num_threads=1
 save v(v1p) v(v1n)
 run
+rusage all
 let v1 = v(v1p) - v(v1n)
 set wr_singlescale
 set wr_vecnames
