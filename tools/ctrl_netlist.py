@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""SPICE netlists of the synthesised control logic, from Yosys JSON.
-
-kit: the kit's standard cells, for benches that count the logic's power.
-xspice: XSPICE digital gates behind logic-level bridges, for the long transients.
-Both forms drive every output port from a kit-cell buffer.
-"""
+"""SPICE netlists of the synthesised control logic, from Yosys JSON."""
 
 import argparse
 import json
@@ -259,7 +254,8 @@ def load_module(path, top):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("format", choices=["kit", "xspice"])
+    parser.add_argument("format", choices=["kit", "xspice"],
+                        help="kit cells for the power benches, or XSPICE gates for the long transients")
     parser.add_argument("json")
     parser.add_argument("output")
     parser.add_argument("--kit-spice", help="the kit's cell netlists, for the kit format")
