@@ -42,3 +42,13 @@ Simulation cost
 ---------------
 
 At about 1100 transistors, mostly PSP 103 through OSDI, one Newton iteration of the whole macro costs about 10 ms, and the flash strobe adds many iterations per time point. The largest single cost is the flash (about 420 transistors). The first integrator bench leaves the flash out and keeps only its input capacitance on the adder node, since the flash is two stages away from the first integrator.
+
+Settling bench at the slow corner
+---------------------------------
+
+int1_settle stopped with "timestep too small" at node refp on the sixteenth phi2d edge at ss, 1.08 V, 0 C. The bench drove the sixty DAC switch gates from behavioural sources that followed phi2d, and under trapezoidal integration the phase nodes rang from point to point until Newton failed. The bench now drives the DAC's select lines through 1 kOhm, so that the DAC's own kit-cell drivers move the switch gates, and it runs at Gear with trtol=1 at every corner. The row still misses at ss and ff (0.12 to 0.18 %, schematic). The error at the end of the window equals the error 1 us into the long phase within 0.04 %, so the miss is drift rather than settling: the bench holds v1 near -0.62 V (7.7 LSB) before its steps, where OTA1 has only about 37 dB of gain at ss, 1.08 V, 0 C, and the output common mode drifts about 0.2 mV/us while phi2 is held. A reltol of 1e-4, tried as a diagnostic only, left the ss figure at 0.128 %.
+
+Logic output ripple
+-------------------
+
+With equal XSPICE gate delays every output of the control logic settled at its own logic depth and glitched on the way, and each change of a bridge output is a simulator breakpoint. The netlist writer now pads every shorter path to its gate's depth with inertial delays, so that all outputs switch once and together on each edge. In a 40-cycle run of the logic alone this cut the output switching instants from 18.4 to 1.6 per cycle and the time points from 17,828 to 6,464.
