@@ -45,9 +45,16 @@ xcvcm vcm vss cap_cmim w=58u l=58u ; 5 pF on VCM
 
 * Ready once a copy of the core current has charged a timing capacitor
 xmpr rr pg vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1/16 of xmpa, about 30 nA
-xcrr rr vss cap_cmim w=18u l=18u ; 0.5 pF, about 10 us to the inverter threshold
+xcrr rr vss cap_cmim w=18u l=18u ; 0.5 pF, about 11 us to the upper threshold at tt
 xmrr rr pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; discharge in sleep
-xrd1 ready_b rr vdd vss sg13g2_inv_1
-xrd2 ready ready_b vdd vss sg13g2_inv_1
+
+* Schmitt stage on the ramp, so ready switches cleanly near 0.75 V
+xsn1 sx rr vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, limits the crowbar current of the slow ramp
+xsn2 ready_b rr sx vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsn3 vdd ready_b sx vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; against xsn1 sets the upper threshold
+xsp1 sy rr vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, limits the crowbar current of the slow ramp
+xsp2 ready_b rr sy vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsp3 vss ready_b sy vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; against xsp1 sets the lower threshold
+xrd ready ready_b vdd vss sg13g2_inv_1
 
 .ends ankora_bias
