@@ -1,52 +1,63 @@
 * Ankora clock phase generator
 
+* RC ramp receiver, emptied at once while reset is high
+* A plain inverter receives the ramp. A Schmitt stage here snapped inside the long time
+* steps that the smooth ramp allows, and the whole-macro runs then aborted.
+.subckt ankora_clkgen_ramp reset n y_b vdd vss
+xmr n reset vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; empties up to 216 fF within the clock edge
+xa y_b n vdd vss sg13g2_inv_1
+.ends ankora_clkgen_ramp
+
 .subckt ankora_clkgen clk en clk_buf phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b strobe capture vdd vss
 
-* Square up the clock
-xin1 clk_n clk vdd vss sg13g2_inv_1
+* Clock buffer for the control logic
+xin1 clk_n clk vdd vss sg13g2_inv_2
 xin2 clk_buf clk_n vdd vss sg13g2_inv_4
 
-* Non-overlapping pair with RC delays in the cross feedback
-xnor1 a1 clk_n fb2 vdd vss sg13g2_nor2_1
-xa1 a1_n a1 vdd vss sg13g2_inv_1
-xa2 a2 a1_n vdd vss sg13g2_inv_1
-xrd1 a2 d1 vss rppd w=0.5u l=55u b=0 ; 28 kohm, with 150 fF keeps 3 ns of non-overlap at ff
-xcd1 d1 vss cap_cmim w=10u l=10u
-xd1a d1_n d1 vdd vss sg13g2_inv_1
-xd1b fb1 d1_n vdd vss sg13g2_inv_1
+* Phase 1 ramp starts once phi2 has fallen
+xa1 a_b clk phi2_b en vdd vss sg13g2_nand3_1
+xa2 ramp1 a_b vdd vss sg13g2_inv_1
+xra ramp1 na vss rppd w=0.5u l=72u b=0 ; 37 kohm, with 122 fF sets the non-overlap
+xca na vss cap_cmim w=9u l=9u
+xta a_b na ad_b vdd vss ankora_clkgen_ramp
 
-xnor2 b1 clk_buf fb1 vdd vss sg13g2_nor2_1
-xb1 b1_n b1 vdd vss sg13g2_inv_1
-xb2 b2 b1_n vdd vss sg13g2_inv_1
-xrd2 b2 d2 vss rppd w=0.5u l=55u b=0 ; mirror of the phi1 side delay
-xcd2 d2 vss cap_cmim w=10u l=10u
-xd2a d2_n d2 vdd vss sg13g2_inv_1
-xd2b fb2 d2_n vdd vss sg13g2_inv_1
+* phi1e falls with CLK, phi1 two gates later
+xe1 phi1e clk_n ad_b vdd vss sg13g2_nor2_2
+xe2 phi1e_b phi1e vdd vss sg13g2_inv_1
+xp1 phi1_b phi1e vdd vss sg13g2_inv_8
+xp2 phi1 phi1_b vdd vss sg13g2_inv_8
 
-* Early phi1 falls ahead of phi1 by the delay of d1
-* It also waits for phi2_b, so the top plates never reach VCMI while phi2 is still on.
-xe1 phi1e_b a2 en phi2_b vdd vss sg13g2_nand3_1
-xe2 phi1e phi1e_b vdd vss sg13g2_inv_4
-xp1a phi1_b fb1 en vdd vss sg13g2_nand2_2
-xp1b phi1 phi1_b vdd vss sg13g2_inv_4
+* Phase 2 ramp starts once phi1 has fallen
+xb1 b_b clk_n phi1_b en vdd vss sg13g2_nand3_1
+xb2 ramp2 b_b vdd vss sg13g2_inv_1
+xrb ramp2 nb vss rppd w=0.5u l=72u b=0 ; same as the phase 1 ramp
+xcb nb vss cap_cmim w=9u l=9u
+xtb b_b nb bd_b vdd vss ankora_clkgen_ramp
+xq1 phi2 clk bd_b vdd vss sg13g2_nor2_2
+xq2 phi2_b phi2 vdd vss sg13g2_inv_8
 
-* phi2 starts once both delayed copies of phi1 are low
-xp2a phi2_b fb2 en vdd vss sg13g2_nand2_2
-xp2b phi2 phi2_b vdd vss sg13g2_inv_4
+* Strobe after the adder has redistributed
+xrs phi2 ns vss rppd w=0.5u l=133u b=0 ; 68 kohm, with 96 fF about 6 ns after phi2 at tt
+xcs ns vss cap_cmim w=8u l=8u
+xts b_b ns sd_b vdd vss ankora_clkgen_ramp
+xs1 strobe clk sd_b vdd vss sg13g2_nor2_2
 
-* Strobe and delayed phi2 from slow RC ramps on phi2
-xrs phi2 ds vss rhigh w=0.5u l=14u b=0 ; 41 kohm, with 250 fF puts strobe 9 ns after phi2
-xcs ds vss cap_cmim w=13u l=13u
-xs1 strobe_b phi2 ds vdd vss sg13g2_nand2_1
-xs2 strobe strobe_b vdd vss sg13g2_inv_2
+* Capture once the comparators have decided
+xrc strobe nc vss rppd w=0.5u l=60u b=0 ; 31 kohm, with 96 fF about 4 ns after strobe at ss
+xcc nc vss cap_cmim w=8u l=8u
+xtc b_b nc cd_b vdd vss ankora_clkgen_ramp
+xc1 capture clk cd_b vdd vss sg13g2_nor2_2
 
-* Capture edge for the control logic
-xc1 capture_b strobe vdd vss sg13g2_inv_1
-xc2 capture capture_b vdd vss sg13g2_inv_1
-
-xrr phi2 dr vss rhigh w=0.5u l=27u b=0 ; 80 kohm, with 350 fF puts phi2d 25 ns after phi2
-xcr dr vss cap_cmim w=15.3u l=15.3u
-xr1 phi2d_b phi2 dr vdd vss sg13g2_nand2_2
-xr2 phi2d phi2d_b vdd vss sg13g2_inv_4
+* phi2d leaves the select logic at least 10 ns
+* Split the delay into two short ramps to keep the time steps short ahead of the DAC edge.
+xrr1 capture nr1 vss rppd w=0.5u l=75u b=0 ; 39 kohm, with 216 fF half of the select time
+xcr1 nr1 vss cap_cmim w=12u l=12u
+xtr1 b_b nr1 rd1_b vdd vss ankora_clkgen_ramp
+xr1 rd1 rd1_b vdd vss sg13g2_inv_1
+xrr2 rd1 nr2 vss rppd w=0.5u l=75u b=0 ; second half
+xcr2 nr2 vss cap_cmim w=12u l=12u
+xtr2 b_b nr2 rd_b vdd vss ankora_clkgen_ramp
+xr2 phi2d clk rd_b vdd vss sg13g2_nor2_2
+xr3 phi2d_b phi2d vdd vss sg13g2_inv_1
 
 .ends ankora_clkgen
