@@ -2,7 +2,7 @@ Ankora clock generator edges with the loads it drives
 
 .include ankora_options.spice
 
-.param fs=1.048576e6 period={1/fs} cycles=20 ramp=1u
+.param fs=1.048576e6 period={1/fs} cycles=20 ramp=0.5u
 .param t_sleep={(cycles + 0.25)*period} tstop={(cycles + 1.5)*period}
 
 * Supply ramp, references and common mode through the pin impedances
@@ -22,8 +22,8 @@ rinp inp_source inp 1k
 vinn inn_source 0 0.6
 rinn inn_source inn 1k
 
-* Audio clock with 1 ns edges through 50 Ohm, starting in phi1
-vclk clk_source 0 pulse({vdd} 0 {0.5*period} 1n 1n {0.5*period - 1n} {period})
+* Audio clock with 1 ns edges through 50 Ohm, held low until the supply is up
+vclk clk_source 0 pulse(0 {vdd} {period} 1n 1n {0.5*period - 1n} {period})
 rclk clk_source clk 50
 
 * EN rises with the supply and falls in phi1 of the last cycle
@@ -188,7 +188,7 @@ end
 rusage all > clkgen_rusage.txt
 let timepoints = -1
 let cpu = -1
-shell sed -n -e 1i*rusage -e 1i.control -e /^Transient.analysis.time/a.endc -e /^Transient.analysis.time/s/time/cpu/ -e s/^Transient.analysis/let/p -e s/^Accepted/let/p clkgen_rusage.txt | tee clkgen_rusage.cmd | tail -n0
+shell sed -n -e 1i*rusage -e 1i.control -e /^Transient.analysis.time/a.endc -e /^Transient.analysis.time/s/time/cpu/ -e s/^Transient.analysis/let/p -e s/^Accepted/let/p clkgen_rusage.txt | tee clkgen_rusage.cmd | sort -o /dev/null
 source clkgen_rusage.cmd
 if timepoints < 0
   echo "clkgen_edges: no accepted time points in the simulator report"

@@ -49,14 +49,9 @@ xtc b_b nc cd_b vdd vss ankora_clkgen_ramp
 xc1 capture clk cd_b vdd vss sg13g2_nor2_2
 
 * phi2d leaves the select logic at least 10 ns
-* Split the delay into two short ramps to keep the time steps short ahead of the DAC edge.
-xrr1 capture nr1 vss rppd w=0.5u l=75u b=0 ; 39 kohm, with 216 fF half of the select time
-xcr1 nr1 vss cap_cmim w=12u l=12u
-xtr1 b_b nr1 rd1_b vdd vss ankora_clkgen_ramp
-xr1 rd1 rd1_b vdd vss sg13g2_inv_1
-xrr2 rd1 nr2 vss rppd w=0.5u l=75u b=0 ; second half
-xcr2 nr2 vss cap_cmim w=12u l=12u
-xtr2 b_b nr2 rd_b vdd vss ankora_clkgen_ramp
+xrr capture nr vss rppd w=0.5u l=151u b=0 ; 78 kohm, with 216 fF about 14 ns after capture at tt
+xcr nr vss cap_cmim w=12u l=12u
+xtr b_b nr rd_b vdd vss ankora_clkgen_ramp
 xr2 phi2d clk rd_b vdd vss sg13g2_nor2_2
 xr3 phi2d_b phi2d vdd vss sg13g2_inv_1
 
