@@ -1,6 +1,6 @@
 * Ankora flash quantizer
 
-.subckt ankora_flash_comparator inp inn refa refb strobe_b strobe_d comp vdd vss
+.subckt ankora_flash_comparator inp inn refa refb strobe_b comp vdd vss
 
 * Input devices with sources fixed at vdd, clocked at their drains
 XM1 dp inp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; offset
@@ -56,14 +56,6 @@ XMB2N sb2 sb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMB3P strobe_b sb2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 15 tails and 60 resets
 XMB3N strobe_b sb2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 15 tails and 60 resets
 
-* Delayed strobe for the latch foot
-XMD1P sd1 strobe_b vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow stage for delay
-XMD1N sd1 strobe_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow stage for delay
-XMD2P sd2 sd1 vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow stage for delay
-XMD2N sd2 sd1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow stage for delay
-XMD3P strobe_d sd2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 15 latch feet
-XMD3N strobe_d sd2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 15 latch feet
-
 * Ladder power-down switches
 XMPD ltop pd refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; few hundred ohms against the ladder
 XMNDI pd_b pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -112,20 +104,20 @@ XCD13 lad13 vss cap_cmim w=9.4u l=9.4u
 XCD14 lad14 vss cap_cmim w=9.4u l=9.4u
 
 * Comparators
-XC0 inp inn lad14 lad0 strobe_b strobe_d comp0 vdd vss ankora_flash_comparator
-XC1 inp inn lad13 lad1 strobe_b strobe_d comp1 vdd vss ankora_flash_comparator
-XC2 inp inn lad12 lad2 strobe_b strobe_d comp2 vdd vss ankora_flash_comparator
-XC3 inp inn lad11 lad3 strobe_b strobe_d comp3 vdd vss ankora_flash_comparator
-XC4 inp inn lad10 lad4 strobe_b strobe_d comp4 vdd vss ankora_flash_comparator
-XC5 inp inn lad9 lad5 strobe_b strobe_d comp5 vdd vss ankora_flash_comparator
-XC6 inp inn lad8 lad6 strobe_b strobe_d comp6 vdd vss ankora_flash_comparator
-XC7 inp inn lad7 lad7 strobe_b strobe_d comp7 vdd vss ankora_flash_comparator
-XC8 inp inn lad6 lad8 strobe_b strobe_d comp8 vdd vss ankora_flash_comparator
-XC9 inp inn lad5 lad9 strobe_b strobe_d comp9 vdd vss ankora_flash_comparator
-XC10 inp inn lad4 lad10 strobe_b strobe_d comp10 vdd vss ankora_flash_comparator
-XC11 inp inn lad3 lad11 strobe_b strobe_d comp11 vdd vss ankora_flash_comparator
-XC12 inp inn lad2 lad12 strobe_b strobe_d comp12 vdd vss ankora_flash_comparator
-XC13 inp inn lad1 lad13 strobe_b strobe_d comp13 vdd vss ankora_flash_comparator
-XC14 inp inn lad0 lad14 strobe_b strobe_d comp14 vdd vss ankora_flash_comparator
+XC0 inp inn lad14 lad0 strobe_b comp0 vdd vss ankora_flash_comparator
+XC1 inp inn lad13 lad1 strobe_b comp1 vdd vss ankora_flash_comparator
+XC2 inp inn lad12 lad2 strobe_b comp2 vdd vss ankora_flash_comparator
+XC3 inp inn lad11 lad3 strobe_b comp3 vdd vss ankora_flash_comparator
+XC4 inp inn lad10 lad4 strobe_b comp4 vdd vss ankora_flash_comparator
+XC5 inp inn lad9 lad5 strobe_b comp5 vdd vss ankora_flash_comparator
+XC6 inp inn lad8 lad6 strobe_b comp6 vdd vss ankora_flash_comparator
+XC7 inp inn lad7 lad7 strobe_b comp7 vdd vss ankora_flash_comparator
+XC8 inp inn lad6 lad8 strobe_b comp8 vdd vss ankora_flash_comparator
+XC9 inp inn lad5 lad9 strobe_b comp9 vdd vss ankora_flash_comparator
+XC10 inp inn lad4 lad10 strobe_b comp10 vdd vss ankora_flash_comparator
+XC11 inp inn lad3 lad11 strobe_b comp11 vdd vss ankora_flash_comparator
+XC12 inp inn lad2 lad12 strobe_b comp12 vdd vss ankora_flash_comparator
+XC13 inp inn lad1 lad13 strobe_b comp13 vdd vss ankora_flash_comparator
+XC14 inp inn lad0 lad14 strobe_b comp14 vdd vss ankora_flash_comparator
 
 .ends ankora_flash

@@ -52,3 +52,28 @@ Logic output ripple
 -------------------
 
 With equal XSPICE gate delays every output of the control logic settled at its own logic depth and glitched on the way, and each change of a bridge output is a simulator breakpoint. The netlist writer now pads every shorter path to its gate's depth with inertial delays, so that all outputs switch once and together on each edge. In a 40-cycle run of the logic alone this cut the output switching instants from 18.4 to 1.6 per cycle and the time points from 17,828 to 6,464.
+
+Time points while asleep
+------------------------
+
+The first whole macro took about 217 time points per microsecond while EN was low and the clock ran (20 us at tt, Gear, trtol=1), against 14 with the clock stopped. Only the output gates of the first clock generator saw EN, so its cross-coupled RC delay pair kept ramping on every clock edge in sleep. In the rebuilt clock generator EN low holds every phase stage, and only the control logic's clock buffer keeps running.
+
+Clock generator delays
+----------------------
+
+The plan asks for inverter-chain delays. Four long-channel inverter stages (0.3/2 um PMOS, 0.15/2 um NMOS) give 5.4 ns at tt and 4.2 to 8.4 ns over the corners, but add about 100 time points per edge at Gear and trtol=1, against about 63 for an RC ramp into one kit inverter, and the whole macro already spends most of its time points on edges. A first rebuild used RC ramps into Schmitt stages; the positive feedback of each Schmitt stage snapped inside the long time steps that the smooth ramp allows, and the whole-macro runs then aborted. Each delay is now an RC ramp received by a small kit inverter (sg13g2_inv_1) and emptied at once by an NMOS on the opposite clock edge. The slow edge therefore reaches only that one small inverter, and the large phase and strobe buffers see clean edges. This departs from the plan's inverter chains and stays open until a chain of equal cost is found.
+
+Flash delayed strobe
+--------------------
+
+The first-cut flash still carried a delayed copy of its strobe, made by two long-channel inverters into a 4 um buffer, although no comparator device used it. Its slow edge through that buffer fell 25 to 34 ns after CLK, and the whole-macro runs at tt and in EMG mode and clkgen_edges at ss, 1.08 V, 70 C stopped with "timestep too small" (node vdd) exactly there. The chain is removed, and clkgen_edges then met every row at ss, 1.08 V, 70 C. The audio whole-macro run at tt still stops, now at 13.15 us during the wake, near the edge where the bias generator's ready ramp crosses its Schmitt stage. That fault is not found yet.
+
+Rebuilt comparator at the fast corner
+-------------------------------------
+
+A first rebuild of the comparator (22 devices, no SR latch, no capacitors on the latch's source nodes) stopped the whole-macro run at ff, 1.32 V, 0 C with "timestep too small" at the first CLK rising edge after EN, where the comparators are reset. The first-cut comparator with the rebuilt clock generator, logic and DAC ran the same deck for 18 us without a stop. The first-cut comparator therefore stays in the macro. Its SR latch holds the decision until the next strobe, which the capture flip-flops in the control logic also accept. The rebuild and its bench flash_decide are not finished.
+
+Simulation cost of the whole macro
+----------------------------------
+
+With the rebuilt clock generator, logic and DAC, a 30 us run of the whole macro at tt costs about 420 time points per audio cycle at 5.5 Newton iterations each and 10.8 ms per iteration, about 25 s of CPU per cycle. Between edges the run steps at about 3 points per 100 ns, so the idle fault is gone. Almost every time point falls in the first 10 ns after CLK rises (about 145) and in the 35 ns after CLK falls (about 255), where the phases, the strobe, the capture, phi2d and the comparators' regeneration each start a burst of small steps. A single fast kit inverter edge already costs about 60 time points at Gear and trtol=1. The budget of 6 s per cycle therefore needs fewer devices per Newton iteration and fewer separate edge bursts per cycle, not only clean edges.

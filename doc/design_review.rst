@@ -115,5 +115,5 @@ The plan was reviewed before design work by reading and hand calculation. Each f
    * - R18
      - With Gear and trtol=1 the first whole macro still stopped with "timestep too small" at a strobe. The clock generator and the flash together on the bench's 1 Ohm supply stopped at the fourteenth strobe, while each ran alone. The strobe was the AND of phi2 and an RC-delayed copy, so its slow edge held the flash's large strobe buffer in its linear region while that current through the supply moved the thresholds that shape the edge. The ramps also cost the clock generator 322 time points per cycle.
      - high
-     - Every phase, strobe and capture edge comes from inverter-chain delays with clean edges, no RC ramp drives a logic input (the bias generator's ready output goes through a Schmitt trigger), every clock generator stage is gated by EN, and the flash carries the macro's VDD decoupling, sized from its charge per strobe.
+     - The plan asks for inverter-chain delays, no RC ramp into a logic input and VDD decoupling in the flash. The clock generator now takes each delay from an RC ramp received by a small kit inverter and emptied at once on the opposite clock edge, so the large buffers see only clean edges, and EN low holds every phase. This departs from the plan's inverter chains (see the design notes on the clock generator), and the flash's decoupling is not added yet. The bias generator's ready output goes through a Schmitt stage.
      - clkgen_edges prints its edge times and time points per cycle at every corner (rows clkgen_nonoverlap, clkgen_capture, clkgen_select, clkgen_phi2d and clkgen_window); every whole-macro bench gives a figure at every corner.

@@ -15,18 +15,23 @@ import ctrl_netlist  # noqa: E402
 SCRIPT = ROOT / "tools" / "ctrl_netlist.py"
 
 
+def design_ports(q_bits):
+    """Ports shared by both test designs; copy carries the same net as y."""
+    return {
+        "a": {"direction": "input", "bits": [2]},
+        "b": {"direction": "input", "bits": [3]},
+        "clk": {"direction": "input", "bits": [4]},
+        "rst_n": {"direction": "input", "bits": [5]},
+        "y": {"direction": "output", "bits": [6]},
+        "q": {"direction": "output", "bits": q_bits},
+        "copy": {"direction": "output", "bits": [6]},
+    }
+
+
 def generic_design():
     """y = ~(a & b), q0 = y ^ a registered without reset, q1 = y with reset, copy = y."""
     return {"modules": {"top": {
-        "ports": {
-            "a": {"direction": "input", "bits": [2]},
-            "b": {"direction": "input", "bits": [3]},
-            "clk": {"direction": "input", "bits": [4]},
-            "rst_n": {"direction": "input", "bits": [5]},
-            "y": {"direction": "output", "bits": [6]},
-            "q": {"direction": "output", "bits": [7, 8]},
-            "copy": {"direction": "output", "bits": [6]},
-        },
+        "ports": design_ports([7, 8]),
         "cells": {
             "g1": {"type": "$_AND_", "connections": {"A": [2], "B": [3], "Y": [10]}},
             "g2": {"type": "$_NOT_", "connections": {"A": [10], "Y": [6]}},
@@ -40,15 +45,7 @@ def generic_design():
 def kit_design():
     """The same logic on kit cells: y = nand(a, b), q0 registered with reset, copy = y."""
     return {"modules": {"top": {
-        "ports": {
-            "a": {"direction": "input", "bits": [2]},
-            "b": {"direction": "input", "bits": [3]},
-            "clk": {"direction": "input", "bits": [4]},
-            "rst_n": {"direction": "input", "bits": [5]},
-            "y": {"direction": "output", "bits": [6]},
-            "q": {"direction": "output", "bits": [7]},
-            "copy": {"direction": "output", "bits": [6]},
-        },
+        "ports": design_ports([7]),
         "cells": {
             "c1": {"type": "sg13g2_nand2_1", "connections": {"A": [2], "B": [3], "Y": [6]}},
             "c2": {"type": "sg13g2_dfrbpq_1",

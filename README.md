@@ -10,10 +10,21 @@ The first integrator uses a programmable gain-enhanced current-mirror OTA. Its P
 INP/INN --+-+-> [DAC 15 x Cu] -> [INT1: OTA1, Ci1] -v1-> [INT2: OTA2] -v2-> [ADDER] -> [FLASH x15] -> COMP[14:0]
                ^                                  \___________________/^                            |
                |                                    v1 ----------------+                            v
-               +---- UP/DOWN[14:0] <---------------- [CTRL: DWA, wake, mode] <-------------------------+
+               +---- SEL[14:0] <------------------- [CTRL: capture, DWA, wake, mode] <----------------+
                                                          |          -> DOUT[3:0]
-CLK -> [CLKGEN: phi1, phi1e, phi2, phi2d, strobe]   EN, MODE -> [CTRL]   [BIAS: start-up, power-down, ready]
+CLK -> [CLKGEN: phi1, phi1e, phi2, phi2d, strobe, capture]   EN, MODE -> [CTRL]   [BIAS: start-up, power-down, ready]
 ```
+
+After CLK falls, the clock generator opens the sampling switches, starts phi2, fires the comparators once the adder has redistributed its charge, and then raises capture, on which the control logic stores the fifteen decisions in flip-flops. SEL follows combinationally from the stored code and the DWA pointer, which moves on CLK rising, and the DAC's own kit-cell drivers gate SEL with phi2d, so all sixty reference switches move together. Every delay in the clock generator is an RC ramp received by a small kit inverter and emptied at once on the opposite clock edge, so no large buffer sees a slow edge. EN low holds every phase, the strobe, capture and phi2d low, and only the logic's clock buffer keeps running.
+
+| Interval after CLK falls, audio | Budget | tt, 1.2 V, 27 C (schematic, clkgen_edges) |
+|---|---|---|
+| Non-overlap, phi1 to phi2 and back | at least 3 ns | 4.45 ns |
+| Strobe | | 10.84 ns |
+| Capture of the decisions | at most 20 ns | 13.66 ns |
+| Capture to phi2d, for the DWA select | at least 10 ns | 14.04 ns |
+| phi2d rising | at most 40 ns | 27.7 ns |
+| Integration window, phi2d to phi2 falling | at least 420 ns | 449.46 ns |
 
 ## Pins
 
@@ -30,27 +41,43 @@ CLK -> [CLKGEN: phi1, phi1e, phi2, phi2d, strobe]   EN, MODE -> [CTRL]   [BIAS: 
 
 ## Results
 
-The figures below come from `signoff sim signoff/ankora.toml BENCH --corner tt_1v20_27c`, run on the schematics (no block is drawn yet) during the first build of the macro. Transistor figures carry no device noise, since ngspice's devices are silent in transient. The noise figures are estimates from `.noise`. The full `signoff run` of CI covers all four corners, and its open items are listed in `signoff/pending`.
+Every figure below is a schematic figure (no block is drawn yet) from `signoff sim signoff/ankora.toml BENCH --corner CORNER`. The rows marked first build were run on blocks that this landing leaves unchanged. Transistor figures carry no device noise, since ngspice's devices are silent in transient, and the noise figures are estimates from `.noise`. The full `signoff run` of CI covers all four corners, and its open items are listed in `signoff/pending`.
 
-| Row | Limit | Figure at tt, 1.2 V, 27 C | Source |
+| Row | Limit | Figure at tt, 1.2 V, 27 C | Run |
 |---|---|---|---|
-| First-OTA phase margin, audio / EMG | at least 60 deg | 72.4 / 87.2 deg | schematic, ota1_ac |
-| First-OTA common-mode phase margin, audio / EMG | at least 45 deg | 90.2 / 91.3 deg | schematic, ota1_ac |
-| Second-OTA phase margin | at least 60 deg | 79.1 deg | schematic, ota2_ac |
-| Second-OTA common-mode phase margin | at least 45 deg | 88.1 deg | schematic, ota2_ac |
-| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.063 % (0.066 % at ss, 1.08 V, 70 C and 0.044 % at ff, 1.32 V, 0 C; the ss, 1.08 V, 0 C run stops with a convergence error) | schematic, int1_settle |
-| Power-down current, clock stopped | at most 200 nA | 58.9 nA | schematic, sleep |
-| Adder attenuation with the flash as load | 0.123 to 0.151 | 0.137 (0.129 to 0.149 over the four corners) | schematic, adder_alpha |
-| OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 8.8e-10 V^2 (estimate) | schematic, ota1_noise |
-| OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 5.2e-10 V^2 (estimate) | schematic, ota1_noise |
+| First-OTA phase margin, audio / EMG | at least 60 deg | 72.4 / 87.2 deg | ota1_ac, first build |
+| First-OTA common-mode phase margin, audio / EMG | at least 45 deg | 90.2 / 91.3 deg | ota1_ac, first build |
+| Second-OTA phase margin | at least 60 deg | 79.1 deg | ota2_ac, first build |
+| Second-OTA common-mode phase margin | at least 45 deg | 88.1 deg | ota2_ac, first build |
+| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.081 % (0.126 % at ss, 1.08 V, 0 C, 0.124 % at ss, 1.08 V, 70 C and 0.175 % at ff, 1.32 V, 0 C) | int1_settle with the kit-cell DAC drivers |
+| Clock generator edges | see the timing table | met at all four corners | clkgen_edges |
+| Power-down current, clock stopped | at most 200 nA | 58.8 nA | sleep, with the rebuilt clock generator, logic and DAC |
+| Adder attenuation with the flash as load | 0.123 to 0.151 | 0.137 (0.129 to 0.149 over the four corners) | adder_alpha, first build |
+| OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 8.8e-10 V^2 (estimate) | ota1_noise, first build |
+| OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 5.2e-10 V^2 (estimate) | ota1_noise, first build |
+| Comparator decision, 0.05 LSB | at most 3 ns, no wrong decision | not measured, flash_decide is not in the project yet | flash_decide |
 | Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | tran_audio, tran_emg |
 | Total power, audio | at most 80 uW | not measured | power |
 | Wake-up and start-up | at most 50 us | not measured | wake, bias_start |
 | Model SNDR and model agreement | 70 dB, 78 dB, 10 % | the model is not built | model |
 
-The whole-modulator transient costs about 40 s of CPU per audio clock cycle (Gear integration, reltol 1e-4, tt, measured over the first 18 us on this project's 8-core build machine), so one 512-cycle record takes about 6 hours. With default tolerances it stops with "timestep too small" at a flash strobe within the first microseconds. The transient rows stay open until both are solved (see doc/design_notes.rst). The EMG transient's CPU per cycle is not measured yet, because every EMG run stopped before it reached a steady state.
+The clock generator's edges over the corners (clkgen_edges, with the real loads on the bench's 1 Ohm supply) are:
 
-A whole `.ci/run` on a clean clone took 40 minutes of wall time on 8 cores (189 minutes of CPU), most of it in the 15-minute caps of the whole-macro benches and the 30-minute cap of flash_dc.
+| Figure | Budget | tt, 1.2 V, 27 C | ss, 1.08 V, 0 C | ss, 1.08 V, 70 C | ff, 1.32 V, 0 C |
+|---|---|---|---|---|---|
+| nonoverlap_ns | at least 3 | 4.45 | 6.02 | 5.83 | 3.46 |
+| capture_ns | at most 20 | 13.66 | 18.3 | 17.76 | 10.66 |
+| select_ns | at least 10 | 14.04 | 17.86 | 17.68 | 11.12 |
+| phi2d_ns | at most 40 | 27.7 | 36.16 | 35.44 | 21.78 |
+| window_ns | at least 420 | 449.46 | 441.11 | 441.82 | 455.3 |
+
+The ss, 1.08 V, 70 C figures come from the run after the flash's unused delayed-strobe chain was removed; the other three corners were run just before, with that chain still in place.
+
+### Simulation cost
+
+The whole-macro benches run at Gear integration with trtol=1 and KLU (benches/ankora_options.spice), because a looser truncation tolerance lets the integrator damp a latch's regeneration. The macro as landed costs about 25 s of CPU per audio clock cycle (783 s for a 30 us audio run at ss, 1.08 V, 0 C) and about 26 s per EMG clock cycle (201.5 s for a 30 us EMG run at tt, 422 time points per cycle once it runs), against budgets of 6 s and 8 s. Both figures are read from ngspice's `rusage all` on 30 us runs of the schematic, outside CI. Between edges the run steps at about 3 points per 100 ns, and nearly every time point falls in the bursts that follow the clock edges (see doc/design_notes.rst). The audio run at tt stops with "timestep too small" at 13.15 us, during the wake near the bias generator's ready edge, and that fault is still to be found. At this cost a 256-cycle audio record needs about 2 hours and a 512-cycle EMG record about 4 hours, so the whole-macro benches are capped at 10 minutes in CI and their rows stay open.
+
+A record of 256 (audio) or 512 (EMG) cycles holds only four in-band bins, so its SNDR reading of an ideal loop spreads from about 7 dB below to 6 dB above the long-record value. The transistor rows show that the loop works, and the datasheet's SNDR will come from the model's long records.
 
 ## Using the project
 
@@ -59,6 +86,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Yosys wit
 Run the main job, the typical audio transient, which prints its SNDR:
 
     make audio
+
+At the present simulation cost this run stops at its 10-minute cap before the record is complete and prints no SNDR (see Simulation cost).
 
 Run the tests: the measurement tests, then `signoff run` on every configuration in `signoff/`, then the list of open items:
 
