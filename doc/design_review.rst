@@ -81,12 +81,12 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - One first-cut comparator given 1 mV, strobed from a source with a 10 ns maximum step at the truncation tolerance of 7 that the whole-macro benches set, held both latch outputs near 0.46 V for 390 ns under Gear and decided at random under trapezoidal integration. At trtol=1 it decided within nanoseconds, so every flash decision in the first whole-macro runs was numerically meaningless.
      - high
      - The comparator must reach a full-rail decision within 3 ns of the strobe at ss, 1.08 V, 0 C for 0.05 LSB. Every bench in which a latch decides includes one set of options (Gear, trtol=1, KLU), and a decision counts only where it also holds at a tenfold tighter tolerance and a tenth of the maximum step.
-     - flash_decide at every corner, at the bench options and at the tighter ones (rows flash_wrong_decisions and flash_decide_time).
+     - flash_decide at every corner, at the bench options and at the tighter ones (rows flash_wrong_decisions and flash_decide_time). The bench and the rebuilt comparator are not in the project yet, so both rows are open.
    * - R12
      - At the first strobe the floating adder output fell 65 mV in common mode and ladder tap lad7 fell 32 mV, against an LSB of about 11 mV at the comparators.
      - medium
      - The threshold error at the moment of decision, kickback included, counts in the 0.25 LSB budget and is measured with the real comparators strobed.
-     - flash_decide prints kickback_mv; flash_dc strobes the real comparators over a slow ramp (row flash_trip_error) at every corner. The mismatch samples that feed the model are not run yet.
+     - flash_dc strobes the real comparators over a slow ramp (row flash_trip_error) at every corner, but does not finish within its CI cap yet. flash_decide, which will print kickback_mv, is not in the project yet, and the mismatch samples that feed the model are not run yet.
    * - R13
      - Registering SEL on a CLK edge feeds the previous cycle's code back, the loop polynomial gains poles of magnitude 1.52 and the quantizer overloads within about five cycles. The default XSPICE gate delay of 1 ns would also stretch the COMP to SEL path past phi2d.
      - high
