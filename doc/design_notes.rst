@@ -66,7 +66,7 @@ The plan asks for inverter-chain delays. Four long-channel inverter stages (0.3/
 Flash delayed strobe
 --------------------
 
-The first-cut flash still carried a delayed copy of its strobe, made by two long-channel inverters into a 4 um buffer, although no comparator device used it. Its slow edge through that buffer fell 25 to 34 ns after CLK, and the whole-macro runs at tt and in EMG mode and clkgen_edges at ss, 1.08 V, 70 C stopped with "timestep too small" (node vdd) exactly there. The chain is removed, and clkgen_edges then met every row at ss, 1.08 V, 70 C. The audio whole-macro run at tt still stops, now at 13.15 us during the wake, near the edge where the bias generator's ready ramp crosses its Schmitt stage. That fault is not found yet.
+The first-cut flash still carried a delayed copy of its strobe, made by two long-channel inverters into a 4 um buffer, although no comparator device used it. Its slow edge through that buffer fell 25 to 34 ns after CLK, and the whole-macro runs at tt and in EMG mode and clkgen_edges at ss, 1.08 V, 70 C stopped with "timestep too small" (node vdd) exactly there. The chain is removed, and clkgen_edges then met every row at ss, 1.08 V, 70 C. The audio whole-macro run at tt still stops, now at 13.15 us, 11.15 us after EN rises. The bias generator's ready output rises 11.1 us after EN at tt, from a slow ramp through a Schmitt stage, and a Schmitt stage on a slow ramp is the same case that aborted the clock generator's first rebuild, so the ready stage is the first suspect. That fault is not found yet.
 
 Rebuilt comparator at the fast corner
 -------------------------------------
@@ -77,3 +77,8 @@ Simulation cost of the whole macro
 ----------------------------------
 
 A 30 us run at tt of the whole macro with the rebuilt clock generator, logic and DAC, and with the comparator rebuild that was not landed, cost about 420 time points per audio cycle at 5.5 Newton iterations each and 10.8 ms per iteration, about 25 s of CPU per cycle. The landed macro costs about the same per cycle (README, Simulation cost). Between edges the run steps at about 3 points per 100 ns, so the idle fault is gone. Almost every time point falls in the first 10 ns after CLK rises (about 145) and in the 35 ns after CLK falls (about 255), where the phases, the strobe, the capture, phi2d and the comparators' regeneration each start a burst of small steps. A single fast kit inverter edge already costs about 60 time points at Gear and trtol=1. The budget of 6 s per cycle therefore needs fewer devices per Newton iteration and fewer separate edge bursts per cycle, not only clean edges.
+
+Intermittent stops at node vdd
+------------------------------
+
+clkgen_edges, with the real blocks as loads on the bench's 1 Ohm supply, stops with "timestep too small" at node vdd in some runs and not in others. In separate runs it met every row at all four corners, while in the last CI run it stopped at tt (16.7 us) and at ss, 1.08 V, 0 C and met every row at the other two corners. By hand, 10 of 14 runs with the supply resistance between 0.95 and 1.1 Ohm stopped, at the phi2d edge, at the strobe or during power-up, with singular-matrix messages at a DAC bottom plate or a bias resistor node. Ideal capacitors in place of cap_cmim and ideal resistors in place of rppd and rhigh did not cure it, and neither did a slower phi2d edge. The power bench, with the logic as kit cells, stopped the same way 0.4 us after EN. The cause is not found, and these rows stay open.

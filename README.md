@@ -50,7 +50,7 @@ Every figure below is a schematic figure (no block is drawn yet) from `signoff s
 | Second-OTA phase margin | at least 60 deg | 79.1 deg | ota2_ac, first build |
 | Second-OTA common-mode phase margin | at least 45 deg | 88.1 deg | ota2_ac, first build |
 | First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.081 % (0.126 % at ss, 1.08 V, 0 C, 0.124 % at ss, 1.08 V, 70 C and 0.175 % at ff, 1.32 V, 0 C) | int1_settle with the kit-cell DAC drivers |
-| Clock generator edges | see the timing table | met at all four corners | clkgen_edges |
+| Clock generator edges | see the timing table | met at every corner in separate runs; in the last CI run the bench stopped with "timestep too small" at tt and at ss, 1.08 V, 0 C | clkgen_edges |
 | Power-down current, clock stopped | at most 200 nA | 58.8 nA | sleep, with the rebuilt clock generator, logic and DAC |
 | Adder attenuation with the flash as load | 0.123 to 0.151 | 0.137 (0.129 to 0.149 over the four corners) | adder_alpha, first build |
 | OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 8.8e-10 V^2 (estimate) | ota1_noise, first build |
@@ -71,7 +71,7 @@ The clock generator's edges over the corners (clkgen_edges, with the real loads 
 | phi2d_ns | at most 40 | 27.7 | 36.16 | 35.44 | 21.78 |
 | window_ns | at least 420 | 449.46 | 441.11 | 441.82 | 455.3 |
 
-The ss, 1.08 V, 70 C figures come from the run after the flash's unused delayed-strobe chain was removed; the other three corners were run just before, with that chain still in place.
+The ss, 1.08 V, 70 C figures come from the run after the flash's unused delayed-strobe chain was removed; the other three corners were run just before, with that chain still in place. With the chain removed, the CI run met every row at ss, 1.08 V, 70 C and ff, 1.32 V, 0 C, but stopped with "timestep too small" at node vdd at tt and at ss, 1.08 V, 0 C. Which corners stop moves with small changes of the loads or of the supply resistance, and the cause is still to be found (doc/design_notes.rst).
 
 ### Simulation cost
 
