@@ -77,6 +77,8 @@ The ss, 1.08 V, 70 C figures come from the run after the flash's unused delayed-
 
 The whole-macro benches run at Gear integration with trtol=1 and KLU (benches/ankora_options.spice), because a looser truncation tolerance lets the integrator damp a latch's regeneration. The macro as landed costs about 25 s of CPU per audio clock cycle (783 s for a 30 us audio run at ss, 1.08 V, 0 C) and about 26 s per EMG clock cycle (201.5 s for a 30 us EMG run at tt, 422 time points per cycle once it runs), against budgets of 6 s and 8 s. Both figures are read from ngspice's `rusage all` on 30 us runs of the schematic, outside CI. Between edges the run steps at about 3 points per 100 ns, and nearly every time point falls in the bursts that follow the clock edges (see doc/design_notes.rst). The audio run at tt stops with "timestep too small" at 13.15 us, during the wake near the bias generator's ready edge, and that fault is still to be found. At this cost a 256-cycle audio record needs about 2 hours and a 512-cycle EMG record about 4 hours, so the whole-macro benches are capped at 10 minutes in CI and their rows stay open.
 
+A whole `.ci/run` on a clean clone, with an empty HOME, took 39 minutes of wall time on 8 cores (2,359 s, ending in SIGNOFF OPEN), most of it in the 10-minute caps of the whole-macro benches and the 15-minute cap of flash_dc. The specification aims at 30 minutes.
+
 A record of 256 (audio) or 512 (EMG) cycles holds only four in-band bins, so its SNDR reading of an ideal loop spreads from about 7 dB below to 6 dB above the long-record value. The transistor rows show that the loop works, and the datasheet's SNDR will come from the model's long records.
 
 ## Using the project
