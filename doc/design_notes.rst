@@ -71,7 +71,7 @@ The first-cut flash still carried a delayed copy of its strobe, made by two long
 Rebuilt comparator at the fast corner
 -------------------------------------
 
-A first rebuild of the comparator (22 devices, no SR latch, no capacitors on the latch's source nodes) stopped the whole-macro run at ff, 1.32 V, 0 C with "timestep too small" at the first CLK rising edge after EN, where the comparators are reset. The first-cut comparator with the rebuilt clock generator, logic and DAC ran the same deck for 18 us without a stop. The first-cut comparator therefore stays in the macro. Its SR latch holds the decision until the next strobe, which the capture flip-flops in the control logic also accept. The rebuild and its bench flash_decide are not finished.
+A first rebuild of the comparator (22 devices, no SR latch, no capacitors on the latch's source nodes) stopped the whole-macro run at ff, 1.32 V, 0 C with "timestep too small" at the first CLK rising edge after EN, where the comparators are reset. The first-cut comparator with the rebuilt clock generator, logic and DAC ran the same deck for 18 us without a stop. The first-cut comparator therefore stays in the macro. Its SR latch holds the decision until the next strobe, which the capture flip-flops in the control logic also accept. The rebuild and its bench flash_decide are not finished. A later rebuild (a 22-device double-tail comparator with the same differential-difference input, 50 pF of VDD decoupling through 10 Ohm) was run outside the project but not landed, and it showed three things the next rebuild must meet. The comparator gates are about a quarter of the adder output's capacitance, and their capacitance falls about 20 % at ss, 1.08 V while the MIM capacitors rise 10 %, so alpha moves -6 to +10 % about tt and the outer trip points miss by 0.54 to 0.96 LSB at ss and ff, a quantizer gain error that a fixed ladder cannot track. Kickback shifted comparator 14's threshold about 0.1 LSB, so a +0.05 LSB overdrive read wrong at tt and ff at both tolerances. The first-cut ladder is scaled for an alpha of 0.143, not the 0.137 that adder_alpha's row text names.
 
 Simulation cost of the whole macro
 ----------------------------------
