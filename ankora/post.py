@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from ankora import measure
+from ankora import decide, measure
 
 OSR = {"audio": 32, "emg": 64}
 HOLD_BEFORE = 2e-9
@@ -191,6 +191,23 @@ def run_settle(table, args):
     return [("error_pct", max(errors))]
 
 
+def run_decide(tables, args):
+    cases = [decide.parse_case(text) for text in args.case]
+    settings = []
+    for table in tables:
+        columns = {"time": table.column("time")}
+        for name in ("strobe", "capture", "vdd", "yp", "yn"):
+            columns[name] = table.column(name)
+        for index in sorted({index for case in cases for index in (case[0], 14 - case[0])} | {0, 7, 14}):
+            columns[f"lad{index}"] = table.column(f"xflash.lad{index}")
+        for index in sorted({case[0] for case in cases}):
+            columns[f"c{index}"] = table.column(f"c{index}")
+            columns[f"spare{index}"] = table.column(f"xflash.xc{index}.spare")
+        progress(f"decide: {table.path}")
+        settings.append(decide.measure_setting(columns, cases, skip=args.skip_strobes, report=progress))
+    return list(decide.summarise(settings).items())
+
+
 def parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--data", required=True, help="ngspice wrdata file")
@@ -221,15 +238,25 @@ def parser():
     settle.add_argument("--window", required=True, type=float, nargs=3, action="append",
                         metavar=("START", "END", "FINAL"), help="seconds; the worst window is printed")
     settle.set_defaults(run=run_settle)
+
+    # Decisions are read from one run per simulator setting
+    flash = kinds.add_parser("decide")
+    flash.add_argument("--data", required=True, action="append", help="ngspice wrdata file, one per setting")
+    flash.add_argument("--case", required=True, action="append", help="COMPARATOR:OVERDRIVE_LSB, in strobe order")
+    flash.add_argument("--skip-strobes", required=True, type=int, help="strobes before the first case")
+    flash.set_defaults(run=run_decide)
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        table = Table(args.data)
-        progress(f"{args.kind}: read {table.data.shape[0]} rows of {len(table.names)} columns")
-        lines = [figure_line(name, value) for name, value in args.run(table, args)]
+        paths = args.data if isinstance(args.data, list) else [args.data]
+        tables = [Table(path) for path in paths]
+        for table in tables:
+            progress(f"{args.kind}: read {table.data.shape[0]} rows of {len(table.names)} columns")
+        subject = tables if isinstance(args.data, list) else tables[0]
+        lines = [figure_line(name, value) for name, value in args.run(subject, args)]
     except (OSError, ValueError) as error:
         print(f"ankora.post {args.kind}: error: {error}", file=sys.stderr)
         return 1

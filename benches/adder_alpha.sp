@@ -96,9 +96,7 @@ Cl12 c12 0 20f
 Cl13 c13 0 20f
 Cl14 c14 0 20f
 
-* Regenerative nodes need the tight tolerance, otherwise a near-threshold decision
-* is held metastable by the integration method.
-.options method=gear reltol=1e-4
+.include ankora_options.spice
 .tran 1n {18*tper} 0 50n
 
 * Sample the adder output as strobe starts to rise, second cycle of each case
@@ -121,10 +119,6 @@ Cl14 c14 0 20f
 .meas tran alpha7 param='y7/(u7+2*a7+2*b7)'
 .meas tran alpha param='(alpha6+alpha7)/2'
 
-* Decision time at 0.25 LSB overdrive, rising and falling
-.meas tran tdr trig v(strobe) val='vdd/2' rise=15 targ v(c9) val='vdd/2' rise=1 td={tc7}
-.meas tran tdf trig v(strobe) val='vdd/2' rise=17 targ v(c7) val='vdd/2' fall=1 td={tc8}
-.meas tran decision_ns param='max(tdr,tdf)*1e9'
 
 .control
 set num_threads=1

@@ -11,10 +11,10 @@ Ankora flash trip points from a slow input ramp through the adder
 .param tper=953.674n tedge=0.3n tgap=4n tstrobe=12n
 .param vcmv=0.6 lsb=0.08
 
-* Ramp of 15 LSB each way, 21 strobes per LSB
-.param nper=8 ustart={-7.5*lsb} uend={7.5*lsb}
+* Ramp of 15 LSB each way, 6 strobes per LSB (182 strobes in all)
+.param nper=6 ustart={-7.5*lsb} uend={7.5*lsb}
 .param tstart={2*tper} tramp={15*nper*tper}
-.csparam tper={tper} lsb={lsb} tstart={tstart} tramp={tramp}
+.csparam tper={tper} lsb={lsb} tstart={tstart} tramp={tramp} nper={nper}
 
 * Supplies and references through the pin impedance
 Vdd vdd 0 {vdd}
@@ -72,56 +72,57 @@ Cl12 c12 0 20f
 Cl13 c13 0 20f
 Cl14 c14 0 20f
 
-* Regenerative nodes need the tight tolerance, otherwise a near-threshold decision
-* is held metastable by the integration method.
-.options method=gear reltol=1e-4
+.include ankora_options.spice
 .tran 1n {tstart+2*tramp} 0 50n
 
 .control
 set num_threads=1
+save v(vdd) v(inp) v(inn) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14)
++ v(xflash.xc0.spare) v(xflash.xc1.spare) v(xflash.xc2.spare) v(xflash.xc3.spare) v(xflash.xc4.spare)
++ v(xflash.xc5.spare) v(xflash.xc6.spare) v(xflash.xc7.spare) v(xflash.xc8.spare) v(xflash.xc9.spare)
++ v(xflash.xc10.spare) v(xflash.xc11.spare) v(xflash.xc12.spare) v(xflash.xc13.spare) v(xflash.xc14.spare)
+echo "flash_dc: ramp up and down over 15 LSB"
 run
+rusage totiter traniter tranpoints trancuts trantime
 
-* Threshold for the logic outputs from the supply actually applied
+* Full-rail threshold from the supply actually applied
 meas tran vdd_applied find v(vdd) at=1n
-let half = vdd_applied/2
+let low = 0.1*vdd_applied
 let u = v(inp) - v(inn)
 
-* Find each output's edge on the way up and on the way down.
-* The trip lies between the input held at the deciding strobe and the one before.
+* Find each comparator's first decision above its threshold on the way up (its
+* complementary output falls) and its first below on the way down (comp falls).
+* Both outputs rest high, so only a full-rail fall counts. The trip lies between
+* the inputs held at the deciding strobe and at the strobe before.
 let errors = vector(30)
 let found = 0
-let k = 0
-while k < 15
-  let edge = 0
-  while edge < 2
-    let tcross = -1
-    if edge = 0
-      let tfrom = tstart
-      meas tran tcross when v(c$&k)=$&half rise=1 td=$&tfrom
-    else
-      let tfrom = tstart + tramp
-      meas tran tcross when v(c$&k)=$&half fall=1 td=$&tfrom
-    end
-    if tcross > 0
-      let cycle = floor(tcross/tper - 0.5)
-      let tnow = cycle*tper + tper/2 - 0.3e-9
-      let tbefore = tnow - tper
-      meas tran unow find u at=$&tnow
-      meas tran ubefore find u at=$&tbefore
-      let errors[2*k+edge] = (unow + ubefore)/2/lsb - (k - 7)
-      let found = found + 1
-    else
-      echo "error: no trip found for comp$&k, edge $&edge"
-    end
-    let edge = edge + 1
+let n = 0
+foreach output xflash.xc0.spare xflash.xc1.spare xflash.xc2.spare xflash.xc3.spare xflash.xc4.spare xflash.xc5.spare xflash.xc6.spare xflash.xc7.spare xflash.xc8.spare xflash.xc9.spare xflash.xc10.spare xflash.xc11.spare xflash.xc12.spare xflash.xc13.spare xflash.xc14.spare c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
+  let k = n - 15*floor(n/15)
+  let edge = floor(n/15)
+  let tfrom = tstart + edge*tramp
+  let tcross = -1
+  meas tran tcross when v($output)=$&low fall=1 td=$&tfrom
+  if tcross > tfrom
+    let cycle = floor(tcross/tper - 0.5)
+    let tnow = cycle*tper + tper/2 - 0.3e-9
+    let tbefore = tnow - tper
+    meas tran unow find u at=$&tnow
+    meas tran ubefore find u at=$&tbefore
+    let errors[2*k + edge] = (unow + ubefore)/2/lsb - (k - 7)
+    let found = found + 1
+  else
+    echo "error: no trip found for comp$&k, edge $&edge"
   end
-  let k = k + 1
+  let n = n + 1
 end
 
-* Trip errors are referred to the input u, which equals the comparator input over alpha.
+* Trip errors are referred to the input u, which equals the comparator input over
+* alpha. The largest counts half a strobe step more, the most that the midpoint
+* between two strobes can be off.
 echo "trips_found = $&found"
 if found = 30
-  let trip_error_lsb = vecmax(abs(errors))
+  let trip_error_lsb = vecmax(abs(errors)) + 0.5/nper
   let trip_offset_lsb = mean(errors)
   echo "trip_error_lsb = $&trip_error_lsb"
   echo "trip_offset_lsb = $&trip_offset_lsb"

@@ -15,34 +15,21 @@ XM7 outp outq sp vdd sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd
 XM8 outq outp sq vdd sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XM9 outp outq vss vss sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM10 outq outp vss vss sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XC1 sp vss cap_cmim w=5u l=5u ; inputs integrate on it before the latch turns on
+XC2 sq vss cap_cmim w=5u l=5u ; inputs integrate on it before the latch turns on
 
-XC1 sp vss cap_cmim w=5u l=5u
-XC2 sq vss cap_cmim w=5u l=5u
 * Reset while strobe is low
 XM11 outp strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM12 outq strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM13 sp strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM14 sq strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Buffer the latch outputs so the set-reset latch state never loads them
-XM15 setn outq vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM16 setn outq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM17 resetn outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM18 resetn outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* NAND set-reset latch, holds until the next decision
-XM19 q setn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM20 q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM21 q setn n1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM22 n1 qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM23 qb resetn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM24 qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM25 qb resetn n2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM26 n2 q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* Output buffer
-XM27 comp qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM28 comp qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Outputs
+* comp is taken from outp, which stays low for a decision above the threshold, so
+* comp rests high while strobe is low and falls only for a decision below. The
+* spare inverter loads outq exactly as comp loads outp.
+XI1 comp outp vdd vss sg13g2_inv_1
+XI2 spare outq vdd vss sg13g2_inv_1
 
 .ends ankora_flash_comparator
 
@@ -67,41 +54,48 @@ XRT0 ltop lt0 vss rppd w=0.5u l=48.3u b=0
 XRT1 lt0 lt1 vss rppd w=0.5u l=48.3u b=0
 XRT2 lt1 lt2 vss rppd w=0.5u l=48.3u b=0
 XRT3 lt2 lad14 vss rppd w=0.5u l=48.3u b=0
-XRM14 lad14 lad13 vss rppd w=0.5u l=4.07u b=0
-XRM13 lad13 lad12 vss rppd w=0.5u l=4.07u b=0
-XRM12 lad12 lad11 vss rppd w=0.5u l=4.07u b=0
-XRM11 lad11 lad10 vss rppd w=0.5u l=4.07u b=0
-XRM10 lad10 lad9 vss rppd w=0.5u l=4.07u b=0
-XRM9 lad9 lad8 vss rppd w=0.5u l=4.07u b=0
-XRM8 lad8 lad7 vss rppd w=0.5u l=4.07u b=0
-XRM7 lad7 lad6 vss rppd w=0.5u l=4.07u b=0
-XRM6 lad6 lad5 vss rppd w=0.5u l=4.07u b=0
-XRM5 lad5 lad4 vss rppd w=0.5u l=4.07u b=0
-XRM4 lad4 lad3 vss rppd w=0.5u l=4.07u b=0
-XRM3 lad3 lad2 vss rppd w=0.5u l=4.07u b=0
-XRM2 lad2 lad1 vss rppd w=0.5u l=4.07u b=0
-XRM1 lad1 lad0 vss rppd w=0.5u l=4.07u b=0
+XRM14 lad14 lad13 vss rppd w=0.5u l=3.91u b=0 ; taps 0.1385 x 40 mV apart, alpha midway between ss_1v08_0c and ff_1v32_0c
+XRM13 lad13 lad12 vss rppd w=0.5u l=3.91u b=0
+XRM12 lad12 lad11 vss rppd w=0.5u l=3.91u b=0
+XRM11 lad11 lad10 vss rppd w=0.5u l=3.91u b=0
+XRM10 lad10 lad9 vss rppd w=0.5u l=3.91u b=0
+XRM9 lad9 lad8 vss rppd w=0.5u l=3.91u b=0
+XRM8 lad8 lad7 vss rppd w=0.5u l=3.91u b=0
+XRM7 lad7 lad6 vss rppd w=0.5u l=3.91u b=0
+XRM6 lad6 lad5 vss rppd w=0.5u l=3.91u b=0
+XRM5 lad5 lad4 vss rppd w=0.5u l=3.91u b=0
+XRM4 lad4 lad3 vss rppd w=0.5u l=3.91u b=0
+XRM3 lad3 lad2 vss rppd w=0.5u l=3.91u b=0
+XRM2 lad2 lad1 vss rppd w=0.5u l=3.91u b=0
+XRM1 lad1 lad0 vss rppd w=0.5u l=3.91u b=0
 XRB0 lad0 lb0 vss rppd w=0.5u l=48.3u b=0
 XRB1 lb0 lb1 vss rppd w=0.5u l=48.3u b=0
 XRB2 lb1 lb2 vss rppd w=0.5u l=48.3u b=0
 XRB3 lb2 lbot vss rppd w=0.5u l=48.3u b=0
 
 * Tap decoupling
-XCD0 lad0 vss cap_cmim w=9.4u l=9.4u
-XCD1 lad1 vss cap_cmim w=9.4u l=9.4u
-XCD2 lad2 vss cap_cmim w=9.4u l=9.4u
-XCD3 lad3 vss cap_cmim w=9.4u l=9.4u
-XCD4 lad4 vss cap_cmim w=9.4u l=9.4u
-XCD5 lad5 vss cap_cmim w=9.4u l=9.4u
-XCD6 lad6 vss cap_cmim w=9.4u l=9.4u
-XCD7 lad7 vss cap_cmim w=9.4u l=9.4u
-XCD8 lad8 vss cap_cmim w=9.4u l=9.4u
-XCD9 lad9 vss cap_cmim w=9.4u l=9.4u
-XCD10 lad10 vss cap_cmim w=9.4u l=9.4u
-XCD11 lad11 vss cap_cmim w=9.4u l=9.4u
-XCD12 lad12 vss cap_cmim w=9.4u l=9.4u
-XCD13 lad13 vss cap_cmim w=9.4u l=9.4u
-XCD14 lad14 vss cap_cmim w=9.4u l=9.4u
+XCD0 lad0 vss cap_cmim w=5.6u l=5.6u ; the strobe kicks each tap as far as the adder output
+XCD1 lad1 vss cap_cmim w=5.6u l=5.6u
+XCD2 lad2 vss cap_cmim w=5.6u l=5.6u
+XCD3 lad3 vss cap_cmim w=5.6u l=5.6u
+XCD4 lad4 vss cap_cmim w=5.6u l=5.6u
+XCD5 lad5 vss cap_cmim w=5.6u l=5.6u
+XCD6 lad6 vss cap_cmim w=5.6u l=5.6u
+XCD7 lad7 vss cap_cmim w=5.6u l=5.6u
+XCD8 lad8 vss cap_cmim w=5.6u l=5.6u
+XCD9 lad9 vss cap_cmim w=5.6u l=5.6u
+XCD10 lad10 vss cap_cmim w=5.6u l=5.6u
+XCD11 lad11 vss cap_cmim w=5.6u l=5.6u
+XCD12 lad12 vss cap_cmim w=5.6u l=5.6u
+XCD13 lad13 vss cap_cmim w=5.6u l=5.6u
+XCD14 lad14 vss cap_cmim w=5.6u l=5.6u
+
+* Supply decoupling
+* The strobe draws about 2.4 pC from vdd within 3 ns, 0.4 pC of it in the first
+* half nanosecond, mostly to charge sp and sq. 97 pF holds that first part to about
+* 4 mV, and the supply carries the rest (1.9 mV step on a 1 Ohm supply at tt, 3.1 mV
+* without).
+XCDD vdd vss cap_cmim w=70u l=70u m=12
 
 * Comparators
 XC0 inp inn lad14 lad0 strobe_b comp0 vdd vss ankora_flash_comparator
