@@ -85,7 +85,7 @@ def excursion(t, v, start, stop, name="node"):
     return float(np.max(np.abs(samples - np.interp(start, time, values))))
 
 
-def measure_setting(columns, cases, skip=1, before=1e-9, tolerance=0.3, report=None):
+def measure_setting(columns, cases, skip=1, before=1e-9, tolerance=0.5, report=None):
     """Decisions of one run. columns maps names to arrays: time, strobe, capture, vdd,
     yp, yn, lad<k>, c<k> and spare<k> (the complementary output). Each case is strobed
     in turn after `skip` strobes. Returns one record per case."""

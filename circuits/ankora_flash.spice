@@ -3,10 +3,13 @@
 .subckt ankora_flash_comparator inp inn refa refb strobe_b comp vdd vss
 
 * Input devices with sources fixed at vdd, clocked at their drains
-XM1 dp inp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; offset
-XM2 dp refa vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; same as the signal device
-XM3 dq inn vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; offset
-XM4 dq refb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; same as the signal device
+* 2.5 um2 each keeps the offset within budget. The short length gives four times the
+* current of a 5/0.5 device of the same area and gate capacitance, which the decision
+* needs at ss_1v08_0c, where the inputs sit 0.48 V below vdd.
+XM1 dp inp vdd vdd sg13_lv_pmos w=10u l=0.25u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2 dp refa vdd vdd sg13_lv_pmos w=10u l=0.25u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM3 dq inn vdd vdd sg13_lv_pmos w=10u l=0.25u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM4 dq refb vdd vdd sg13_lv_pmos w=10u l=0.25u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM5 sp strobe_b dp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6 sq strobe_b dq vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -15,14 +18,14 @@ XM7 outp outq sp vdd sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd
 XM8 outq outp sq vdd sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XM9 outp outq vss vss sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM10 outq outp vss vss sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC1 sp vss cap_cmim w=5u l=5u ; inputs integrate on it before the latch turns on
-XC2 sq vss cap_cmim w=5u l=5u ; inputs integrate on it before the latch turns on
+XC1 sp vss cap_cmim w=2.5u l=2.5u ; steadies sp, small enough to decide within 3 ns at ss_1v08_0c
+XC2 sq vss cap_cmim w=2.5u l=2.5u ; steadies sq, small enough to decide within 3 ns at ss_1v08_0c
 
 * Reset while strobe is low
+* sp and sq have no reset of their own. They drain through the latch to about one
+* threshold voltage, so the latch conducts as soon as the strobe rises.
 XM11 outp strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM12 outq strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM13 sp strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM14 sq strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Outputs
 * comp is taken from outp, which stays low for a decision above the threshold, so
@@ -40,8 +43,8 @@ XMB1P sb1 strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMB1N sb1 strobe vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMB2P sb2 sb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB2N sb2 sb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB3P strobe_b sb2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 15 tails and 60 resets
-XMB3N strobe_b sb2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 15 tails and 60 resets
+XMB3P strobe_b sb2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 30 drain switches and 30 resets
+XMB3N strobe_b sb2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 30 drain switches and 30 resets
 
 * Ladder power-down switches
 XMPD ltop pd refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; few hundred ohms against the ladder
@@ -54,20 +57,20 @@ XRT0 ltop lt0 vss rppd w=0.5u l=48.3u b=0
 XRT1 lt0 lt1 vss rppd w=0.5u l=48.3u b=0
 XRT2 lt1 lt2 vss rppd w=0.5u l=48.3u b=0
 XRT3 lt2 lad14 vss rppd w=0.5u l=48.3u b=0
-XRM14 lad14 lad13 vss rppd w=0.5u l=3.91u b=0 ; taps 0.1385 x 40 mV apart, alpha midway between ss_1v08_0c and ff_1v32_0c
-XRM13 lad13 lad12 vss rppd w=0.5u l=3.91u b=0
-XRM12 lad12 lad11 vss rppd w=0.5u l=3.91u b=0
-XRM11 lad11 lad10 vss rppd w=0.5u l=3.91u b=0
-XRM10 lad10 lad9 vss rppd w=0.5u l=3.91u b=0
-XRM9 lad9 lad8 vss rppd w=0.5u l=3.91u b=0
-XRM8 lad8 lad7 vss rppd w=0.5u l=3.91u b=0
-XRM7 lad7 lad6 vss rppd w=0.5u l=3.91u b=0
-XRM6 lad6 lad5 vss rppd w=0.5u l=3.91u b=0
-XRM5 lad5 lad4 vss rppd w=0.5u l=3.91u b=0
-XRM4 lad4 lad3 vss rppd w=0.5u l=3.91u b=0
-XRM3 lad3 lad2 vss rppd w=0.5u l=3.91u b=0
-XRM2 lad2 lad1 vss rppd w=0.5u l=3.91u b=0
-XRM1 lad1 lad0 vss rppd w=0.5u l=3.91u b=0
+XRM14 lad14 lad13 vss rppd w=0.5u l=3.88u b=0 ; taps 0.1376 x 40 mV apart, alpha midway between ss_1v08_0c and ff_1v32_0c
+XRM13 lad13 lad12 vss rppd w=0.5u l=3.88u b=0
+XRM12 lad12 lad11 vss rppd w=0.5u l=3.88u b=0
+XRM11 lad11 lad10 vss rppd w=0.5u l=3.88u b=0
+XRM10 lad10 lad9 vss rppd w=0.5u l=3.88u b=0
+XRM9 lad9 lad8 vss rppd w=0.5u l=3.88u b=0
+XRM8 lad8 lad7 vss rppd w=0.5u l=3.88u b=0
+XRM7 lad7 lad6 vss rppd w=0.5u l=3.88u b=0
+XRM6 lad6 lad5 vss rppd w=0.5u l=3.88u b=0
+XRM5 lad5 lad4 vss rppd w=0.5u l=3.88u b=0
+XRM4 lad4 lad3 vss rppd w=0.5u l=3.88u b=0
+XRM3 lad3 lad2 vss rppd w=0.5u l=3.88u b=0
+XRM2 lad2 lad1 vss rppd w=0.5u l=3.88u b=0
+XRM1 lad1 lad0 vss rppd w=0.5u l=3.88u b=0
 XRB0 lad0 lb0 vss rppd w=0.5u l=48.3u b=0
 XRB1 lb0 lb1 vss rppd w=0.5u l=48.3u b=0
 XRB2 lb1 lb2 vss rppd w=0.5u l=48.3u b=0
