@@ -87,8 +87,9 @@ def excursion(t, v, start, stop, name="node"):
 
 def measure_setting(columns, cases, skip=1, before=1e-9, tolerance=0.5, report=None):
     """Decisions of one run. columns maps names to arrays: time, strobe, capture, vdd,
-    yp, yn, lad<k>, c<k> and spare<k> (the complementary output). Each case is strobed
-    in turn after `skip` strobes. Returns one record per case."""
+    yp, yn, lad<k>, c<k> and spare<k>. spare<k> is the inverted other latch node, so it
+    rests opposite to c<k> and equals it once the latch has decided. Each case is
+    strobed in turn after `skip` strobes. Returns one record per case."""
     time = measure._time(columns.get("time"))
     supply = float(np.median(measure._waveform("vdd", columns.get("vdd"), time)))
     if supply <= 0:
@@ -128,7 +129,7 @@ def measure_setting(columns, cases, skip=1, before=1e-9, tolerance=0.5, report=N
                                      f"c{comparator}")
         spare, spare_time = settle(time, columns.get(f"spare{comparator}"), rise, fall, supply,
                                    f"spare{comparator}")
-        decided = output is not None and spare is not None and output != spare
+        decided = output is not None and output == spare
         record = {
             "comparator": comparator,
             "overdrive": overdrive,

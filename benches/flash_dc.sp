@@ -55,22 +55,37 @@ Rv2n vcm_s v2n 100
 Xadder inp inn v1p v1n v2p v2n outp outn phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_adder
 Xflash outp outn refp refn strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd vss ankora_flash
 
-* Logic inputs on every output
-Cl0 c0 0 20f
-Cl1 c1 0 20f
-Cl2 c2 0 20f
-Cl3 c3 0 20f
-Cl4 c4 0 20f
-Cl5 c5 0 20f
-Cl6 c6 0 20f
-Cl7 c7 0 20f
-Cl8 c8 0 20f
-Cl9 c9 0 20f
-Cl10 c10 0 20f
-Cl11 c11 0 20f
-Cl12 c12 0 20f
-Cl13 c13 0 20f
-Cl14 c14 0 20f
+* Capture flip-flop inputs, each taken as one kit inverter and its wire
+xl0 d0 c0 vdd vss sg13g2_inv_1
+xl1 d1 c1 vdd vss sg13g2_inv_1
+xl2 d2 c2 vdd vss sg13g2_inv_1
+xl3 d3 c3 vdd vss sg13g2_inv_1
+xl4 d4 c4 vdd vss sg13g2_inv_1
+xl5 d5 c5 vdd vss sg13g2_inv_1
+xl6 d6 c6 vdd vss sg13g2_inv_1
+xl7 d7 c7 vdd vss sg13g2_inv_1
+xl8 d8 c8 vdd vss sg13g2_inv_1
+xl9 d9 c9 vdd vss sg13g2_inv_1
+xl10 d10 c10 vdd vss sg13g2_inv_1
+xl11 d11 c11 vdd vss sg13g2_inv_1
+xl12 d12 c12 vdd vss sg13g2_inv_1
+xl13 d13 c13 vdd vss sg13g2_inv_1
+xl14 d14 c14 vdd vss sg13g2_inv_1
+xw0 c0 vss cparasitic c=3f
+xw1 c1 vss cparasitic c=3f
+xw2 c2 vss cparasitic c=3f
+xw3 c3 vss cparasitic c=3f
+xw4 c4 vss cparasitic c=3f
+xw5 c5 vss cparasitic c=3f
+xw6 c6 vss cparasitic c=3f
+xw7 c7 vss cparasitic c=3f
+xw8 c8 vss cparasitic c=3f
+xw9 c9 vss cparasitic c=3f
+xw10 c10 vss cparasitic c=3f
+xw11 c11 vss cparasitic c=3f
+xw12 c12 vss cparasitic c=3f
+xw13 c13 vss cparasitic c=3f
+xw14 c14 vss cparasitic c=3f
 
 .include ankora_options.spice
 .tran 1n {tstart+2*tramp} 0 50n
@@ -83,26 +98,30 @@ save v(vdd) v(inp) v(inn) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) 
 + v(xflash.xc10.spare) v(xflash.xc11.spare) v(xflash.xc12.spare) v(xflash.xc13.spare) v(xflash.xc14.spare)
 echo "flash_dc: ramp up and down over 15 LSB"
 run
-rusage totiter traniter tranpoints trancuts trantime
 
-* Full-rail threshold from the supply actually applied
+* Full-rail thresholds from the supply actually applied
 meas tran vdd_applied find v(vdd) at=1n
 let low = 0.1*vdd_applied
+let high = 0.9*vdd_applied
 let u = v(inp) - v(inn)
 
-* Find each comparator's first decision above its threshold on the way up (its
-* complementary output falls) and its first below on the way down (comp falls).
-* Both outputs rest high, so only a full-rail fall counts. The trip lies between
-* the inputs held at the deciding strobe and at the strobe before.
+* Find each comparator's first decision above its threshold on the way up (comp
+* rises) and its first below on the way down (the inverted other latch node falls).
+* Each output rests at the opposite rail, so only a full-rail move counts. The trip
+* lies between the inputs held at the deciding strobe and at the strobe before.
 let errors = vector(30)
 let found = 0
 let n = 0
-foreach output xflash.xc0.spare xflash.xc1.spare xflash.xc2.spare xflash.xc3.spare xflash.xc4.spare xflash.xc5.spare xflash.xc6.spare xflash.xc7.spare xflash.xc8.spare xflash.xc9.spare xflash.xc10.spare xflash.xc11.spare xflash.xc12.spare xflash.xc13.spare xflash.xc14.spare c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
+foreach output c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 xflash.xc0.spare xflash.xc1.spare xflash.xc2.spare xflash.xc3.spare xflash.xc4.spare xflash.xc5.spare xflash.xc6.spare xflash.xc7.spare xflash.xc8.spare xflash.xc9.spare xflash.xc10.spare xflash.xc11.spare xflash.xc12.spare xflash.xc13.spare xflash.xc14.spare
   let k = n - 15*floor(n/15)
   let edge = floor(n/15)
   let tfrom = tstart + edge*tramp
   let tcross = -1
-  meas tran tcross when v($output)=$&low fall=1 td=$&tfrom
+  if edge = 0
+    meas tran tcross when v($output)=$&high rise=1 td=$&tfrom
+  else
+    meas tran tcross when v($output)=$&low fall=1 td=$&tfrom
+  end
   if tcross > tfrom
     let cycle = floor(tcross/tper - 0.5)
     let tnow = cycle*tper + tper/2 - 0.3e-9

@@ -18,21 +18,24 @@ XM7 outp outq sp vdd sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd
 XM8 outq outp sq vdd sg13_lv_pmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XM9 outp outq vss vss sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM10 outq outp vss vss sg13_lv_nmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XC1 sp vss cap_cmim w=2.5u l=2.5u ; steadies sp, small enough to decide within 3 ns at ss_1v08_0c
-XC2 sq vss cap_cmim w=2.5u l=2.5u ; steadies sq, small enough to decide within 3 ns at ss_1v08_0c
+XC1 sp vss cap_cmim w=2.5u l=2.5u ; sets the integration, small enough for 3 ns at ss_1v08_0c
+XC2 sq vss cap_cmim w=2.5u l=2.5u ; sets the integration, small enough for 3 ns at ss_1v08_0c
 
 * Reset while strobe is low
-* sp and sq have no reset of their own. They drain through the latch to about one
-* threshold voltage, so the latch conducts as soon as the strobe rises.
 XM11 outp strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM12 outq strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM13 sp strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM14 sq strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Outputs
-* comp is taken from outp, which stays low for a decision above the threshold, so
-* comp rests high while strobe is low and falls only for a decision below. The
-* spare inverter loads outq exactly as comp loads outp.
-XI1 comp outp vdd vss sg13g2_inv_1
-XI2 spare outq vdd vss sg13g2_inv_1
+* comp follows outq through two inverters, so it rests low and the load it drives
+* never reaches the latch. The spare inverter on outp, loaded as the second comp
+* inverter loads the first, keeps both latch nodes equal. A comp load left on one
+* latch node alone shifted the thresholds by about 0.05 LSB at tt.
+XI1 compb outq vdd vss sg13g2_inv_1
+XI3 comp compb vdd vss sg13g2_inv_1
+XI2 spare outp vdd vss sg13g2_inv_1
+XCS spare vss cparasitic c=3f ; input of the second comp inverter
 
 .ends ankora_flash_comparator
 
@@ -43,8 +46,8 @@ XMB1P sb1 strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMB1N sb1 strobe vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMB2P sb2 sb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB2N sb2 sb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB3P strobe_b sb2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 30 drain switches and 30 resets
-XMB3N strobe_b sb2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 30 drain switches and 30 resets
+XMB3P strobe_b sb2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; 30 drain switches and 60 resets
+XMB3N strobe_b sb2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 30 drain switches and 60 resets
 
 * Ladder power-down switches
 XMPD ltop pd refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; few hundred ohms against the ladder

@@ -56,9 +56,9 @@ def run_columns(cases, decide_times, states=None, kicks=None, skip=1):
     columns["yp"] = 0.6 + difference / 2
     columns["yn"] = 0.6 - difference / 2
 
-    # Both outputs rest high, and one falls at the decision
+    # comp rests low and the other output high, and one of them moves at the decision
     for comparator in sorted({case[0] for case in cases}):
-        columns[f"c{comparator}"] = np.full_like(time, SUPPLY)
+        columns[f"c{comparator}"] = np.zeros_like(time)
         columns[f"spare{comparator}"] = np.full_like(time, SUPPLY)
     for number, (comparator, overdrive) in enumerate(cases):
         start = starts[number + skip]
@@ -68,9 +68,9 @@ def run_columns(cases, decide_times, states=None, kicks=None, skip=1):
         output = columns[f"c{comparator}"]
         spare = columns[f"spare{comparator}"]
         if state == 1:
-            spare[during] = ramp(time[during], late - 0.5 * NS, 0.5 * NS, SUPPLY, 0.0)
+            output[during] = ramp(time[during], late - 0.5 * NS, 0.5 * NS, 0.0, SUPPLY)
         elif state == 0:
-            output[during] = ramp(time[during], late - 0.5 * NS, 0.5 * NS, SUPPLY, 0.0)
+            spare[during] = ramp(time[during], late - 0.5 * NS, 0.5 * NS, SUPPLY, 0.0)
         else:
             output[during] = 0.5 * SUPPLY
             spare[during] = 0.5 * SUPPLY
@@ -93,8 +93,8 @@ def test_known_decision_times_and_kickback():
     records = decide.measure_setting(run_columns(CASES, times, kicks=kicks), CASES)
     assert [record["state"] for record in records] == [1, 0, 1, 0, 1]
     for record, expected in zip(records, times):
-        # The output enters its band 0.05 ns before the decision time, and the
-        # strobe crosses its midpoint 0.1 ns after its start
+        # The moving output enters its band 0.05 ns before the decision time, and
+        # the strobe crosses its midpoint 0.1 ns after its start
         assert record["decide_s"] == pytest.approx(expected - 0.15 * NS, abs=0.01 * NS)
     result = decide.summarise([records])
     assert result["wrong_decisions"] == 0
