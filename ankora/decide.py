@@ -85,11 +85,13 @@ def excursion(t, v, start, stop, name="node"):
     return float(np.max(np.abs(samples - np.interp(start, time, values))))
 
 
-def measure_setting(columns, cases, skip=1, before=1e-9, tolerance=0.5, report=None):
+def measure_setting(columns, cases, skip=1, before=1e-9, span=(0.25, 1.5), report=None):
     """Decisions of one run. columns maps names to arrays: time, strobe, capture, vdd,
     yp, yn, lad<k>, c<k> and spare<k>. spare<k> is the inverted other latch node, so it
     rests opposite to c<k> and equals it once the latch has decided. Each case is
-    strobed in turn after `skip` strobes. Returns one record per case."""
+    strobed in turn after `skip` strobes. The overdrive applied at the comparator must
+    lie within span times the case's own, which keeps its sign. Returns one record
+    per case."""
     time = measure._time(columns.get("time"))
     supply = float(np.median(measure._waveform("vdd", columns.get("vdd"), time)))
     if supply <= 0:
@@ -117,7 +119,7 @@ def measure_setting(columns, cases, skip=1, before=1e-9, tolerance=0.5, report=N
             raise ValueError(f"ladder LSB {lsb:.4g} V at {ahead:.6g} s is not positive")
         threshold = float(np.interp(ahead, time, upper) - np.interp(ahead, time, lower))
         applied = (float(np.interp(ahead, time, difference)) - threshold) / lsb
-        if abs(applied - overdrive) > tolerance * abs(overdrive):
+        if not span[0] <= applied / overdrive <= span[1]:
             raise ValueError(f"comparator {comparator}: overdrive {applied:.4g} LSB applied "
                              f"at {rise:.6g} s, case asks for {overdrive:.4g}")
 

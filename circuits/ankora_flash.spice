@@ -97,10 +97,9 @@ XCD13 lad13 vss cap_cmim w=5.6u l=5.6u
 XCD14 lad14 vss cap_cmim w=5.6u l=5.6u
 
 * Supply decoupling
-* The strobe draws about 2.4 pC from vdd within 3 ns, 0.4 pC of it in the first
-* half nanosecond, mostly to charge sp and sq. 97 pF holds that first part to about
-* 4 mV, and the supply carries the rest (1.9 mV step on a 1 Ohm supply at tt, 3.1 mV
-* without).
+* The strobe draws about 1.7 pC from vdd, 0.5 pC of it in the first half nanosecond
+* while the comparators charge sp and sq. 97 pF holds that first part to about 5 mV,
+* and the supply carries the rest (2.6 mV step on a 1 Ohm supply at tt).
 XCDD vdd vss cap_cmim w=70u l=70u m=12
 
 * Comparators
