@@ -11,10 +11,10 @@ Ankora flash trip points from a slow input ramp through the adder
 .param tper=953.674n tedge=0.3n tgap=4n tstrobe=12n
 .param vcmv=0.6 lsb=0.08
 
-* Ramp of 15 LSB each way, 21 strobes per LSB
-.param nper=8 ustart={-7.5*lsb} uend={7.5*lsb}
+* Ramp of 15 LSB each way, 6 strobes per LSB (182 strobes in all)
+.param nper=6 ustart={-7.5*lsb} uend={7.5*lsb}
 .param tstart={2*tper} tramp={15*nper*tper}
-.csparam tper={tper} lsb={lsb} tstart={tstart} tramp={tramp}
+.csparam tper={tper} lsb={lsb} tstart={tstart} tramp={tramp} nper={nper}
 
 * Supplies and references through the pin impedance
 Vdd vdd 0 {vdd}
@@ -55,73 +55,93 @@ Rv2n vcm_s v2n 100
 Xadder inp inn v1p v1n v2p v2n outp outn phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_adder
 Xflash outp outn refp refn strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd vss ankora_flash
 
-* Logic inputs on every output
-Cl0 c0 0 20f
-Cl1 c1 0 20f
-Cl2 c2 0 20f
-Cl3 c3 0 20f
-Cl4 c4 0 20f
-Cl5 c5 0 20f
-Cl6 c6 0 20f
-Cl7 c7 0 20f
-Cl8 c8 0 20f
-Cl9 c9 0 20f
-Cl10 c10 0 20f
-Cl11 c11 0 20f
-Cl12 c12 0 20f
-Cl13 c13 0 20f
-Cl14 c14 0 20f
+* Capture flip-flop inputs, each taken as one kit inverter and its wire
+xl0 d0 c0 vdd vss sg13g2_inv_1
+xl1 d1 c1 vdd vss sg13g2_inv_1
+xl2 d2 c2 vdd vss sg13g2_inv_1
+xl3 d3 c3 vdd vss sg13g2_inv_1
+xl4 d4 c4 vdd vss sg13g2_inv_1
+xl5 d5 c5 vdd vss sg13g2_inv_1
+xl6 d6 c6 vdd vss sg13g2_inv_1
+xl7 d7 c7 vdd vss sg13g2_inv_1
+xl8 d8 c8 vdd vss sg13g2_inv_1
+xl9 d9 c9 vdd vss sg13g2_inv_1
+xl10 d10 c10 vdd vss sg13g2_inv_1
+xl11 d11 c11 vdd vss sg13g2_inv_1
+xl12 d12 c12 vdd vss sg13g2_inv_1
+xl13 d13 c13 vdd vss sg13g2_inv_1
+xl14 d14 c14 vdd vss sg13g2_inv_1
+xw0 c0 vss cparasitic c=3f
+xw1 c1 vss cparasitic c=3f
+xw2 c2 vss cparasitic c=3f
+xw3 c3 vss cparasitic c=3f
+xw4 c4 vss cparasitic c=3f
+xw5 c5 vss cparasitic c=3f
+xw6 c6 vss cparasitic c=3f
+xw7 c7 vss cparasitic c=3f
+xw8 c8 vss cparasitic c=3f
+xw9 c9 vss cparasitic c=3f
+xw10 c10 vss cparasitic c=3f
+xw11 c11 vss cparasitic c=3f
+xw12 c12 vss cparasitic c=3f
+xw13 c13 vss cparasitic c=3f
+xw14 c14 vss cparasitic c=3f
 
-* Regenerative nodes need the tight tolerance, otherwise a near-threshold decision
-* is held metastable by the integration method.
-.options method=gear reltol=1e-4
+.include ankora_options.spice
 .tran 1n {tstart+2*tramp} 0 50n
 
 .control
 set num_threads=1
+save v(vdd) v(inp) v(inn) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14)
++ v(xflash.xc0.spare) v(xflash.xc1.spare) v(xflash.xc2.spare) v(xflash.xc3.spare) v(xflash.xc4.spare)
++ v(xflash.xc5.spare) v(xflash.xc6.spare) v(xflash.xc7.spare) v(xflash.xc8.spare) v(xflash.xc9.spare)
++ v(xflash.xc10.spare) v(xflash.xc11.spare) v(xflash.xc12.spare) v(xflash.xc13.spare) v(xflash.xc14.spare)
+echo "flash_dc: ramp up and down over 15 LSB"
 run
 
-* Threshold for the logic outputs from the supply actually applied
+* Full-rail thresholds from the supply actually applied
 meas tran vdd_applied find v(vdd) at=1n
-let half = vdd_applied/2
+let low = 0.1*vdd_applied
+let high = 0.9*vdd_applied
 let u = v(inp) - v(inn)
 
-* Find each output's edge on the way up and on the way down.
-* The trip lies between the input held at the deciding strobe and the one before.
+* Find each comparator's first decision above its threshold on the way up (comp
+* rises) and its first below on the way down (the inverted other latch node falls).
+* Each output rests at the opposite rail, so only a full-rail move counts. The trip
+* lies between the inputs held at the deciding strobe and at the strobe before.
 let errors = vector(30)
 let found = 0
-let k = 0
-while k < 15
-  let edge = 0
-  while edge < 2
-    let tcross = -1
-    if edge = 0
-      let tfrom = tstart
-      meas tran tcross when v(c$&k)=$&half rise=1 td=$&tfrom
-    else
-      let tfrom = tstart + tramp
-      meas tran tcross when v(c$&k)=$&half fall=1 td=$&tfrom
-    end
-    if tcross > 0
-      let cycle = floor(tcross/tper - 0.5)
-      let tnow = cycle*tper + tper/2 - 0.3e-9
-      let tbefore = tnow - tper
-      meas tran unow find u at=$&tnow
-      meas tran ubefore find u at=$&tbefore
-      let errors[2*k+edge] = (unow + ubefore)/2/lsb - (k - 7)
-      let found = found + 1
-    else
-      echo "error: no trip found for comp$&k, edge $&edge"
-    end
-    let edge = edge + 1
+let n = 0
+foreach output c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 xflash.xc0.spare xflash.xc1.spare xflash.xc2.spare xflash.xc3.spare xflash.xc4.spare xflash.xc5.spare xflash.xc6.spare xflash.xc7.spare xflash.xc8.spare xflash.xc9.spare xflash.xc10.spare xflash.xc11.spare xflash.xc12.spare xflash.xc13.spare xflash.xc14.spare
+  let k = n - 15*floor(n/15)
+  let edge = floor(n/15)
+  let tfrom = tstart + edge*tramp
+  let tcross = -1
+  if edge = 0
+    meas tran tcross when v($output)=$&high rise=1 td=$&tfrom
+  else
+    meas tran tcross when v($output)=$&low fall=1 td=$&tfrom
   end
-  let k = k + 1
+  if tcross > tfrom
+    let cycle = floor(tcross/tper - 0.5)
+    let tnow = cycle*tper + tper/2 - 0.3e-9
+    let tbefore = tnow - tper
+    meas tran unow find u at=$&tnow
+    meas tran ubefore find u at=$&tbefore
+    let errors[2*k + edge] = (unow + ubefore)/2/lsb - (k - 7)
+    let found = found + 1
+  else
+    echo "error: no trip found for comp$&k, edge $&edge"
+  end
+  let n = n + 1
 end
 
-* Trip errors are referred to the input u, which equals the comparator input over alpha.
+* Trip errors are referred to the input u, which equals the comparator input over
+* alpha. The largest counts half a strobe step more, the most that the midpoint
+* between two strobes can be off.
 echo "trips_found = $&found"
 if found = 30
-  let trip_error_lsb = vecmax(abs(errors))
+  let trip_error_lsb = vecmax(abs(errors)) + 0.5/nper
   let trip_offset_lsb = mean(errors)
   echo "trip_error_lsb = $&trip_error_lsb"
   echo "trip_offset_lsb = $&trip_offset_lsb"
