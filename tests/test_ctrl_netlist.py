@@ -97,6 +97,9 @@ def test_xspice_gates_flip_flops_and_alias():
     assert "xbuffer_copy copy y_bridge vdd vss sg13g2_buf_4" in lines
     assert text.count("xbuffer_") == 4
 
+    # Check the input band about vdd/2
+    assert ".model ctrl_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd}" in lines
+
     # Check the delays near the kit cells' own
     assert ".model ctrl_and d_and rise_delay=100p fall_delay=100p inertial_delay=true" in lines
     assert ".model ctrl_dff d_dff clk_delay=250p set_delay=250p reset_delay=250p" in lines
