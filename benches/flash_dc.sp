@@ -11,9 +11,11 @@ Ankora flash trip points from a slow input ramp through the adder
 .param tper=953.674n tedge=0.3n tgap=4n tstrobe=12n
 .param vcmv=0.6 lsb=0.08
 
-* Ramp of 15 LSB each way, 6 strobes per LSB (182 strobes in all)
-.param nper=6 ustart={-7.5*lsb} uend={7.5*lsb}
-.param tstart={2*tper} tramp={15*nper*tper}
+* Ramp of 16 LSB each way, 6 strobes per LSB (194 strobes in all)
+* The ramp runs 1 LSB past the outer thresholds, so that a trip up to 0.8 LSB off
+* is still found and measured.
+.param nper=6 ustart={-8*lsb} uend={8*lsb}
+.param tstart={2*tper} tramp={16*nper*tper}
 .csparam tper={tper} lsb={lsb} tstart={tstart} tramp={tramp} nper={nper}
 
 * Supplies and references through the pin impedance
@@ -96,7 +98,7 @@ save v(vdd) v(inp) v(inn) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) 
 + v(xflash.xc0.spare) v(xflash.xc1.spare) v(xflash.xc2.spare) v(xflash.xc3.spare) v(xflash.xc4.spare)
 + v(xflash.xc5.spare) v(xflash.xc6.spare) v(xflash.xc7.spare) v(xflash.xc8.spare) v(xflash.xc9.spare)
 + v(xflash.xc10.spare) v(xflash.xc11.spare) v(xflash.xc12.spare) v(xflash.xc13.spare) v(xflash.xc14.spare)
-echo "flash_dc: ramp up and down over 15 LSB"
+echo "flash_dc: ramp up and down over 16 LSB"
 run
 
 * Full-rail thresholds from the supply actually applied
