@@ -10,6 +10,13 @@ xa y_b n vdd vss sg13g2_inv_1
 
 .subckt ankora_clkgen clk en clk_buf phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b strobe capture vdd vss
 
+* Supply decoupling
+* The largest edge (CLK rising: phi2 and the strobe chain fall, phi1 rises into every block's
+* switches) draws about 1 pC from vdd with a 2.3 mA peak. The 1 ohm supply holds that to about
+* 2 mV over the nanosecond of the edge, and 20 pF takes the first 0.1 ns (0.2 pC) with about
+* 10 mV. Holding the whole 1 pC to a few millivolts would need about 300 pF.
+xdec vdd vss cap_cmim w=115u l=115u ; 20 pF, 1.3e4 um2
+
 * Clock buffer for the control logic
 xin1 clk_n clk vdd vss sg13g2_inv_2
 xin2 clk_buf clk_n vdd vss sg13g2_inv_4

@@ -54,6 +54,12 @@ xu14 inp inn refp refn topp topn sel14 phi2d phi1 phi1_b vdd vss ankora_dac_unit
 xtp topp phi1e vcmi vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.8 V of overdrive at 0.3 V, 2 pF in under 1 ns
 xtn topn phi1e vcmi vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* Driver decoupling
+* A phi2d edge swings fifteen driver outputs and their switch gates, about 0.3 pC from vdd
+* with a 0.9 mA peak. The 1 ohm supply holds that to about 1 mV over the edge, and 10 pF
+* takes the first 0.1 ns with a few millivolts.
+xdec vdd vss cap_cmim w=82u l=82u ; 10 pF, 6.7e3 um2
+
 * Reference decoupling
 xdrp refp vss cap_cmim w=82u l=82u ; 10 pF, holds the 2 pF step to about 30 mV
 xdrn refn vss cap_cmim w=82u l=82u
