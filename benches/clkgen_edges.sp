@@ -26,8 +26,11 @@ rinn inn_source inn 1k
 vclk clk_source 0 pulse(0 {vdd} {period} 1n 1n {0.5*period - 1n} {period})
 rclk clk_source clk 50
 
-* EN rises with the supply and falls in phi1 of the last cycle
-ven en_source 0 pwl(0 0 {ramp} {vdd} {t_sleep} {vdd} {t_sleep + 1n} 0)
+* EN rises once the supply is up and falls in phi1 of the last cycle
+* With EN high during the supply ramp, the strobe rose with vdd and the comparators, their
+* inputs exactly balanced, sat metastable through the ramp until the run stopped. The start
+* with EN tied high belongs to bias_start.
+ven en_source 0 pwl(0 0 {ramp + 0.1u} 0 {ramp + 0.1u + 1n} {vdd} {t_sleep} {vdd} {t_sleep + 1n} 0)
 ren en_source en 1k
 
 * Control logic outputs: running in audio mode, pd follows EN
@@ -75,7 +78,7 @@ let high = 0.9*supply
 let clock = @vclk[pulse]
 let period = clock[6]
 let enable = @ven[pwl]
-let t_sleep = enable[4]
+let t_sleep = enable[6]
 let last = floor(t_sleep/period)
 let simulated_cycles = time[length(time) - 1]/period
 
