@@ -66,19 +66,40 @@ The plan asks for inverter-chain delays. Four long-channel inverter stages (0.3/
 Flash delayed strobe
 --------------------
 
-The first-cut flash still carried a delayed copy of its strobe, made by two long-channel inverters into a 4 um buffer, although no comparator device used it. Its slow edge through that buffer fell 25 to 34 ns after CLK, and the whole-macro runs at tt and in EMG mode and clkgen_edges at ss, 1.08 V, 70 C stopped with "timestep too small" (node vdd) exactly there. The chain is removed, and clkgen_edges then met every row at ss, 1.08 V, 70 C. The audio whole-macro run at tt still stops, now at 13.15 us, 11.15 us after EN rises. The bias generator's ready output rises 11.1 us after EN at tt, from a slow ramp through a Schmitt stage, and a Schmitt stage on a slow ramp is the same case that aborted the clock generator's first rebuild, so the ready stage is the first suspect. That fault is not found yet.
+The first-cut flash still carried a delayed copy of its strobe, made by two long-channel inverters into a 4 um buffer, although no comparator device used it. Its slow edge through that buffer fell 25 to 34 ns after CLK, and the whole-macro runs at tt and in EMG mode and clkgen_edges at ss, 1.08 V, 70 C stopped with "timestep too small" (node vdd) exactly there. The chain is removed, and clkgen_edges then met every row at ss, 1.08 V, 70 C. The audio whole-macro run at tt still stops, now at 13.15 us, 11.15 us after EN rises. The bias generator's ready output rises 11.1 us after EN at tt, from a slow ramp through a Schmitt stage, and a Schmitt stage on a slow ramp is the same case that aborted the clock generator's first rebuild, so the ready stage was the first suspect. The same deck with the default solver in place of KLU ran through the ready edge to 14 us (see Solver and logic input bridges).
 
 Rebuilt comparator at the fast corner
 -------------------------------------
 
-A first rebuild of the comparator (22 devices, no SR latch, no capacitors on the latch's source nodes) stopped the whole-macro run at ff, 1.32 V, 0 C with "timestep too small" at the first CLK rising edge after EN, where the comparators are reset. The first-cut comparator with the rebuilt clock generator, logic and DAC ran the same deck for 18 us without a stop. The first-cut comparator therefore stays in the macro. Its SR latch holds the decision until the next strobe, which the capture flip-flops in the control logic also accept. The rebuild and its bench flash_decide are not finished. A later rebuild (a 22-device double-tail comparator with the same differential-difference input, 50 pF of VDD decoupling through 10 Ohm) was run outside the project but not landed, and it showed three things the next rebuild must meet. The comparator gates are about a quarter of the adder output's capacitance, and their capacitance falls about 20 % at ss, 1.08 V while the MIM capacitors rise 10 %, so alpha moves -6 to +10 % about tt and the outer trip points miss by 0.54 to 0.96 LSB at ss and ff, a quantizer gain error that a fixed ladder cannot track. Kickback shifted comparator 14's threshold about 0.1 LSB, so a +0.05 LSB overdrive read wrong at tt and ff at both tolerances. The first-cut ladder is scaled for an alpha of 0.143, not the 0.137 that adder_alpha's row text names.
+A first rebuild of the comparator (22 devices, no SR latch, no capacitors on the latch's source nodes) stopped the whole-macro run at ff, 1.32 V, 0 C with "timestep too small" at the first CLK rising edge after EN, where the comparators are reset. The first-cut comparator with the rebuilt clock generator, logic and DAC ran the same deck for 18 us without a stop. The first-cut comparator therefore stayed in the macro until the rebuild described under Flash without the set-reset latch. A later rebuild (a 22-device double-tail comparator with the same differential-difference input, 50 pF of VDD decoupling through 10 Ohm) was run outside the project but not landed, and it showed three things the next rebuild must meet. The comparator gates are about a quarter of the adder output's capacitance, and their capacitance falls about 20 % at ss, 1.08 V while the MIM capacitors rise 10 %, so alpha moves -6 to +10 % about tt and the outer trip points miss by 0.54 to 0.96 LSB at ss and ff, a quantizer gain error that a fixed ladder cannot track. Kickback shifted comparator 14's threshold about 0.1 LSB, so a +0.05 LSB overdrive read wrong at tt and ff at both tolerances. The first-cut ladder is scaled for an alpha of 0.143, not the 0.137 that adder_alpha's row text names.
 
 Simulation cost of the whole macro
 ----------------------------------
 
 A 30 us run at tt of the whole macro with the rebuilt clock generator, logic and DAC, and with the comparator rebuild that was not landed, cost about 420 time points per audio cycle at 5.5 Newton iterations each and 10.8 ms per iteration, about 25 s of CPU per cycle. The landed macro costs about the same per cycle (README, Simulation cost). Between edges the run steps at about 3 points per 100 ns, so the idle fault is gone. Almost every time point falls in the first 10 ns after CLK rises (about 145) and in the 35 ns after CLK falls (about 255), where the phases, the strobe, the capture, phi2d and the comparators' regeneration each start a burst of small steps. A single fast kit inverter edge already costs about 60 time points at Gear and trtol=1. The budget of 6 s per cycle therefore needs fewer devices per Newton iteration and fewer separate edge bursts per cycle, not only clean edges.
 
-Intermittent stops at node vdd
+Stops at the ramp receivers
+---------------------------
+
+The whole-macro runs, clkgen_edges and power stop with "timestep too small" in some runs and not in others, and nearly every stop comes just as one of the clock generator's RC-ramp receivers leaves its rail: the phi2d ramp (about 25 ns after CLK falls at tt, 33 ns at ss, 1.08 V, 0 C) or the strobe and capture ramps (10 to 13 ns). By then the simulator has grown its step to 2 to 2.6 ns along the smooth ramp. In a tt run that stopped at 16.7151 us, all 16 earlier phi2d crossings had taken the same 2.5 ns step and passed. Once the first step over the crossing fails, every shorter step fails too. Allowing 5 or 40 Newton iterations per step gave the same stop with the same iteration counts, so in those runs the steps were cut by the truncation error, not by a Newton failure. A tenfold tighter reltol, or a stop and resume every 0.1 us, ran the same decks through (diagnostics only).
+
+The stop depends on the bench's 1 Ohm supply. clkgen_edges at ss, 1.08 V, 0 C stopped at the phi2d edge in four runs out of four with 1 Ohm (the landed circuit, a sharpened phi2d buffer, the flash's decoupling as an ideal capacitor, and no flash decoupling), and ran all its 20 cycles with 1 mOhm. With the ramp receivers alone on an ideal separate supply, five runs showed no stop at a ramp. VDD decoupling in the clock generator (20 pF), the DAC drivers (10 pF) and the flash (97 pF), an RC-filtered supply for the receivers and 50 fF on the receiver outputs did not cure it. The cause is not found. The plan's inverter-chain delays, whose every node moves fast enough to keep the steps short, are the next candidate. Until then clkgen_edges and every whole-macro bench can stop at any corner, and their rows stay open.
+
+During the supply ramp of clkgen_edges, with EN rising with the supply, the strobe followed vdd and the comparators, whose inputs are exactly balanced there, stayed undecided until the run stopped. The bench now raises EN once the supply is up, and the start with EN held high is left to bias_start.
+
+Solver and logic input bridges
 ------------------------------
 
-clkgen_edges, with the real blocks as loads on the bench's 1 Ohm supply, stops with "timestep too small" at node vdd in some runs and not in others. In separate runs it met every row at all four corners, while in the last CI run it stopped at tt (16.7 us) and at ss, 1.08 V, 0 C and met every row at the other two corners. By hand, 10 of 14 runs with the supply resistance between 0.95 and 1.1 Ohm stopped, at the phi2d edge, at the strobe or during power-up, with singular-matrix messages at a DAC bottom plate or a bias resistor node. Ideal capacitors in place of cap_cmim and ideal resistors in place of rppd and rhigh did not cure it, and neither did a slower phi2d edge. The power bench, with the logic as kit cells, stopped the same way 0.4 us after EN. The cause is not found, and these rows stay open.
+Runs with KLU, or with one threshold at vdd/2 in the logic's input bridges, often went to about 8 Newton iterations per accepted time point, against about 4 in healthy runs. An 8 us tt run (EN at 0.5 us) with one threshold took 8.5 iterations per point and stopped at the phi2d edge, and the same deck with a band from 0.35 to 0.65 of vdd ran through at 3.9. A 14 us tt run of the previous macro took 8.0 with KLU and stopped near the bias ready edge, and 4.0 with the default solver, running through. The input bridges now switch on the band, so that a comparator output still resolving near vdd/2 no longer toggles the logic from one Newton iteration to the next, and the whole-macro options use the default solver. Neither change removes the stops at the ramp receivers: a 256-cycle tt run with both went to 8.2 iterations per point and stopped at the phi2d edge 20.4 us after EN.
+
+Flash without the set-reset latch
+---------------------------------
+
+Each comparator keeps the first-cut core (differential-difference PMOS inputs switched at their drains, cross-coupled latch, resets) and gives its decision through two kit inverters from one latch node, with a spare inverter balancing the other. The control logic captures the decisions on its capture edge, so the set-reset latch and its buffers are gone and the flash has 310 transistors instead of 430. The set-reset latch's NAND stack nodes had floated to -0.15 V between decisions. With the first-cut inputs (5/0.5 um) the decision took 6.5 ns at ss, 1.08 V, 0 C, because inputs only 0.48 V below vdd charged 37.5 fF source-node capacitors with a few microamperes. Inputs of the same area at four times the width-to-length ratio (10/0.25 um) and 10 fF capacitors bring it to 2.3 ns. With comp driven straight from one latch node, its load shifted the thresholds by about 0.05 LSB at tt, and more at ff, and the balanced pair of inverters removes the shift at tt.
+
+The thresholds still miss at the slow and fast corners (flash_dc, flash_decide). The input pairs of comparator 14 are in weak inversion at ss, 1.08 V, so a millivolt of difference between the common modes of the adder output and the ladder taps moves its threshold by about 3 % of the tap voltage, and the strobe kicks that difference to -28 mV for about 0.3 ns on top of a static -2.2 mV. Resizing the tap capacitors balances only one corner. Alpha runs from 0.128 (ff) to 0.149 (ss) because the comparator gates are a large share of the adder output's capacitance and their capacitance falls at ss, which alone leaves about 0.5 LSB at the outer trip points. At ss, 1.08 V, 0 C the strobe also comes before the adder output has settled (gain 0.144 through the strobe, against 0.1486 from adder_alpha).
+
+Power window
+------------
+
+power.sp now finds the falling edge of rst and averages over 8 cycles from 2 cycles later, on a run that raises EN at 0.5 us. With the logic as kit cells the whole macro costs about 80 s of CPU per audio cycle on the shared machine, and the run needs about 41 cycles, so it cannot finish within its 10-minute cap.

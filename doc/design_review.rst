@@ -80,13 +80,13 @@ The plan was reviewed before design work by reading and hand calculation. Each f
    * - R11
      - One first-cut comparator given 1 mV, strobed from a source with a 10 ns maximum step at the truncation tolerance of 7 that the whole-macro benches set, held both latch outputs near 0.46 V for 390 ns under Gear and decided at random under trapezoidal integration. At trtol=1 it decided within nanoseconds, so every flash decision in the first whole-macro runs was numerically meaningless.
      - high
-     - The comparator must reach a full-rail decision within 3 ns of the strobe at ss, 1.08 V, 0 C for 0.05 LSB. Every bench in which a latch decides includes one set of options (Gear, trtol=1, KLU), and a decision counts only where it also holds at a tenfold tighter tolerance and a tenth of the maximum step.
-     - flash_decide at every corner, at the bench options and at the tighter ones (rows flash_wrong_decisions and flash_decide_time). The bench and the rebuilt comparator are not in the project yet, so both rows are open.
+     - The comparator must reach a full-rail decision within 3 ns of the strobe at ss, 1.08 V, 0 C for 0.05 LSB. Every bench in which a latch decides includes one set of options (Gear, trtol=1, the default sparse solver), and a decision counts only where it also holds at a tenfold tighter tolerance and a tenth of the maximum step.
+     - flash_decide at every corner, at the bench options and at the tighter ones (rows flash_wrong_decisions and flash_decide_time). The rebuilt comparator decides in 0.87 to 1.17 ns at tt and ff with no wrong decision at tt; ff gives 2 wrong decisions and both ss runs stop at a ramp receiver of the clock generator, so both rows are open.
    * - R12
      - At the first strobe the floating adder output fell 65 mV in common mode and ladder tap lad7 fell 32 mV, against an LSB of about 11 mV at the comparators.
      - medium
      - The threshold error at the moment of decision, kickback included, counts in the 0.25 LSB budget and is measured with the real comparators strobed.
-     - flash_dc strobes the real comparators over a slow ramp (row flash_trip_error) at every corner, but does not finish within its CI cap yet. flash_decide, which will print kickback_mv, is not in the project yet, and the mismatch samples that feed the model are not run yet.
+     - flash_dc strobes the real comparators over a slow ramp (row flash_trip_error) at every corner, and flash_decide prints kickback_mv (46 to 65 mV over the corners). The trip points miss at ss and ff (row open), and the mismatch samples that feed the model are not run yet.
    * - R13
      - Registering SEL on a CLK edge feeds the previous cycle's code back, the loop polynomial gains poles of magnitude 1.52 and the quantizer overloads within about five cycles. The default XSPICE gate delay of 1 ns would also stretch the COMP to SEL path past phi2d.
      - high
@@ -115,5 +115,5 @@ The plan was reviewed before design work by reading and hand calculation. Each f
    * - R18
      - With Gear and trtol=1 the first whole macro still stopped with "timestep too small" at a strobe. The clock generator and the flash together on the bench's 1 Ohm supply stopped at the fourteenth strobe, while each ran alone. The strobe was the AND of phi2 and an RC-delayed copy, so its slow edge held the flash's large strobe buffer in its linear region while that current through the supply moved the thresholds that shape the edge. The ramps also cost the clock generator 322 time points per cycle.
      - high
-     - The plan asks for inverter-chain delays, no RC ramp into a logic input and VDD decoupling in the flash. The clock generator now takes each delay from an RC ramp received by a small kit inverter and emptied at once on the opposite clock edge, so the large buffers see only clean edges, and EN low holds every phase. This departs from the plan's inverter chains (see the design notes on the clock generator), and the flash's decoupling is not added yet. The bias generator's ready output goes through a Schmitt stage.
-     - clkgen_edges prints its edge times and time points per cycle at every corner (rows clkgen_nonoverlap, clkgen_capture, clkgen_select, clkgen_phi2d and clkgen_window); every whole-macro bench gives a figure at every corner.
+     - The plan asks for inverter-chain delays, no RC ramp into a logic input and VDD decoupling in the flash. The clock generator now takes each delay from an RC ramp received by a small kit inverter and emptied at once on the opposite clock edge, so the large buffers see only clean edges, and EN low holds every phase. This departs from the plan's inverter chains (see the design notes on the clock generator). The flash (97 pF), the clock generator (20 pF) and the DAC drivers (10 pF) carry their own VDD decoupling. The bias generator's ready output goes through a Schmitt stage.
+     - clkgen_edges prints its edge times and time points per cycle at every corner (rows clkgen_nonoverlap, clkgen_capture, clkgen_select, clkgen_phi2d and clkgen_window); every whole-macro bench gives a figure at every corner. Both stay open: the runs still stop with "timestep too small" as a ramp receiver switches on the 1 Ohm supply (design notes, Stops at the ramp receivers).

@@ -17,9 +17,9 @@ CLK -> [CLKGEN: phi1, phi1e, phi2, phi2d, strobe, capture]   EN, MODE -> [CTRL] 
 
 After CLK falls, the clock generator opens the sampling switches, starts phi2, fires the comparators once the adder has redistributed its charge, and then raises capture, on which the control logic stores the fifteen decisions in flip-flops. SEL follows combinationally from the stored code and the DWA pointer, which moves on CLK rising, and the DAC's own kit-cell drivers gate SEL with phi2d, so all sixty reference switches move together. Every delay in the clock generator is an RC ramp received by a small kit inverter and emptied at once on the opposite clock edge, so no large buffer sees a slow edge. EN low holds every phase, the strobe, capture and phi2d low, and only the logic's clock buffer keeps running.
 
-| Interval after CLK falls, audio | Budget | tt, 1.2 V, 27 C (schematic, clkgen_edges) |
+| Interval after CLK falls, audio | Budget | tt, 1.2 V, 27 C (schematic, clkgen_edges before the supply decoupling) |
 |---|---|---|
-| Non-overlap, phi1 to phi2 and back | at least 3 ns | 4.45 ns |
+| Non-overlap, phi1 to phi2 and back | at least 3 ns | 4.44 ns |
 | Strobe | | 10.84 ns |
 | Capture of the decisions | at most 20 ns | 13.66 ns |
 | Capture to phi2d, for the DWA select | at least 10 ns | 14.04 ns |
@@ -50,32 +50,34 @@ Every figure below is a schematic figure (no block is drawn yet) from `signoff s
 | Second-OTA phase margin | at least 60 deg | 79.1 deg | ota2_ac, first build |
 | Second-OTA common-mode phase margin | at least 45 deg | 88.1 deg | ota2_ac, first build |
 | First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.081 % (0.126 % at ss, 1.08 V, 0 C, 0.124 % at ss, 1.08 V, 70 C and 0.175 % at ff, 1.32 V, 0 C) | int1_settle with the kit-cell DAC drivers |
-| Clock generator edges | see the timing table | met at every corner in separate runs; in the last CI run the bench stopped with "timestep too small" at tt and at ss, 1.08 V, 0 C | clkgen_edges |
-| Power-down current, clock stopped | at most 200 nA | 58.8 nA | sleep, with the rebuilt clock generator, logic and DAC |
-| Adder attenuation with the flash as load | 0.123 to 0.151 | 0.137 (0.129 to 0.149 over the four corners) | adder_alpha, first build |
+| Clock generator edges | see the timing table | met at every corner in some runs; with the supply decoupling of this landing the tt run stops with "timestep too small" at 5.27 us | clkgen_edges |
+| Power-down current, clock stopped | at most 200 nA | 56.7 nA | sleep, with the rebuilt flash and the supply decoupling |
+| Adder attenuation with the flash as load | 0.123 to 0.151 | 0.1359 (0.1281 at ff, 1.32 V, 0 C to 0.1486 at ss, 1.08 V, 0 C); the ladder is scaled for 0.1376 | adder_alpha, rebuilt flash |
 | OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 8.8e-10 V^2 (estimate) | ota1_noise, first build |
 | OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 5.2e-10 V^2 (estimate) | ota1_noise, first build |
-| Comparator decision, 0.05 LSB | at most 3 ns, no wrong decision | not measured, flash_decide is not in the project yet | flash_decide |
+| Comparator decision, 0.05 LSB | at most 3 ns, no wrong decision | 1.17 ns, no wrong decision (ff, 1.32 V, 0 C: 0.87 ns, 2 wrong decisions; both ss corners stop at a ramp receiver of the clock generator) | flash_decide |
 | Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | tran_audio, tran_emg |
 | Total power, audio | at most 80 uW | not measured | power |
 | Wake-up and start-up | at most 50 us | not measured | wake, bias_start |
 | Model SNDR and model agreement | 70 dB, 78 dB, 10 % | the model is not built | model |
 
-The clock generator's edges over the corners (clkgen_edges, with the real loads on the bench's 1 Ohm supply) are:
+The clock generator's edges over the corners (clkgen_edges, with the real loads, the supply decoupling of this landing and the bench's 1 Ohm supply) are:
 
 | Figure | Budget | tt, 1.2 V, 27 C | ss, 1.08 V, 0 C | ss, 1.08 V, 70 C | ff, 1.32 V, 0 C |
 |---|---|---|---|---|---|
-| nonoverlap_ns | at least 3 | 4.45 | 6.02 | 5.83 | 3.46 |
-| capture_ns | at most 20 | 13.66 | 18.3 | 17.76 | 10.66 |
-| select_ns | at least 10 | 14.04 | 17.86 | 17.68 | 11.12 |
-| phi2d_ns | at most 40 | 27.7 | 36.16 | 35.44 | 21.78 |
-| window_ns | at least 420 | 449.46 | 441.11 | 441.82 | 455.3 |
+| nonoverlap_ns | at least 3 | 4.44 | 6.01 | 5.83 | 3.45 |
+| capture_ns | at most 20 | 13.65 | 18.27 | 17.76 | 10.67 |
+| select_ns | at least 10 | 14.04 | 17.85 | 17.68 | 11.11 |
+| phi2d_ns | at most 40 | 27.70 | 36.15 | 35.45 | 21.78 |
+| window_ns | at least 420 | 449.46 | 441.12 | 441.80 | 455.30 |
 
-The ss, 1.08 V, 70 C figures come from the run after the flash's unused delayed-strobe chain was removed; the other three corners were run just before, with that chain still in place. With the chain removed, the CI run met every row at ss, 1.08 V, 70 C and ff, 1.32 V, 0 C, but stopped with "timestep too small" at node vdd at tt and at ss, 1.08 V, 0 C. Which corners stop moves with small changes of the loads or of the supply resistance, and the cause is still to be found (doc/design_notes.rst).
+The tt column comes from a copy of the bench with the supply resistance at 0.9 Ohm (1.1 Ohm gave the same figures within 0.01 ns), because the committed bench stops at tt with "timestep too small" as a ramp receiver switches. Which runs stop moves with small changes of the circuit or the supply, and the cause is still to be found (doc/design_notes.rst, Stops at the ramp receivers).
 
 ### Simulation cost
 
-The whole-macro benches run at Gear integration with trtol=1 and KLU (benches/ankora_options.spice), because a looser truncation tolerance lets the integrator damp a latch's regeneration. The macro as landed costs about 25 s of CPU per audio clock cycle (783 s for a 30 us audio run at ss, 1.08 V, 0 C) and about 26 s per EMG clock cycle (201.5 s for a 30 us EMG run at tt, 422 time points per cycle once it runs), against budgets of 6 s and 8 s. Both figures are read from ngspice's `rusage all` on 30 us runs of the schematic, outside CI. Between edges the run steps at about 3 points per 100 ns, and nearly every time point falls in the bursts that follow the clock edges (see doc/design_notes.rst). The audio run at tt stops with "timestep too small" at 13.15 us, during the wake near the bias generator's ready edge, and that fault is still to be found. At this cost a 256-cycle audio record needs about 2 hours and a 512-cycle EMG record about 4 hours, so the whole-macro benches are capped at 10 minutes in CI and their rows stay open.
+The whole-macro benches run at Gear integration with trtol=1 and ngspice's default sparse solver (benches/ankora_options.spice), because a looser truncation tolerance lets the integrator damp a latch's regeneration, and KLU doubled the Newton iterations per time point on this circuit. With the rebuilt flash (about 1,050 transistors in the macro) a healthy run takes about 430 accepted and 160 rejected time points per audio clock cycle at about 4 Newton iterations per point, 19 to 25 s of CPU per cycle on this machine while it also runs other simulations (8 us runs at all four corners and a 6 us run at tt, schematic, read from ngspice's `rusage all`, outside CI). The budgets are 6 s per audio cycle and 8 s per EMG cycle. Nearly every time point falls in the bursts that follow the clock edges (see doc/design_notes.rst). At this cost a 256-cycle audio record with its wake needs about 1.7 hours and a 512-cycle EMG record about 3.5 hours, so the whole-macro benches are capped in CI and their rows stay open.
+
+The whole-macro runs, clkgen_edges and the power bench can also stop with "timestep too small" just as one of the clock generator's RC-ramp receivers switches, most often at the phi2d edge. A 256-cycle audio run at tt, started by hand, stopped that way 20.4 us after EN, and the stop depends on the bench's 1 Ohm supply (doc/design_notes.rst, Stops at the ramp receivers). No transistor-level SNDR has been measured yet.
 
 A whole `.ci/run` on a clean clone, with an empty HOME, took 39 minutes of wall time on 8 cores (2,359 s, ending in SIGNOFF OPEN), most of it in the 10-minute caps of the whole-macro benches and the 15-minute cap of flash_dc. The specification aims at 30 minutes.
 
@@ -89,7 +91,7 @@ Run the main job, the typical audio transient, which prints its SNDR:
 
     make audio
 
-At the present simulation cost this run stops at its 10-minute cap before the record is complete and prints no SNDR (see Simulation cost).
+At the present simulation cost this run stops at its 10-minute cap before the record is complete and prints no SNDR, and the transient can also stop at a ramp receiver of the clock generator (see Simulation cost).
 
 Run the tests: the measurement tests, then `signoff run` on every configuration in `signoff/`, then the list of open items:
 
