@@ -49,12 +49,13 @@ Every figure below is a schematic figure (no block is drawn yet) from `signoff s
 | First-OTA common-mode phase margin, audio / EMG | at least 45 deg | 90.2 / 91.3 deg | ota1_ac, first build |
 | Second-OTA phase margin | at least 60 deg | 79.1 deg | ota2_ac, first build |
 | Second-OTA common-mode phase margin | at least 45 deg | 88.1 deg | ota2_ac, first build |
-| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.081 % (0.126 % at ss, 1.08 V, 0 C, 0.124 % at ss, 1.08 V, 70 C and 0.175 % at ff, 1.32 V, 0 C) | int1_settle with the kit-cell DAC drivers |
+| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.064 % (0.097 % at ss, 1.08 V, 0 C, 0.139 % at ss, 1.08 V, 70 C and 0.026 % at ff, 1.32 V, 0 C) | int1_settle with the decoupled DAC drivers |
 | Clock generator edges | see the timing table | met at every corner in some runs; with the supply decoupling of this landing the tt run stops with "timestep too small" at 5.27 us | clkgen_edges |
 | Power-down current, clock stopped | at most 200 nA | 56.7 nA | sleep, with the rebuilt flash and the supply decoupling |
 | Adder attenuation with the flash as load | 0.123 to 0.151 | 0.1359 (0.1281 at ff, 1.32 V, 0 C to 0.1486 at ss, 1.08 V, 0 C); the ladder is scaled for 0.1376 | adder_alpha, rebuilt flash |
 | OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 8.8e-10 V^2 (estimate) | ota1_noise, first build |
 | OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 5.2e-10 V^2 (estimate) | ota1_noise, first build |
+| Flash trip points, swept up and down | at most 0.25 LSB, 30 trips | 0.087 LSB, 30 trips (0.75 LSB at ff, 1.32 V, 0 C, 1.08 and 1.58 LSB at the ss corners) | flash_dc, rebuilt flash |
 | Comparator decision, 0.05 LSB | at most 3 ns, no wrong decision | 1.17 ns, no wrong decision (ff, 1.32 V, 0 C: 0.87 ns, 2 wrong decisions; both ss corners stop at a ramp receiver of the clock generator) | flash_decide |
 | Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | tran_audio, tran_emg |
 | Total power, audio | at most 80 uW | not measured | power |
