@@ -80,7 +80,7 @@ The whole-macro benches run at Gear integration with trtol=1 and ngspice's defau
 
 The whole-macro runs, clkgen_edges and the power bench can also stop with "timestep too small" just as one of the clock generator's RC-ramp receivers switches, most often at the phi2d edge. A 256-cycle audio run at tt, started by hand, stopped that way 20.4 us after EN, and the stop depends on the bench's 1 Ohm supply (doc/design_notes.rst, Stops at the ramp receivers). No transistor-level SNDR has been measured yet.
 
-A whole `.ci/run` on a clean clone, with an empty HOME, took 39 minutes of wall time on 8 cores (2,359 s, ending in SIGNOFF OPEN), most of it in the 10-minute caps of the whole-macro benches and the 15-minute cap of flash_dc. The specification aims at 30 minutes.
+A whole `.ci/run` on a clean clone, with an empty HOME, took 35 minutes of wall time on 8 cores (the sign-off's spec group 2,100 s, ending in SIGNOFF OPEN with 7 of 33 rows met), most of it in the 10-minute caps of the whole-macro benches and in flash_dc. The specification aims at 30 minutes.
 
 A record of 256 (audio) or 512 (EMG) cycles holds only four in-band bins, so its SNDR reading of an ideal loop spreads from about 7 dB below to 6 dB above the long-record value. The transistor rows show that the loop works, and the datasheet's SNDR will come from the model's long records.
 
