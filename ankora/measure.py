@@ -295,19 +295,24 @@ def wake_us(t, en, ibias, cm_list, vcm, reset, phase_ends, tol=0.01, window=0.02
                            after)["wake_us"]
 
 
-def sleep_current_na(currents, t, t_from, t_to):
-    """Sum over pins of the magnitude of each pin's mean current over the window, in nA."""
+def pin_mean_sum(waves, t, t_from, t_to, quantity="current"):
+    """Sum over pins of the magnitude of each pin's time-weighted mean over the window."""
     time = _time(t)
-    if not currents:
-        raise ValueError("no pin currents given")
+    if not waves:
+        raise ValueError(f"no pin {quantity}s given")
     start, stop = _scalar("t_from", t_from), _scalar("t_to", t_to)
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError(f"window {start:.6g} to {stop:.6g} s outside the record "
                          f"{time[0]:.6g} to {time[-1]:.6g} s or empty")
     total = 0.0
-    for pin, current in currents.items():
-        total += abs(_time_mean(time, _waveform(f"current of {pin}", current, time), start, stop))
-    return total * 1e9
+    for pin, wave in waves.items():
+        total += abs(_time_mean(time, _waveform(f"{quantity} of {pin}", wave, time), start, stop))
+    return total
+
+
+def sleep_current_na(currents, t, t_from, t_to):
+    """Sum over pins of the magnitude of each pin's mean current over the window, in nA."""
+    return pin_mean_sum(currents, t, t_from, t_to, "current") * 1e9
 
 
 def peak_abs(values):

@@ -173,6 +173,24 @@ def run_sleep(table, args):
                                                 args.from_us * 1e-6, args.to_us * 1e-6))]
 
 
+def run_power(table, args):
+    time, reset = table.column("time"), table.column("rst")
+    if args.skip_cycles < 0 or args.cycles < 1:
+        raise ValueError("--skip-cycles must not be negative and --cycles must be positive")
+
+    # Average over whole cycles after the reset release
+    release = measure.clock_edges(time, reset, "falling", "rst")[0]
+    period = measure.clock_period(time, table.column("clk"))
+    start = release + args.skip_cycles * period
+    stop = start + args.cycles * period
+    again = measure.clock_edges(time, reset, "both", "rst")
+    if np.any((again > release) & (again <= stop)):
+        raise ValueError("rst is asserted again inside the window")
+    progress(f"window {start:.6g} to {stop:.6g} s, reset released at {release:.6g} s")
+    powers = {pin: table.column(pin) for pin in ("p_vdd", "p_refp", "p_refn", "p_vcm")}
+    return [("power_uw", measure.pin_mean_sum(powers, time, start, stop, "power") * 1e6)]
+
+
 def run_start(table, args):
     time, supply = table.column("time"), table.column("vdd")
     terms = wake_terms(table, args, "vdd")
@@ -228,6 +246,11 @@ def parser():
         wake.add_argument("--after-cycles", required=True, type=int,
                           help="clock cycles after the reset release in which the common mode is checked")
         wake.set_defaults(run=run)
+
+    power = kinds.add_parser("power", parents=[common])
+    power.add_argument("--skip-cycles", required=True, type=int, help="cycles after the reset release")
+    power.add_argument("--cycles", required=True, type=int, help="cycles averaged")
+    power.set_defaults(run=run_power)
 
     sleep = kinds.add_parser("sleep", parents=[common])
     sleep.add_argument("--from-us", required=True, type=float)

@@ -713,6 +713,36 @@ def test_post_sleep_and_settle(tmp_path):
     assert result.returncode != 0 and not figures
 
 
+def test_post_power(tmp_path):
+    print("post power: mean over whole cycles after the reset release")
+    t = np.linspace(0, 20 * US, 401)
+    columns = {"time": t, "clk": np.where(np.mod(t, 1 * US) < 0.5 * US - 1e-12, 1.2, 0.0),
+               "rst": np.where(t <= 3.5 * US + 1e-12, 1.2, 0.0),
+               "p_vdd": np.where(t < 5 * US, 100e-6, 30e-6), "p_refp": np.full(t.size, -2e-6),
+               "p_refn": np.full(t.size, 1e-6), "p_vcm": np.full(t.size, 0.5e-6)}
+    data = write_wrdata(tmp_path / "power.txt", columns)
+    result, figures = run_post("power", "--skip-cycles", 2, "--cycles", 8, "--data", data)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"power_uw": pytest.approx(33.5, rel=1e-6)}
+
+    # Check that the skipped cycles keep the wake out of the window
+    result, figures = run_post("power", "--skip-cycles", 0, "--cycles", 8, "--data", data)
+    assert result.returncode == 0, result.stderr
+    assert figures["power_uw"] > 35
+
+    # Check a window past the record, a reset inside the window and a missing pin
+    result, figures = run_post("power", "--skip-cycles", 2, "--cycles", 20, "--data", data)
+    assert result.returncode != 0 and not figures
+    again = dict(columns, rst=np.where((t <= 3.5 * US + 1e-12) | (t >= 9 * US), 1.2, 0.0))
+    data = write_wrdata(tmp_path / "again.txt", again)
+    result, figures = run_post("power", "--skip-cycles", 2, "--cycles", 8, "--data", data)
+    assert result.returncode != 0 and not figures
+    missing = {name: values for name, values in columns.items() if name != "p_vcm"}
+    data = write_wrdata(tmp_path / "missing.txt", missing)
+    result, figures = run_post("power", "--skip-cycles", 2, "--cycles", 8, "--data", data)
+    assert result.returncode != 0 and not figures
+
+
 def test_post_start(tmp_path):
     print("post start: supply ramp with EN tied high")
     clock = pwl(clock_points(130, 1 * US, 0.25 * US, 0.75 * US))
