@@ -50,7 +50,7 @@ Every figure below is a schematic figure (no block is drawn yet) from `signoff s
 | Second-OTA phase margin | at least 60 deg | 79.1 deg | ota2_ac, first build |
 | Second-OTA common-mode phase margin | at least 45 deg | 88.1 deg | ota2_ac, first build |
 | First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.064 % (0.097 % at ss, 1.08 V, 0 C, 0.139 % at ss, 1.08 V, 70 C and 0.026 % at ff, 1.32 V, 0 C) | int1_settle with the decoupled DAC drivers |
-| Clock generator edges | see the timing table | met at every corner in some runs; with the supply decoupling of this landing the tt run stops with "timestep too small" at 5.27 us | clkgen_edges |
+| Clock generator edges | see the timing table | met at the slow and fast corners in the last CI run; the tt run stops with "timestep too small" at 5.27 us | clkgen_edges |
 | Power-down current, clock stopped | at most 200 nA | 56.7 nA | sleep, with the rebuilt flash and the supply decoupling |
 | Adder attenuation with the flash as load | 0.123 to 0.151 | 0.1359 (0.1281 at ff, 1.32 V, 0 C to 0.1486 at ss, 1.08 V, 0 C); the ladder is scaled for 0.1376 | adder_alpha, rebuilt flash |
 | OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 8.8e-10 V^2 (estimate) | ota1_noise, first build |
@@ -62,23 +62,35 @@ Every figure below is a schematic figure (no block is drawn yet) from `signoff s
 | Wake-up and start-up | at most 50 us | not measured | wake, bias_start |
 | Model SNDR and model agreement | 70 dB, 78 dB, 10 % | the model is not built | model |
 
-The clock generator's edges over the corners (clkgen_edges, with the real loads, the supply decoupling of this landing and the bench's 1 Ohm supply) are:
+The clock generator's edges over the corners (clkgen_edges, with the real loads and the bench's 1 Ohm supply, schematic) are:
 
 | Figure | Budget | tt, 1.2 V, 27 C | ss, 1.08 V, 0 C | ss, 1.08 V, 70 C | ff, 1.32 V, 0 C |
 |---|---|---|---|---|---|
 | nonoverlap_ns | at least 3 | 4.44 | 6.01 | 5.83 | 3.45 |
-| capture_ns | at most 20 | 13.65 | 18.27 | 17.76 | 10.67 |
-| select_ns | at least 10 | 14.04 | 17.85 | 17.68 | 11.11 |
-| phi2d_ns | at most 40 | 27.70 | 36.15 | 35.45 | 21.78 |
-| window_ns | at least 420 | 449.46 | 441.12 | 441.80 | 455.30 |
+| capture_ns | at most 20 | 13.66 | 18.29 | 17.75 | 10.67 |
+| select_ns | at least 10 | 14.04 | 17.84 | 17.66 | 11.11 |
+| phi2d_ns | at most 40 | 27.70 | 36.14 | 35.42 | 21.78 |
+| window_ns | at least 420 | 449.46 | 441.13 | 441.83 | 455.30 |
 
-The tt column comes from a copy of the bench with the supply resistance at 0.9 Ohm (1.1 Ohm gave the same figures within 0.01 ns), because the committed bench stops at tt with "timestep too small" as a ramp receiver switches. Which runs stop moves with small changes of the circuit or the supply, and the cause is still to be found (doc/design_notes.rst, Stops at the ramp receivers).
+The three slow and fast columns come from the last whole CI run. In that run the tt bench stopped with "timestep too small" at 5.27 us as a ramp receiver switched, so the tt column comes from a run by hand of the rebuilt flash before the clock generator and the DAC drivers had their decoupling. Which runs stop moves with small changes of the circuit or the supply, and the cause is still to be found (doc/design_notes.rst, Stops at the ramp receivers).
 
 ### Simulation cost
 
-The whole-macro benches run at Gear integration with trtol=1 and ngspice's default sparse solver (benches/ankora_options.spice), because a looser truncation tolerance lets the integrator damp a latch's regeneration, and KLU doubled the Newton iterations per time point on this circuit. With the rebuilt flash (about 1,050 transistors in the macro) a healthy run takes about 430 accepted and 160 rejected time points per audio clock cycle at about 4 Newton iterations per point, 19 to 25 s of CPU per cycle on this machine while it also runs other simulations (8 us runs at all four corners and a 6 us run at tt, schematic, read from ngspice's `rusage all`, outside CI). The budgets are 6 s per audio cycle and 8 s per EMG cycle. Nearly every time point falls in the bursts that follow the clock edges (see doc/design_notes.rst). At this cost a 256-cycle audio record with its wake needs about 1.7 hours and a 512-cycle EMG record about 3.5 hours, so the whole-macro benches are capped in CI and their rows stay open.
+The whole-macro benches run at Gear integration with trtol=1 and ngspice's default sparse solver (benches/ankora_options.spice), because a looser truncation tolerance lets the integrator damp a latch's regeneration, and KLU doubled the Newton iterations per time point on this circuit. The budgets are 6 s of CPU per audio clock cycle and 8 s per EMG clock cycle.
 
-The whole-macro runs, clkgen_edges and the power bench can also stop with "timestep too small" just as one of the clock generator's RC-ramp receivers switches, most often at the phi2d edge. A 256-cycle audio run at tt, started by hand, stopped that way 20.4 us after EN, and the stop depends on the bench's 1 Ohm supply (doc/design_notes.rst, Stops at the ramp receivers). No transistor-level SNDR has been measured yet.
+In the last whole CI run no tran_audio or tran_emg run reached its record, so neither printed cpu_s_per_cycle. Five runs stopped with "timestep too small" at a ramp receiver of the clock generator, and the other three reached their time cap. Their own `rusage all` gives the cost up to the stop, counting the sleep before EN and the failing steps, at 8.1 to 9.2 Newton iterations per time point:
+
+| Run (last CI run, schematic) | Stopped at | CPU per clock cycle | Accepted time points per cycle |
+|---|---|---|---|
+| tran_audio, tt, 1.2 V, 27 C | 6.22 us | 41.0 s | 356 |
+| tran_audio, ss, 1.08 V, 0 C | 4.32 us | 38.3 s | 309 |
+| tran_audio, ss, 1.08 V, 70 C | 14.80 us | 40.8 s | 373 |
+| tran_emg, ss, 1.08 V, 0 C | 74.42 us | 53.6 s | 464 |
+| tran_emg, ss, 1.08 V, 70 C | 17.20 us | 58.7 s | 473 |
+
+Runs that do not fall into that state take about 4 iterations per point. Copies of the tran_audio deck stopped at 8 us (EN at 0.5 us) cost 24 to 27 s per audio cycle at the four corners, with about 425 accepted and 160 rejected time points per cycle (schematic, by hand, outside CI, on a machine running other simulations). At that cost a 256-cycle audio record with its wake needs about 2 hours and a 512-cycle EMG record several hours, so the whole-macro benches are capped in CI and their rows stay open. Nearly every time point falls in the bursts that follow the clock edges (see doc/design_notes.rst).
+
+The stops depend on the bench's 1 Ohm supply and come most often at the phi2d edge (doc/design_notes.rst, Stops at the ramp receivers). No transistor-level SNDR has been measured yet.
 
 A whole `.ci/run` on a clean clone, with an empty HOME, took 35 minutes of wall time on 8 cores (the sign-off's spec group 2,100 s, ending in SIGNOFF OPEN with 7 of 33 rows met), most of it in the 10-minute caps of the whole-macro benches and in flash_dc. The specification aims at 30 minutes.
 
