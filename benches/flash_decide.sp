@@ -61,37 +61,8 @@ xclkgen clk en clk_buf phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b strob
 xadder inp inn v1p v1n v2p v2n yp yn phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_adder
 xflash yp yn refp refn strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd vss ankora_flash
 
-* Capture flip-flop inputs, each taken as one kit inverter and its wire
-xl0 d0 c0 vdd vss sg13g2_inv_1
-xl1 d1 c1 vdd vss sg13g2_inv_1
-xl2 d2 c2 vdd vss sg13g2_inv_1
-xl3 d3 c3 vdd vss sg13g2_inv_1
-xl4 d4 c4 vdd vss sg13g2_inv_1
-xl5 d5 c5 vdd vss sg13g2_inv_1
-xl6 d6 c6 vdd vss sg13g2_inv_1
-xl7 d7 c7 vdd vss sg13g2_inv_1
-xl8 d8 c8 vdd vss sg13g2_inv_1
-xl9 d9 c9 vdd vss sg13g2_inv_1
-xl10 d10 c10 vdd vss sg13g2_inv_1
-xl11 d11 c11 vdd vss sg13g2_inv_1
-xl12 d12 c12 vdd vss sg13g2_inv_1
-xl13 d13 c13 vdd vss sg13g2_inv_1
-xl14 d14 c14 vdd vss sg13g2_inv_1
-xw0 c0 vss cparasitic c=3f
-xw1 c1 vss cparasitic c=3f
-xw2 c2 vss cparasitic c=3f
-xw3 c3 vss cparasitic c=3f
-xw4 c4 vss cparasitic c=3f
-xw5 c5 vss cparasitic c=3f
-xw6 c6 vss cparasitic c=3f
-xw7 c7 vss cparasitic c=3f
-xw8 c8 vss cparasitic c=3f
-xw9 c9 vss cparasitic c=3f
-xw10 c10 vss cparasitic c=3f
-xw11 c11 vss cparasitic c=3f
-xw12 c12 vss cparasitic c=3f
-xw13 c13 vss cparasitic c=3f
-xw14 c14 vss cparasitic c=3f
+* Capture flip-flop inputs on every output
+.include flash_loads.spice
 
 .control
 set num_threads=1
