@@ -82,17 +82,17 @@ In the last whole CI run no tran_audio or tran_emg run reached its record, so ne
 
 | Run (last CI run, schematic) | Stopped at | CPU per clock cycle | Accepted time points per cycle |
 |---|---|---|---|
-| tran_audio, tt, 1.2 V, 27 C | 6.22 us | 41.0 s | 356 |
-| tran_audio, ss, 1.08 V, 0 C | 4.32 us | 38.3 s | 309 |
-| tran_audio, ss, 1.08 V, 70 C | 14.80 us | 40.8 s | 373 |
-| tran_emg, ss, 1.08 V, 0 C | 74.42 us | 53.6 s | 464 |
-| tran_emg, ss, 1.08 V, 70 C | 17.20 us | 58.7 s | 473 |
+| tran_audio, tt, 1.2 V, 27 C | 6.22 us | 40.5 s | 356 |
+| tran_audio, ss, 1.08 V, 0 C | 4.32 us | 35.6 s | 309 |
+| tran_audio, ss, 1.08 V, 70 C | 14.80 us | 40.2 s | 373 |
+| tran_emg, ss, 1.08 V, 0 C | 74.42 us | 50.9 s | 464 |
+| tran_emg, ss, 1.08 V, 70 C | 17.20 us | 57.6 s | 473 |
 
 Runs that do not fall into that state take about 4 iterations per point. Copies of the tran_audio deck stopped at 8 us (EN at 0.5 us) cost 24 to 27 s per audio cycle at the four corners, with about 425 accepted and 160 rejected time points per cycle (schematic, by hand, outside CI, on a machine running other simulations). At that cost a 256-cycle audio record with its wake needs about 2 hours and a 512-cycle EMG record several hours, so the whole-macro benches are capped in CI and their rows stay open. Nearly every time point falls in the bursts that follow the clock edges (see doc/design_notes.rst).
 
 The stops depend on the bench's 1 Ohm supply and come most often at the phi2d edge (doc/design_notes.rst, Stops at the ramp receivers). No transistor-level SNDR has been measured yet.
 
-A whole `.ci/run` on a clean clone, with an empty HOME, took 35 minutes of wall time on 8 cores (the sign-off's spec group 2,100 s, ending in SIGNOFF OPEN with 7 of 33 rows met), most of it in the 10-minute caps of the whole-macro benches and in flash_dc. The specification aims at 30 minutes.
+A whole `.ci/run` on a clean clone, with an empty HOME, took 35 minutes of wall time on 8 cores (the sign-off's spec group 2,096 s, ending in SIGNOFF OPEN with 7 of 33 rows met), most of it in the 10-minute caps of the whole-macro benches and in flash_dc. The specification aims at 30 minutes.
 
 A record of 256 (audio) or 512 (EMG) cycles holds only four in-band bins, so its SNDR reading of an ideal loop spreads from about 7 dB below to 6 dB above the long-record value. The transistor rows show that the loop works, and the datasheet's SNDR will come from the model's long records.
 
