@@ -1,12 +1,25 @@
 * Ankora clock phase generator
+* Every delay is a chain of long-channel inverters, and every chain ends in a shorter stage
+* and a kit inverter, so each logic input sees an edge of a fraction of a nanosecond. Each
+* chain is enabled through the clock: a gate that takes CLK (or its complement) beside the
+* chain output drops its phase at once on the opposite clock edge, and the chain then has
+* half a clock period to recover. No node ramps through an RC.
 
-* RC ramp receiver, emptied at once while reset is high
-* A plain inverter receives the ramp. A Schmitt stage here snapped inside the long time
-* steps that the smooth ramp allows, and the whole-macro runs then aborted.
-.subckt ankora_clkgen_ramp reset n y_b vdd vss
-xmr n reset vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; empties up to 216 fF within the clock edge
-xa y_b n vdd vss sg13g2_inv_1
-.ends ankora_clkgen_ramp
+* Delay stage: a long-channel inverter loaded by the next stage
+* 0.3/0.15 um keeps the load a few femtofarads; the length sets the delay, about
+* 1.3 / 1.7 / 2.0 / 2.4 ns per stage at l=2u (ff 0 C, tt, ss 0 C, ss 70 C), with
+* 1.5 to 3 ns edges. The lengths below are set from those figures.
+.subckt ankora_clkgen_slow y a vdd vss l=2u
+xp y a vdd vdd sg13_lv_pmos w=0.3u l={l} ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; twice the n width for equal edges
+xn y a vss vss sg13_lv_nmos w=0.15u l={l} ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; kit minimum width
+.ends ankora_clkgen_slow
+
+* End of a chain: a 0.5 um stage takes the 2 ns edge down to 0.25 ns for the kit inverter
+.subckt ankora_clkgen_sharp y a vdd vss
+xp m a vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.25 ns edge into one kit input
+xn m a vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half the p width
+xi y m vdd vss sg13g2_inv_1
+.ends ankora_clkgen_sharp
 
 .subckt ankora_clkgen clk en clk_buf phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b strobe capture vdd vss
 
@@ -21,12 +34,11 @@ xdec vdd vss cap_cmim w=115u l=115u ; 20 pF, 1.3e4 um2
 xin1 clk_n clk vdd vss sg13g2_inv_2
 xin2 clk_buf clk_n vdd vss sg13g2_inv_4
 
-* Phase 1 ramp starts once phi2 has fallen
+* Phase 1 starts once phi2 has fallen, after the non-overlap chain
 xa1 a_b clk phi2_b en vdd vss sg13g2_nand3_1
-xa2 ramp1 a_b vdd vss sg13g2_inv_1
-xra ramp1 na vss rppd w=0.5u l=72u b=0 ; 37 kohm, with 122 fF sets the non-overlap
-xca na vss cap_cmim w=9u l=9u
-xta a_b na ad_b vdd vss ankora_clkgen_ramp
+xa2 a1 a_b vdd vss ankora_clkgen_slow l=2.4u ; two stages and the sharpening pair: 3.4 ns at ff 0 C
+xa3 a2 a1 vdd vss ankora_clkgen_slow l=2.4u
+xa4 ad_b a2 vdd vss ankora_clkgen_sharp
 
 * phi1e falls with CLK, phi1 two gates later
 xe1 phi1e clk_n ad_b vdd vss sg13g2_nor2_2
@@ -34,31 +46,39 @@ xe2 phi1e_b phi1e vdd vss sg13g2_inv_1
 xp1 phi1_b phi1e vdd vss sg13g2_inv_8
 xp2 phi1 phi1_b vdd vss sg13g2_inv_8
 
-* Phase 2 ramp starts once phi1 has fallen
+* Phase 2 starts once phi1 has fallen, after the same non-overlap chain
 xb1 b_b clk_n phi1_b en vdd vss sg13g2_nand3_1
-xb2 ramp2 b_b vdd vss sg13g2_inv_1
-xrb ramp2 nb vss rppd w=0.5u l=72u b=0 ; same as the phase 1 ramp
-xcb nb vss cap_cmim w=9u l=9u
-xtb b_b nb bd_b vdd vss ankora_clkgen_ramp
+xb2 b1 b_b vdd vss ankora_clkgen_slow l=2.4u ; as the phase 1 chain
+xb3 b2 b1 vdd vss ankora_clkgen_slow l=2.4u
+xb4 bd_b b2 vdd vss ankora_clkgen_sharp
 xq1 phi2 clk bd_b vdd vss sg13g2_nor2_2
 xq2 phi2_b phi2 vdd vss sg13g2_inv_8
 
-* Strobe after the adder has redistributed
-xrs phi2 ns vss rppd w=0.5u l=133u b=0 ; 68 kohm, with 96 fF about 6 ns after phi2 at tt
-xcs ns vss cap_cmim w=8u l=8u
-xts b_b ns sd_b vdd vss ankora_clkgen_ramp
+* Strobe once the adder has redistributed its charge after phi2 rises
+xs2 s1 phi2_b vdd vss ankora_clkgen_slow l=2.2u ; two stages: 4 ns at tt, 3 ns at ff 0 C
+xs3 s2 s1 vdd vss ankora_clkgen_slow l=2.2u
+xs4 sd_b s2 vdd vss ankora_clkgen_sharp
 xs1 strobe clk sd_b vdd vss sg13g2_nor2_2
 
 * Capture once the comparators have decided
-xrc strobe nc vss rppd w=0.5u l=60u b=0 ; 31 kohm, with 96 fF about 4 ns after strobe at ss
-xcc nc vss cap_cmim w=8u l=8u
-xtc b_b nc cd_b vdd vss ankora_clkgen_ramp
+* The first stage sees the strobe's sharp edge and gives only about half a stage delay.
+xc2 c1 strobe vdd vss ankora_clkgen_slow l=2.2u ; two stages: 3.5 ns at ss 0 C, past the 3 ns decision
+xc3 c2 c1 vdd vss ankora_clkgen_slow l=2.2u
+xc4 c3 c2 vdd vss ankora_clkgen_sharp
+xc5 cd_b c3 vdd vss sg13g2_inv_1
 xc1 capture clk cd_b vdd vss sg13g2_nor2_2
 
-* phi2d leaves the select logic at least 10 ns
-xrr capture nr vss rppd w=0.5u l=151u b=0 ; 78 kohm, with 216 fF about 14 ns after capture at tt
-xcr nr vss cap_cmim w=12u l=12u
-xtr b_b nr rd_b vdd vss ankora_clkgen_ramp
+* phi2d leaves the select logic at least 10 ns after capture
+xr4 r1 capture vdd vss ankora_clkgen_slow l=2u ; nine stages: 11 ns at ff 0 C, 22 ns at ss 70 C
+xr5 r2 r1 vdd vss ankora_clkgen_slow l=2u
+xr6 r3 r2 vdd vss ankora_clkgen_slow l=2u
+xr7 r4 r3 vdd vss ankora_clkgen_slow l=2u
+xr8 r5 r4 vdd vss ankora_clkgen_slow l=2u
+xr9 r6 r5 vdd vss ankora_clkgen_slow l=2u
+xr10 r7 r6 vdd vss ankora_clkgen_slow l=2u
+xr11 r8 r7 vdd vss ankora_clkgen_slow l=2u
+xr12 r9 r8 vdd vss ankora_clkgen_slow l=2u
+xr13 rd_b r9 vdd vss ankora_clkgen_sharp
 xr2 phi2d clk rd_b vdd vss sg13g2_nor2_2
 xr3 phi2d_b phi2d vdd vss sg13g2_inv_1
 
