@@ -61,7 +61,7 @@ The first whole macro took about 217 time points per microsecond while EN was lo
 Clock generator delays
 ----------------------
 
-The plan asks for inverter-chain delays. Four long-channel inverter stages (0.3/2 um PMOS, 0.15/2 um NMOS) give 5.4 ns at tt and 4.2 to 8.4 ns over the corners, but add about 100 time points per edge at Gear and trtol=1, against about 63 for an RC ramp into one kit inverter, and the whole macro already spends most of its time points on edges. A first rebuild used RC ramps into Schmitt stages; the positive feedback of each Schmitt stage snapped inside the long time steps that the smooth ramp allows, and the whole-macro runs then aborted. Each delay is now an RC ramp received by a small kit inverter (sg13g2_inv_1) and emptied at once by an NMOS on the opposite clock edge. The slow edge therefore reaches only that one small inverter, and the large phase and strobe buffers see clean edges. This departs from the plan's inverter chains and stays open until a chain of equal cost is found.
+Every delay is now a chain of long-channel inverters (0.3/0.15 um wide, 2 to 2.4 um long) that ends in a 0.5 um stage and a kit inverter, as the plan asks. A stage gives about 1.3, 1.7, 2.0 and 2.4 ns at l=2u (ff, 1.32 V, 0 C; tt; ss, 1.08 V, 0 C; ss, 1.08 V, 70 C), with edges of 1.5 to 3 ns, so the delays spread by a factor of 1.85 over the corners where the RC ramps spread by 1.66. The select time at ff and phi2d at ss, 1.08 V, 70 C therefore set the chain lengths, and both rows are met with 1.25 and 2.3 ns to spare. Each phase gate takes CLK beside its chain, so the phases drop at once on the opposite edge without a reset device in the chain. The first stage of a chain sees a sharp edge and gives only about half a stage delay, which left the first capture chain (one stage) 1.3 ns after the strobe at tt, less than the comparators' 2.3 ns at ss, 1.08 V, 0 C. The capture chain now has two stages (3.1 ns at tt, 3.7 ns at ss, 1.08 V, 0 C). With the chains the clock generator bench, which holds every analog block, takes 486 to 546 accepted time points per audio cycle over the corners.
 
 Flash delayed strobe
 --------------------
@@ -78,12 +78,14 @@ Simulation cost of the whole macro
 
 A 30 us run at tt of the whole macro with the rebuilt clock generator, logic and DAC, and with the comparator rebuild that was not landed, cost about 420 time points per audio cycle at 5.5 Newton iterations each and 10.8 ms per iteration, about 25 s of CPU per cycle. The landed macro costs about the same per cycle (README, Simulation cost). Between edges the run steps at about 3 points per 100 ns, so the idle fault is gone. Almost every time point falls in the first 10 ns after CLK rises (about 145) and in the 35 ns after CLK falls (about 255), where the phases, the strobe, the capture, phi2d and the comparators' regeneration each start a burst of small steps. A single fast kit inverter edge already costs about 60 time points at Gear and trtol=1. The budget of 6 s per cycle therefore needs fewer devices per Newton iteration and fewer separate edge bursts per cycle, not only clean edges.
 
+With the chain delays, a tt cycle of clkgen_edges (every analog block, no logic) takes about 531 accepted time points at 5.4 Newton iterations each. About 59 fall in the 2 ns after CLK rises, 62 at phi1 rising, 36 while the chains recover 10 to 20 ns after CLK rises, 60 as CLK falls, about 150 from phi2 to capture (3 to 13 ns after CLK falls) and 57 at phi2d. The rest of the 954 ns period takes about 25. The comparators regenerate in steps of 10 to 20 ps for about 1.5 ns, and each kit-gate edge costs 10 to 20 points before the step grows again. The devices split as follows: DAC 334 transistors (22 per unit element, 14 of them in the switch drivers), flash 310, OTA1 101, clock generator 98, OTA2 38, adder 36, bias 31 and the integrators' switches 34.
+
 Stops at the ramp receivers
 ---------------------------
 
 The whole-macro runs, clkgen_edges and power stop with "timestep too small" in some runs and not in others, and nearly every stop comes just as one of the clock generator's RC-ramp receivers leaves its rail: the phi2d ramp (about 25 ns after CLK falls at tt, 33 ns at ss, 1.08 V, 0 C) or the strobe and capture ramps (10 to 13 ns). By then the simulator has grown its step to 2 to 2.6 ns along the smooth ramp. In a tt run that stopped at 16.7151 us, all 16 earlier phi2d crossings had taken the same 2.5 ns step and passed. Once the first step over the crossing fails, every shorter step fails too. Allowing 5 or 40 Newton iterations per step gave the same stop with the same iteration counts, so in those runs the steps were cut by the truncation error, not by a Newton failure. A tenfold tighter reltol, or a stop and resume every 0.1 us, ran the same decks through (diagnostics only).
 
-The stop depends on the bench's 1 Ohm supply. clkgen_edges at ss, 1.08 V, 0 C stopped at the phi2d edge in four runs out of four with 1 Ohm (the landed circuit, a sharpened phi2d buffer, the flash's decoupling as an ideal capacitor, and no flash decoupling), and ran all its 20 cycles with 1 mOhm. With the ramp receivers alone on an ideal separate supply, five runs showed no stop at a ramp. VDD decoupling in the clock generator (20 pF), the DAC drivers (10 pF) and the flash (97 pF), an RC-filtered supply for the receivers and 50 fF on the receiver outputs did not cure it. The cause is not found. The plan's inverter-chain delays, whose every node moves fast enough to keep the steps short, are the next candidate. Until then clkgen_edges and every whole-macro bench can stop at any corner, and their rows stay open.
+The stop depends on the bench's 1 Ohm supply. clkgen_edges at ss, 1.08 V, 0 C stopped at the phi2d edge in four runs out of four with 1 Ohm (the landed circuit, a sharpened phi2d buffer, the flash's decoupling as an ideal capacitor, and no flash decoupling), and ran all its 20 cycles with 1 mOhm. With the ramp receivers alone on an ideal separate supply, five runs showed no stop at a ramp. VDD decoupling in the clock generator (20 pF), the DAC drivers (10 pF) and the flash (97 pF), an RC-filtered supply for the receivers and 50 fF on the receiver outputs did not cure it. The cause is not found. The clock generator now takes its delays from inverter chains (see Clock generator delays). The first chain version still stopped clkgen_edges at ss, 1.08 V, 70 C (14.79 us, node vdd), 11 ns after CLK fell, as the strobe chain's second stage output fell through the 0.5 um sharpening stage. That output had been kicked 0.15 V above vdd by the gate-drain capacitance of its 2.2 um long driver, and the simulator crossed its fall in steps of 0.5 to 0.6 ns. A node of a few femtofarads holds less charge than ngspice's default chgtol (1e-14 C), so the truncation error does not limit the step on such nodes. In the failing steps the kit's resistors reported voltages beyond their model's vmax, so Newton diverged rather than converging slowly. The version that landed (longer non-overlap stages, a two-stage capture chain) ran clkgen_edges through its 20 cycles at all four corners, and 8 us of tran_audio at both ss corners without a stop. Which runs stop has moved with small changes of the circuit before, so the long runs are the test.
 
 During the supply ramp of clkgen_edges, with EN rising with the supply, the strobe followed vdd and the comparators, whose inputs are exactly balanced there, stayed undecided until the run stopped. The bench now raises EN once the supply is up, and the start with EN held high is left to bias_start.
 

@@ -15,16 +15,16 @@ INP/INN --+-+-> [DAC 15 x Cu] -> [INT1: OTA1, Ci1] -v1-> [INT2: OTA2] -v2-> [ADD
 CLK -> [CLKGEN: phi1, phi1e, phi2, phi2d, strobe, capture]   EN, MODE -> [CTRL]   [BIAS: start-up, power-down, ready]
 ```
 
-After CLK falls, the clock generator opens the sampling switches, starts phi2, fires the comparators once the adder has redistributed its charge, and then raises capture, on which the control logic stores the fifteen decisions in flip-flops. SEL follows combinationally from the stored code and the DWA pointer, which moves on CLK rising, and the DAC's own kit-cell drivers gate SEL with phi2d, so all sixty reference switches move together. Every delay in the clock generator is an RC ramp received by a small kit inverter and emptied at once on the opposite clock edge, so no large buffer sees a slow edge. EN low holds every phase, the strobe, capture and phi2d low, and only the logic's clock buffer keeps running.
+After CLK falls, the clock generator opens the sampling switches, starts phi2, fires the comparators once the adder has redistributed its charge, and then raises capture, on which the control logic stores the fifteen decisions in flip-flops. SEL follows combinationally from the stored code and the DWA pointer, which moves on CLK rising, and the DAC's own kit-cell drivers gate SEL with phi2d, so all sixty reference switches move together. Every delay in the clock generator is a chain of long-channel inverters that ends in a 0.5 um stage and a kit inverter, so every logic input sees an edge of a fraction of a nanosecond. Each phase gate also takes CLK, so a phase drops at once on the opposite clock edge and its chain recovers in the other half period. EN low holds every phase, the strobe, capture and phi2d low, and only the logic's clock buffer keeps running.
 
-| Interval after CLK falls, audio | Budget | tt, 1.2 V, 27 C (schematic, clkgen_edges before the supply decoupling) |
+| Interval after CLK falls, audio | Budget | tt, 1.2 V, 27 C (schematic, clkgen_edges with the chain delays) |
 |---|---|---|
-| Non-overlap, phi1 to phi2 and back | at least 3 ns | 4.44 ns |
-| Strobe | | 10.84 ns |
-| Capture of the decisions | at most 20 ns | 13.66 ns |
-| Capture to phi2d, for the DWA select | at least 10 ns | 14.04 ns |
-| phi2d rising | at most 40 ns | 27.7 ns |
-| Integration window, phi2d to phi2 falling | at least 420 ns | 449.46 ns |
+| Non-overlap, phi1 to phi2 and back | at least 3 ns | 4.42 ns |
+| Strobe | | 8.55 ns |
+| Capture of the decisions | at most 20 ns | 11.6 ns |
+| Capture to phi2d, for the DWA select | at least 10 ns | 14.58 ns |
+| phi2d rising | at most 40 ns | 26.18 ns |
+| Integration window, phi2d to phi2 falling | at least 420 ns | 450.96 ns |
 
 ## Pins
 
@@ -66,13 +66,15 @@ The clock generator's edges over the corners (clkgen_edges, with the real loads 
 
 | Figure | Budget | tt, 1.2 V, 27 C | ss, 1.08 V, 0 C | ss, 1.08 V, 70 C | ff, 1.32 V, 0 C |
 |---|---|---|---|---|---|
-| nonoverlap_ns | at least 3 | 4.44 | 6.01 | 5.83 | 3.45 |
-| capture_ns | at most 20 | 13.66 | 18.29 | 17.75 | 10.67 |
-| select_ns | at least 10 | 14.04 | 17.84 | 17.66 | 11.11 |
-| phi2d_ns | at most 40 | 27.70 | 36.14 | 35.42 | 21.78 |
-| window_ns | at least 420 | 449.46 | 441.13 | 441.83 | 455.30 |
+| nonoverlap_ns | at least 3 | 4.42 | 5.35 | 6.31 | 3.41 |
+| strobe_ns | | 8.55 | 10.48 | 12.24 | 6.57 |
+| capture_ns | at most 20 | 11.60 | 14.19 | 16.70 | 8.89 |
+| select_ns | at least 10 | 14.58 | 17.33 | 20.96 | 11.25 |
+| phi2d_ns | at most 40 | 26.18 | 31.54 | 37.67 | 20.14 |
+| window_ns | at least 420 | 450.96 | 445.71 | 439.57 | 456.93 |
+| timepoints_per_cycle | | 516 | 499 | 486 | 546 |
 
-The three slow and fast columns come from the last whole CI run. In that run the tt bench stopped with "timestep too small" at 5.27 us as a ramp receiver switched, so the tt column comes from a run by hand of the rebuilt flash before the clock generator and the DAC drivers had their decoupling. Which runs stop moves with small changes of the circuit or the supply, and the cause is still to be found (doc/design_notes.rst, Stops at the ramp receivers).
+These come from one `signoff sim` run of clkgen_edges at each corner with the chain delays, which all four ran through their 20 cycles. The chains' delays spread by a factor of 1.85 from ff, 1.32 V, 0 C to ss, 1.08 V, 70 C, so the select time at ff and phi2d at ss, 1.08 V, 70 C are the two tight figures.
 
 ### Simulation cost
 
