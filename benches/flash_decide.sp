@@ -8,9 +8,13 @@ Ankora flash decisions near a threshold with the real strobe chain, ladder and a
 .param vdd=1.2
 .param tper=953.674n vcmv=0.6
 
-* Differential input u of each strobe, in volts. The first calibration run strobes
-* u = +7 and -7 LSB (u1, u2); the control block then sets the twelve cases from it.
-.param u1=0.56 u2=-0.56 u3=0 u4=0 u5=0 u6=0 u7=0 u8=0 u9=0 u10=0 u11=0 u12=0
+* Differential input u of each strobe, in volts. The calibration run strobes u1 to u4,
+* a pair about comparator 7's threshold and a pair about comparator 14's; the control
+* block then sets the twelve cases from them.
+* Each comparator gets its own pair because the adder's gain is not linear at ss_1v08_0c
+* (the comparator gate load changes with the input), so a gain taken across the whole
+* range sets comparator 14's small overdrives with the wrong sign.
+.param u1=0.08 u2=-0.08 u3=0.5 u4=0.62 u5=0 u6=0 u7=0 u8=0 u9=0 u10=0 u11=0 u12=0
 
 * Supplies and references through the bench impedances
 Vdd vdd_s 0 {vdd}
@@ -72,7 +76,6 @@ save v(vdd_s) v(strobe) v(capture) v(c7) v(c14) v(xflash.xc7.spare) v(xflash.xc1
 
 * Declare everything before the first run so that it outlives each run
 let tper = 953.674e-9
-let lsb = 0.08
 let ok = 1
 let half = 0
 let tend = 0
@@ -82,8 +85,9 @@ let tpre = 0
 let ya = 0
 let l14 = 0
 let l0 = 0
-let ycal = vector(2)
-let lsbcal = vector(2)
+let ucal = vector(4)
+let ycal = vector(4)
+let lsbcal = vector(4)
 let kcase = vector(12)
 let odcase = vector(12)
 let i = 0
@@ -91,18 +95,22 @@ let n = 0
 let ip1 = 0
 let ucase = 0
 
-* Calibrate the adder gain and offset and the ladder LSB at the first two strobes
+* Calibrate the adder gain and offset and the ladder LSB at the first four strobes
+let ucal[0] = 0.08
+let ucal[1] = -0.08
+let ucal[2] = 0.5
+let ucal[3] = 0.62
 echo "flash_decide: calibration run"
-tran 1n 3100n 0 100n
+tran 1n 5000n 0 100n
 let tend = time[length(time) - 1]
-if tend < 3.09e-6
+if tend < 4.99e-6
   echo "flash_decide: error: the calibration run stopped at $&tend s"
   let ok = 0
 end
 let half = 0.5*v(vdd_s)[0]
 let yd = v(yp) - v(yn)
 let n = 0
-while n < 2
+while n < 4
   let ts = -1
   let tfrom = (n + 2)*tper - 5e-9
   meas tran ts when v(strobe)=$&half rise=1 td=$&tfrom
@@ -121,11 +129,15 @@ while n < 2
   let lsbcal[n] = (l14 - l0)/7
   let n = n + 1
 end
-let alpha_cal = (ycal[0] - ycal[1])/(14*lsb)
-let offset_cal = (ycal[0] + ycal[1])/2
+let gain7 = (ycal[0] - ycal[1])/(ucal[0] - ucal[1])
+let offset7 = ycal[0] - gain7*ucal[0]
+let gain14 = (ycal[3] - ycal[2])/(ucal[3] - ucal[2])
+let offset14 = ycal[2] - gain14*ucal[2]
 let lsb_cal = mean(lsbcal)
-echo "flash_decide: adder gain $&alpha_cal, offset $&offset_cal V, ladder LSB $&lsb_cal V"
-if alpha_cal < 0.05
+echo "flash_decide: adder gain $&gain7 and offset $&offset7 V about comparator 7"
+echo "flash_decide: adder gain $&gain14 and offset $&offset14 V about comparator 14"
+echo "flash_decide: ladder LSB $&lsb_cal V"
+if (gain7 < 0.05) | (gain14 < 0.05)
   echo "flash_decide: error: adder gain out of range"
   let ok = 0
 end
@@ -157,7 +169,11 @@ let odcase[10] = 1
 let odcase[11] = -1
 let i = 0
 while i < 12
-  let ucase = ((kcase[i] - 7 + odcase[i])*lsb_cal - offset_cal)/alpha_cal
+  if kcase[i] = 7
+    let ucase = (odcase[i]*lsb_cal - offset7)/gain7
+  else
+    let ucase = ((kcase[i] - 7 + odcase[i])*lsb_cal - offset14)/gain14
+  end
   let ip1 = i + 1
   alterparam u$&ip1 = $&ucase
   echo "flash_decide: case $&i, u = $&ucase V"
