@@ -1,9 +1,4 @@
 * Ankora clock phase generator
-* Every delay is a chain of long-channel inverters, and every chain ends in a shorter stage
-* and a kit inverter, so each logic input sees an edge of a fraction of a nanosecond. Each
-* chain is enabled through the clock: a gate that takes CLK (or its complement) beside the
-* chain output drops its phase at once on the opposite clock edge, and the chain then has
-* half a clock period to recover. No node ramps through an RC.
 
 * Delay stage: a long-channel inverter loaded by the next stage
 * 0.3/0.15 um keeps the load a few femtofarads; the length sets the delay, about
@@ -35,6 +30,8 @@ xin1 clk_n clk vdd vss sg13g2_inv_2
 xin2 clk_buf clk_n vdd vss sg13g2_inv_4
 
 * Phase 1 starts once phi2 has fallen, after the non-overlap chain
+* Every phase gate also takes CLK or its complement, so a phase drops at once on the
+* opposite clock edge and its chain recovers in the other half period without a reset.
 xa1 a_b clk phi2_b en vdd vss sg13g2_nand3_1
 xa2 a1 a_b vdd vss ankora_clkgen_slow l=2.4u ; two stages and the sharpening pair: 3.4 ns at ff 0 C
 xa3 a2 a1 vdd vss ankora_clkgen_slow l=2.4u
