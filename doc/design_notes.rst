@@ -115,3 +115,17 @@ Whole-macro runs in CI
 ----------------------
 
 In the last whole CI run every tran_audio and tran_emg run that did not reach its cap stopped at a ramp receiver, after 8.1 to 9.2 Newton iterations per time point, as did five of the eight wake runs and bias_start at both ss corners. The band in the input bridges and the default solver therefore did not keep the long runs out of the slow state, which comes with the stops.
+
+Comparator 14 over the corners
+------------------------------
+
+With the chain clock generator every wrong decision in flash_decide is comparator 14's (6 cases at ss, 1.08 V, 0 C, 4 at ss, 1.08 V, 70 C, 2 at ff, 1.32 V, 0 C, none at tt), while comparator 7 is right in every case, and the worst decision takes 2.15 ns. The bench first took the adder's gain across the whole range, but at the slow corners the gain is 0.146 about comparator 7 and 0.158 about comparator 14, so a +0.05 LSB case at comparator 14 was applied as -0.012 LSB and the overdrive check stopped the run. The bench now calibrates each tested comparator on its own pair of strobes.
+
+Two effects move comparator 14's threshold. The strobe kicks the adder outputs by about -55 mV in common mode, recovering within 0.5 ns, and the ladder taps by about -35 mV with -12 mV left after 1 ns. Comparator 14's input gates sit 78 mV apart at the end of the scale, in weak inversion at ss, so that common-mode difference becomes a differential error of about 1.7 times itself. The fourteen comparators that have already decided, all the same way at the end of the scale, also kick the adder output difference by up to 8 mV (0.75 LSB) while comparator 14 is still deciding. Four times the tap decoupling cut the tap kick to -14 mV but did not cure ss, 1.08 V, 70 C.
+
+A trial with four 7.3 fF neutralising capacitors per comparator (each input device's drain to the opposite input and tap) held comparator 14's overdrive within 2 mV through the decision, against a 17 mV swing before, and with the tap decoupling cut to 8.6 fF it gave no wrong decision at ss, 1.08 V, 70 C and ff, 1.32 V, 0 C. It was not taken into the macro. The capacitors add about 110 fF to each adder output, which moved adder_alpha to 0.119 at ff, below its 0.123 limit, and its runs of flash_decide at ss, 1.08 V, 0 C and tt stopped with "timestep too small" before they finished. The matched kicks are a balance that holds only where it was tuned. Input pairs with real common-mode rejection would not depend on it, and they are untried.
+
+DWA select in the logic model
+-----------------------------
+
+The first tran_audio run that went past the wake (tt, by hand without the cap, 204 cycles before it stopped at a strobe) converted for ten cycles after the reset, with codes of 9 to 11 following the tone and each step of v1 matching the input less the code. In the eleventh cycle the DAC took 7 units for a code of 11, the loop lost its feedback, and v1 and v2 ran to the rails. The comparator outputs were full-rail at the capture edge, the captured code was right, and the control logic alone, driven with the same codes, gave the right select lines. In the whole macro the XSPICE gates left five select lines at 0 after the pointer moved to 10, and they never recovered. The gates and the padding delays used inertial delays, which cancel a pending output change when an input changes back. The suspected cause is such a cancellation undone or lost in the event backup that follows every rejected analog step, which leaves a net at a value that its inputs no longer give. The logic netlist now uses transport delays, and the same deck then converted through 22 cycles after the reset (as far as it was run, 48 us) with every select window matching its code and the DWA pointer, and v1 within 0.06 V.

@@ -81,7 +81,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - One first-cut comparator given 1 mV, strobed from a source with a 10 ns maximum step at the truncation tolerance of 7 that the whole-macro benches set, held both latch outputs near 0.46 V for 390 ns under Gear and decided at random under trapezoidal integration. At trtol=1 it decided within nanoseconds, so every flash decision in the first whole-macro runs was numerically meaningless.
      - high
      - The comparator must reach a full-rail decision within 3 ns of the strobe at ss, 1.08 V, 0 C for 0.05 LSB. Every bench in which a latch decides includes one set of options (Gear, trtol=1, the default sparse solver), and a decision counts only where it also holds at a tenfold tighter tolerance and a tenth of the maximum step.
-     - flash_decide at every corner, at the bench options and at the tighter ones (rows flash_wrong_decisions and flash_decide_time). The rebuilt comparator decides in 0.87 to 1.17 ns at tt and ff with no wrong decision at tt; ff gives 2 wrong decisions and both ss runs stop at a ramp receiver of the clock generator, so both rows are open.
+     - flash_decide at every corner, at the bench options and at the tighter ones (rows flash_wrong_decisions and flash_decide_time). With the chain clock generator the comparators decide within 0.84 to 2.15 ns at every corner, which meets the decision-time row. Comparator 14 reads 6, 4 and 2 cases wrong at the two ss corners and at ff, so the wrong-decision row stays open.
    * - R12
      - At the first strobe the floating adder output fell 65 mV in common mode and ladder tap lad7 fell 32 mV, against an LSB of about 11 mV at the comparators.
      - medium

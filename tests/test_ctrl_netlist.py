@@ -100,11 +100,12 @@ def test_xspice_gates_flip_flops_and_alias():
     # Check the input band about vdd/2
     assert ".model ctrl_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd}" in lines
 
-    # Check the delays near the kit cells' own
-    assert ".model ctrl_and d_and rise_delay=100p fall_delay=100p inertial_delay=true" in lines
+    # Check the delays near the kit cells' own, as transport delays
+    assert ".model ctrl_and d_and rise_delay=100p fall_delay=100p inertial_delay=false" in lines
     assert ".model ctrl_dff d_dff clk_delay=250p set_delay=250p reset_delay=250p" in lines
-    assert (".model ctrl_delay2 d_buffer rise_delay=200p fall_delay=200p inertial_delay=true"
+    assert (".model ctrl_delay2 d_buffer rise_delay=200p fall_delay=200p inertial_delay=false"
             in lines)
+    assert "inertial_delay=true" not in text
     assert "t_rise=100p t_fall=100p" in text
     assert lines[-1] == ".ends top"
 

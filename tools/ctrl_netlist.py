@@ -20,14 +20,14 @@ DEFAULT_BUFFER = "sg13g2_buf_1"
 # which doubled the iterations per time point and stopped the whole-macro runs.
 MODELS = """.model ctrl_in adc_bridge in_low={{0.35*vdd}} in_high={{0.65*vdd}}
 .model ctrl_out dac_bridge out_low=0 out_high={{vdd}} t_rise={edge} t_fall={edge}
-.model ctrl_buffer d_buffer rise_delay={gate} fall_delay={gate} inertial_delay=true
-.model ctrl_inverter d_inverter rise_delay={gate} fall_delay={gate} inertial_delay=true
-.model ctrl_and d_and rise_delay={gate} fall_delay={gate} inertial_delay=true
-.model ctrl_nand d_nand rise_delay={gate} fall_delay={gate} inertial_delay=true
-.model ctrl_or d_or rise_delay={gate} fall_delay={gate} inertial_delay=true
-.model ctrl_nor d_nor rise_delay={gate} fall_delay={gate} inertial_delay=true
-.model ctrl_xor d_xor rise_delay={gate} fall_delay={gate} inertial_delay=true
-.model ctrl_xnor d_xnor rise_delay={gate} fall_delay={gate} inertial_delay=true
+.model ctrl_buffer d_buffer rise_delay={gate} fall_delay={gate} inertial_delay=false
+.model ctrl_inverter d_inverter rise_delay={gate} fall_delay={gate} inertial_delay=false
+.model ctrl_and d_and rise_delay={gate} fall_delay={gate} inertial_delay=false
+.model ctrl_nand d_nand rise_delay={gate} fall_delay={gate} inertial_delay=false
+.model ctrl_or d_or rise_delay={gate} fall_delay={gate} inertial_delay=false
+.model ctrl_nor d_nor rise_delay={gate} fall_delay={gate} inertial_delay=false
+.model ctrl_xor d_xor rise_delay={gate} fall_delay={gate} inertial_delay=false
+.model ctrl_xnor d_xnor rise_delay={gate} fall_delay={gate} inertial_delay=false
 .model ctrl_dff d_dff clk_delay={flop} set_delay={flop} reset_delay={flop}
 .model ctrl_zero d_pulldown
 .model ctrl_one d_pullup"""
@@ -229,7 +229,7 @@ def xspice_netlist(module, top, buffers, gate_ps, flop_ps, edge_ps):
     for steps in sorted({steps for _, steps in padded}):
         delay = f"{steps * gate_ps:g}p"
         models.append(f".model ctrl_delay{steps} d_buffer rise_delay={delay} fall_delay={delay} "
-                      "inertial_delay=true")
+                      "inertial_delay=false")
     return header + lines + models + [f".ends {top}"]
 
 

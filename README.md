@@ -50,13 +50,13 @@ Every figure below is a schematic figure (no block is drawn yet) from `signoff s
 | Second-OTA phase margin | at least 60 deg | 79.1 deg | ota2_ac, first build |
 | Second-OTA common-mode phase margin | at least 45 deg | 88.1 deg | ota2_ac, first build |
 | First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.064 % (0.097 % at ss, 1.08 V, 0 C, 0.139 % at ss, 1.08 V, 70 C and 0.026 % at ff, 1.32 V, 0 C) | int1_settle with the decoupled DAC drivers |
-| Clock generator edges | see the timing table | met at the slow and fast corners in the last CI run; the tt run stops with "timestep too small" at 5.27 us | clkgen_edges |
+| Clock generator edges | see the timing table | met at all four corners | clkgen_edges with the chain delays |
 | Power-down current, clock stopped | at most 200 nA | 56.7 nA | sleep, with the rebuilt flash and the supply decoupling |
 | Adder attenuation with the flash as load | 0.123 to 0.151 | 0.1359 (0.1281 at ff, 1.32 V, 0 C to 0.1486 at ss, 1.08 V, 0 C); the ladder is scaled for 0.1376 | adder_alpha, rebuilt flash |
 | OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 8.8e-10 V^2 (estimate) | ota1_noise, first build |
 | OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 5.2e-10 V^2 (estimate) | ota1_noise, first build |
 | Flash trip points, swept up and down | at most 0.25 LSB, 30 trips | 0.087 LSB, 30 trips (0.75 LSB at ff, 1.32 V, 0 C, 1.08 and 1.58 LSB at the ss corners) | flash_dc, rebuilt flash |
-| Comparator decision, 0.05 LSB | at most 3 ns, no wrong decision | 1.17 ns, no wrong decision (ff, 1.32 V, 0 C: 0.87 ns, 2 wrong decisions; both ss corners stop at a ramp receiver of the clock generator) | flash_decide |
+| Comparator decision, 0.05 LSB | at most 3 ns, no wrong decision | 1.10 ns, no wrong decision (2.15 ns at ss, 1.08 V, 0 C; comparator 14 reads 6, 4 and 2 cases wrong at ss, 1.08 V, 0 C, ss, 1.08 V, 70 C and ff, 1.32 V, 0 C) | flash_decide with the chain delays |
 | Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | tran_audio, tran_emg |
 | Total power, audio | at most 80 uW | not measured | power |
 | Wake-up and start-up | at most 50 us | not measured | wake, bias_start |
@@ -80,19 +80,17 @@ These come from one `signoff sim` run of clkgen_edges at each corner with the ch
 
 The whole-macro benches run at Gear integration with trtol=1 and ngspice's default sparse solver (benches/ankora_options.spice), because a looser truncation tolerance lets the integrator damp a latch's regeneration, and KLU doubled the Newton iterations per time point on this circuit. The budgets are 6 s of CPU per audio clock cycle and 8 s per EMG clock cycle.
 
-In the last whole CI run no tran_audio or tran_emg run reached its record, so neither printed cpu_s_per_cycle. Five runs stopped with "timestep too small" at a ramp receiver of the clock generator, and the other three reached their time cap. Their own `rusage all` gives the cost up to the stop, counting the sleep before EN and the failing steps, at 8.1 to 9.2 Newton iterations per time point:
+The deck-printed cpu_s_per_cycle needs a whole record, which no run has reached yet. Runs of the tran_audio and tran_emg decks by hand without the cap (schematic, chain clock generator, on a machine running other simulations) give their cost from their own `rusage all`:
 
-| Run (last CI run, schematic) | Stopped at | CPU per clock cycle | Accepted time points per cycle |
-|---|---|---|---|
-| tran_audio, tt, 1.2 V, 27 C | 6.22 us | 40.5 s | 356 |
-| tran_audio, ss, 1.08 V, 0 C | 4.32 us | 35.6 s | 309 |
-| tran_audio, ss, 1.08 V, 70 C | 14.80 us | 40.2 s | 373 |
-| tran_emg, ss, 1.08 V, 0 C | 74.42 us | 50.9 s | 464 |
-| tran_emg, ss, 1.08 V, 70 C | 17.20 us | 57.6 s | 473 |
+| Run (by hand, schematic) | Simulated | CPU per clock cycle | Accepted / rejected time points per cycle | Newton iterations per point |
+|---|---|---|---|---|
+| tran_audio, tt, 1.2 V, 27 C | 196.9 us, then "timestep too small" | 28 s | 538 / 227 | 5.5 |
+| tran_audio, ss, 1.08 V, 70 C | 56.8 us, then "timestep too small" | 28 s | 505 / 201 | 5.6 |
+| tran_emg, tt, 1.2 V, 27 C, EN at 0.5 us | 32 us | 34 s | 580 / 231 | 5.4 |
 
-Runs that do not fall into that state take about 4 iterations per point. Copies of the tran_audio deck stopped at 8 us (EN at 0.5 us) cost 24 to 27 s per audio cycle at the four corners, with about 425 accepted and 160 rejected time points per cycle (schematic, by hand, outside CI, on a machine running other simulations). At that cost a 256-cycle audio record with its wake needs about 2 hours and a 512-cycle EMG record several hours, so the whole-macro benches are capped in CI and their rows stay open. Nearly every time point falls in the bursts that follow the clock edges (see doc/design_notes.rst).
+Nearly every time point falls in the bursts that follow the clock, phase, strobe, capture and phi2d edges (doc/design_notes.rst, Simulation cost of the whole macro). At this cost a 256-cycle audio record with its wake needs about 2.5 hours and a 512-cycle EMG record about 5 hours, so the whole-macro benches are capped in CI and their rows stay open.
 
-The stops depend on the bench's 1 Ohm supply and come most often at the phi2d edge (doc/design_notes.rst, Stops at the ramp receivers). No transistor-level SNDR has been measured yet.
+The long runs still stop with "timestep too small" about 1 ns before a strobe, once in every 60 to 200 cycles (doc/design_notes.rst, Stops at the ramp receivers). The tt run above also showed the loop losing its feedback after ten cycles of conversion through a fault in the logic model, which is mended (doc/design_notes.rst, DWA select in the logic model). No transistor-level SNDR has been measured yet.
 
 A whole `.ci/run` on a clean clone, with an empty HOME, took 35 minutes of wall time on 8 cores (the sign-off's spec group 2,096 s, ending in SIGNOFF OPEN with 7 of 33 rows met), most of it in the 10-minute caps of the whole-macro benches and in flash_dc. The specification aims at 30 minutes.
 
@@ -106,7 +104,7 @@ Run the main job, the typical audio transient, which prints its SNDR:
 
     make audio
 
-At the present simulation cost this run stops at its 10-minute cap before the record is complete and prints no SNDR, and the transient can also stop at a ramp receiver of the clock generator (see Simulation cost).
+At the present simulation cost this run stops at its 10-minute cap before the record is complete and prints no SNDR, and the transient can also stop with "timestep too small" just before a strobe (see Simulation cost).
 
 Run the tests: the measurement tests, then `signoff run` on every configuration in `signoff/`, then the list of open items:
 
