@@ -49,7 +49,7 @@ Every figure below is a schematic figure (no block is drawn yet) from `signoff s
 | First-OTA common-mode phase margin, audio / EMG | at least 45 deg | 90.2 / 91.3 deg | ota1_ac, first build |
 | Second-OTA phase margin | at least 60 deg | 79.1 deg | ota2_ac, first build |
 | Second-OTA common-mode phase margin | at least 45 deg | 88.1 deg | ota2_ac, first build |
-| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.064 % (0.097 % at ss, 1.08 V, 0 C, 0.139 % at ss, 1.08 V, 70 C and 0.026 % at ff, 1.32 V, 0 C) | int1_settle with the decoupled DAC drivers |
+| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.064 % (0.096 % at ss, 1.08 V, 0 C, 0.141 % at ss, 1.08 V, 70 C and 0.026 % at ff, 1.32 V, 0 C) | int1_settle with the chain clock generator |
 | Clock generator edges | see the timing table | met at all four corners | clkgen_edges with the chain delays |
 | Power-down current, clock stopped | at most 200 nA | 56.7 nA | sleep, with the rebuilt flash and the supply decoupling |
 | Adder attenuation with the flash as load | 0.123 to 0.151 | 0.1359 (0.1281 at ff, 1.32 V, 0 C to 0.1486 at ss, 1.08 V, 0 C); the ladder is scaled for 0.1376 | adder_alpha, rebuilt flash |
