@@ -85,7 +85,7 @@ Stops at the ramp receivers
 
 The whole-macro runs, clkgen_edges and power stop with "timestep too small" in some runs and not in others, and nearly every stop comes just as one of the clock generator's RC-ramp receivers leaves its rail: the phi2d ramp (about 25 ns after CLK falls at tt, 33 ns at ss, 1.08 V, 0 C) or the strobe and capture ramps (10 to 13 ns). By then the simulator has grown its step to 2 to 2.6 ns along the smooth ramp. In a tt run that stopped at 16.7151 us, all 16 earlier phi2d crossings had taken the same 2.5 ns step and passed. Once the first step over the crossing fails, every shorter step fails too. Allowing 5 or 40 Newton iterations per step gave the same stop with the same iteration counts, so in those runs the steps were cut by the truncation error, not by a Newton failure. A tenfold tighter reltol, or a stop and resume every 0.1 us, ran the same decks through (diagnostics only).
 
-The stop depends on the bench's 1 Ohm supply. clkgen_edges at ss, 1.08 V, 0 C stopped at the phi2d edge in four runs out of four with 1 Ohm (the landed circuit, a sharpened phi2d buffer, the flash's decoupling as an ideal capacitor, and no flash decoupling), and ran all its 20 cycles with 1 mOhm. With the ramp receivers alone on an ideal separate supply, five runs showed no stop at a ramp. VDD decoupling in the clock generator (20 pF), the DAC drivers (10 pF) and the flash (97 pF), an RC-filtered supply for the receivers and 50 fF on the receiver outputs did not cure it. The cause is not found. The clock generator now takes its delays from inverter chains (see Clock generator delays). The first chain version still stopped clkgen_edges at ss, 1.08 V, 70 C (14.79 us, node vdd), 11 ns after CLK fell, as the strobe chain's second stage output fell through the 0.5 um sharpening stage. That output had been kicked 0.15 V above vdd by the gate-drain capacitance of its 2.2 um long driver, and the simulator crossed its fall in steps of 0.5 to 0.6 ns. A node of a few femtofarads holds less charge than ngspice's default chgtol (1e-14 C), so the truncation error does not limit the step on such nodes. In the failing steps the kit's resistors reported voltages beyond their model's vmax, so Newton diverged rather than converging slowly. The version that landed (longer non-overlap stages, a two-stage capture chain) ran clkgen_edges through its 20 cycles at all four corners, and 8 us of tran_audio at both ss corners without a stop. The long runs still stop, less often and now at one place. A 256-cycle tran_audio at ss, 1.08 V, 70 C stopped at 56.76 us (57 cycles after EN), and wake at tt at 55.80 us (audio) and 127.8 us (EMG). All three came within 1.5 ns before the strobe would rise, with the flash still in reset, and in the case examined (below) the strobe chain's last slow stage was falling through the 0.5 um sharpening stage. The same tran_audio with the three VDD decaps as ideal capacitors stops at 8.118 us, after about 4 minutes of CPU, which makes a short case to study. In that case the step shrinks to ngspice's minimum (1e-18 s) and its last cut is the one taken for a Newton failure, and 100 Newton iterations per step in place of 10 stop it at the same instant, so Newton fails even where every capacitor holds its node. That points to a part of the circuit with no capacitance, or a model current that jumps, rather than to a step that is too long. The same deck on a 1 mOhm supply ran through. The cause is still to be found.
+The stop depends on the bench's 1 Ohm supply. clkgen_edges at ss, 1.08 V, 0 C stopped at the phi2d edge in four runs out of four with 1 Ohm (the landed circuit, a sharpened phi2d buffer, the flash's decoupling as an ideal capacitor, and no flash decoupling), and ran all its 20 cycles with 1 mOhm. With the ramp receivers alone on an ideal separate supply, five runs showed no stop at a ramp. VDD decoupling in the clock generator (20 pF), the DAC drivers (10 pF) and the flash (97 pF), an RC-filtered supply for the receivers and 50 fF on the receiver outputs did not cure it. The cause is not found. The clock generator now takes its delays from inverter chains (see Clock generator delays). The first chain version still stopped clkgen_edges at ss, 1.08 V, 70 C (14.79 us, node vdd), 11 ns after CLK fell, as the strobe chain's second stage output fell through the 0.5 um sharpening stage. That output had been kicked 0.15 V above vdd by the gate-drain capacitance of its 2.2 um long driver, and the simulator crossed its fall in steps of 0.5 to 0.6 ns. A node of a few femtofarads holds less charge than ngspice's default chgtol (1e-14 C), so the truncation error does not limit the step on such nodes. In the failing steps the kit's resistors reported voltages beyond their model's vmax, so Newton diverged rather than converging slowly. The version that landed (longer non-overlap stages, a two-stage capture chain) ran clkgen_edges through its 20 cycles at all four corners, and 8 us of tran_audio at both ss corners without a stop. The long runs still stop, less often and now at one place. The 256-cycle tran_audio runs by hand stopped at 196.9 us at tt, 106.3 us at ss, 1.08 V, 0 C and 56.76 us at ss, 1.08 V, 70 C, and wake at tt at 55.80 us (audio) and 127.8 us (EMG). Every one came within 1.5 ns before the strobe would rise, with the flash still in reset, and in the case examined (below) the strobe chain's last slow stage was falling through the 0.5 um sharpening stage. The same tran_audio with the three VDD decaps as ideal capacitors stops at 8.118 us, after about 4 minutes of CPU, which makes a short case to study. In that case the step shrinks to ngspice's minimum (1e-18 s) and its last cut is the one taken for a Newton failure, and 100 Newton iterations per step in place of 10 stop it at the same instant, so Newton fails even where every capacitor holds its node. That points to a part of the circuit with no capacitance, or a model current that jumps, rather than to a step that is too long. The same deck on a 1 mOhm supply ran through. The cause is still to be found.
 
 During the supply ramp of clkgen_edges, with EN rising with the supply, the strobe followed vdd and the comparators, whose inputs are exactly balanced there, stayed undecided until the run stopped. The bench now raises EN once the supply is up, and the start with EN held high is left to bias_start.
 
