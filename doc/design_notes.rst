@@ -114,7 +114,7 @@ The first post of flash_decide required the overdrive applied at the comparator 
 Whole-macro runs in CI
 ----------------------
 
-In the last whole CI run every tran_audio and tran_emg run that did not reach its cap stopped at a ramp receiver, after 8.1 to 9.2 Newton iterations per time point, as did five of the eight wake runs and bias_start at both ss corners. The band in the input bridges and the default solver therefore did not keep the long runs out of the slow state, which comes with the stops.
+With the RC-ramp clock generator, every tran_audio and tran_emg run of a whole CI run that did not reach its cap stopped at a ramp receiver, after 8.1 to 9.2 Newton iterations per time point, as did five of the eight wake runs and bias_start at both ss corners. With the chain clock generator every tran_audio, tran_emg, wake, bias_start and power run of the last CI run reached its 10-minute cap, and the only stop was flash_decide at ss, 1.08 V, 70 C, 2.87 us into its calibration run (node vdd).
 
 Comparator 14 over the corners
 ------------------------------

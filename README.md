@@ -51,12 +51,12 @@ Every figure below is a schematic figure (no block is drawn yet) from `signoff s
 | Second-OTA common-mode phase margin | at least 45 deg | 88.1 deg | ota2_ac, first build |
 | First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.064 % (0.096 % at ss, 1.08 V, 0 C, 0.141 % at ss, 1.08 V, 70 C and 0.026 % at ff, 1.32 V, 0 C) | int1_settle with the chain clock generator |
 | Clock generator edges | see the timing table | met at all four corners | clkgen_edges with the chain delays |
-| Power-down current, clock stopped | at most 200 nA | 56.7 nA | sleep, with the rebuilt flash and the supply decoupling |
+| Power-down current, clock stopped | at most 200 nA | 60.0 nA | sleep, last CI run |
 | Adder attenuation with the flash as load | 0.123 to 0.151 | 0.1359 (0.1281 at ff, 1.32 V, 0 C to 0.1486 at ss, 1.08 V, 0 C); the ladder is scaled for 0.1376 | adder_alpha, rebuilt flash |
 | OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 8.8e-10 V^2 (estimate) | ota1_noise, first build |
 | OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 5.2e-10 V^2 (estimate) | ota1_noise, first build |
 | Flash trip points, swept up and down | at most 0.25 LSB, 30 trips | 0.087 LSB, 30 trips (0.75 LSB at ff, 1.32 V, 0 C, 1.08 and 1.58 LSB at the ss corners) | flash_dc, rebuilt flash |
-| Comparator decision, 0.05 LSB | at most 3 ns, no wrong decision | 1.10 ns, no wrong decision (2.15 ns at ss, 1.08 V, 0 C; comparator 14 reads 6, 4 and 2 cases wrong at ss, 1.08 V, 0 C, ss, 1.08 V, 70 C and ff, 1.32 V, 0 C) | flash_decide with the chain delays |
+| Comparator decision, 0.05 LSB | at most 3 ns, no wrong decision | 1.10 ns, no wrong decision (2.15 ns at ss, 1.08 V, 0 C and 0.84 ns at ff, 1.32 V, 0 C, where comparator 14 reads 6 and 2 cases wrong; the ss, 1.08 V, 70 C run stopped with "timestep too small" at 2.87 us) | flash_decide, last CI run |
 | Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | tran_audio, tran_emg |
 | Total power, audio | at most 80 uW | not measured | power |
 | Wake-up and start-up | at most 50 us | not measured | wake, bias_start |
@@ -74,7 +74,7 @@ The clock generator's edges over the corners (clkgen_edges, with the real loads 
 | window_ns | at least 420 | 450.96 | 445.71 | 439.57 | 456.93 |
 | timepoints_per_cycle | | 516 | 499 | 486 | 546 |
 
-These come from one `signoff sim` run of clkgen_edges at each corner with the chain delays, which all four ran through their 20 cycles. The chains' delays spread by a factor of 1.85 from ff, 1.32 V, 0 C to ss, 1.08 V, 70 C, so the select time at ff and phi2d at ss, 1.08 V, 70 C are the two tight figures.
+These come from one `signoff sim` run of clkgen_edges at each corner with the chain delays, which all four ran through their 20 cycles, and the last CI run gave the same figures. The chains' delays spread by a factor of 1.85 from ff, 1.32 V, 0 C to ss, 1.08 V, 70 C, so the select time at ff and phi2d at ss, 1.08 V, 70 C are the two tight figures.
 
 ### Simulation cost
 
@@ -92,7 +92,7 @@ Nearly every time point falls in the bursts that follow the clock, phase, strobe
 
 The long runs still stop with "timestep too small" about 1 ns before a strobe, after 30 to 200 cycles (doc/design_notes.rst, Stops at the ramp receivers). The tt run above also showed the loop losing its feedback after ten cycles of conversion through a fault in the logic model, which is mended (doc/design_notes.rst, DWA select in the logic model). No transistor-level SNDR has been measured yet.
 
-A whole `.ci/run` on a clean clone, with an empty HOME, took 35 minutes of wall time on 8 cores (the sign-off's spec group 2,096 s, ending in SIGNOFF OPEN with 7 of 33 rows met), most of it in the 10-minute caps of the whole-macro benches and in flash_dc. The specification aims at 30 minutes.
+A whole `.ci/run` on a clean clone, with an empty HOME, took 50 minutes of wall time on 8 cores (the sign-off's spec group 2,829 s, with 12 of 33 rows met), most of it in the 10-minute caps of the whole-macro benches, in clkgen_edges and in flash_dc. The specification aims at 30 minutes.
 
 A record of 256 (audio) or 512 (EMG) cycles holds only four in-band bins, so its SNDR reading of an ideal loop spreads from about 7 dB below to 6 dB above the long-record value. The transistor rows show that the loop works, and the datasheet's SNDR will come from the model's long records.
 
