@@ -66,7 +66,7 @@ xc5 cd_b c3 vdd vss sg13g2_inv_1
 xc1 capture clk cd_b vdd vss sg13g2_nor2_2
 
 * phi2d leaves the select logic at least 10 ns after capture
-xr4 r1 capture vdd vss ankora_clkgen_slow l=2u ; nine stages: 11 ns at ff 0 C, 22 ns at ss 70 C
+xr4 r1 capture vdd vss ankora_clkgen_slow l=2u ; nine stages: 11 ns at ff 0 C, 21 ns at ss 70 C
 xr5 r2 r1 vdd vss ankora_clkgen_slow l=2u
 xr6 r3 r2 vdd vss ankora_clkgen_slow l=2u
 xr7 r4 r3 vdd vss ankora_clkgen_slow l=2u

@@ -18,6 +18,8 @@ DEFAULT_BUFFER = "sg13g2_buf_1"
 # Input bridges switch on a band about vdd/2. With one threshold, a comparator output
 # still resolving near vdd/2 toggled the bridge from one Newton iteration to the next,
 # which doubled the iterations per time point and stopped the whole-macro runs.
+# Gates use transport delays. With inertial delays, five DWA select lines of the whole
+# macro stayed at values that their inputs no longer gave, and the loop lost its feedback.
 MODELS = """.model ctrl_in adc_bridge in_low={{0.35*vdd}} in_high={{0.65*vdd}}
 .model ctrl_out dac_bridge out_low=0 out_high={{vdd}} t_rise={edge} t_fall={edge}
 .model ctrl_buffer d_buffer rise_delay={gate} fall_delay={gate} inertial_delay=false
