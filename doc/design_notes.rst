@@ -80,8 +80,8 @@ A 30 us run at tt of the whole macro with the rebuilt clock generator, logic and
 
 With the chain delays, a tt cycle of clkgen_edges (every analog block, no logic) takes about 531 accepted time points at 5.4 Newton iterations each. About 59 fall in the 2 ns after CLK rises, 62 at phi1 rising, 36 while the chains recover 10 to 20 ns after CLK rises, 60 as CLK falls, about 150 from phi2 to capture (3 to 13 ns after CLK falls) and 57 at phi2d. The rest of the 954 ns period takes about 25. The comparators regenerate in steps of 10 to 20 ps for about 1.5 ns, and each kit-gate edge costs 10 to 20 points before the step grows again. The devices split as follows: DAC 334 transistors (22 per unit element, 14 of them in the switch drivers), flash 310, OTA1 101, clock generator 98, OTA2 38, adder 36, bias 31 and the integrators' switches 34.
 
-Stops at the ramp receivers
----------------------------
+Stops with timestep too small
+-----------------------------
 
 The whole-macro runs, clkgen_edges and power stop with "timestep too small" in some runs and not in others, and nearly every stop comes just as one of the clock generator's RC-ramp receivers leaves its rail: the phi2d ramp (about 25 ns after CLK falls at tt, 33 ns at ss, 1.08 V, 0 C) or the strobe and capture ramps (10 to 13 ns). By then the simulator has grown its step to 2 to 2.6 ns along the smooth ramp. In a tt run that stopped at 16.7151 us, all 16 earlier phi2d crossings had taken the same 2.5 ns step and passed. Once the first step over the crossing fails, every shorter step fails too. Allowing 5 or 40 Newton iterations per step gave the same stop with the same iteration counts, so in those runs the steps were cut by the truncation error, not by a Newton failure. A tenfold tighter reltol, or a stop and resume every 0.1 us, ran the same decks through (diagnostics only).
 

@@ -116,4 +116,4 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - With Gear and trtol=1 the first whole macro still stopped with "timestep too small" at a strobe. The clock generator and the flash together on the bench's 1 Ohm supply stopped at the fourteenth strobe, while each ran alone. The strobe was the AND of phi2 and an RC-delayed copy, so its slow edge held the flash's large strobe buffer in its linear region while that current through the supply moved the thresholds that shape the edge. The ramps also cost the clock generator 322 time points per cycle.
      - high
      - The plan asks for inverter-chain delays, no RC ramp into a logic input and VDD decoupling in the flash. Every delay in the clock generator is now a chain of long-channel inverters ending in a 0.5 um stage and a kit inverter, and every phase gate also takes CLK, so the phases drop at once on the opposite edge and EN low holds them all. The flash (97 pF), the clock generator (20 pF) and the DAC drivers (10 pF) carry their own VDD decoupling. The bias generator's ready output goes through a Schmitt stage.
-     - clkgen_edges prints its edge times and time points per cycle at every corner (rows clkgen_nonoverlap, clkgen_capture, clkgen_select, clkgen_phi2d and clkgen_window), and with the chains it ran through at all four corners. Every whole-macro bench must give a figure at every corner. That stays open, because the long runs cost about 25 s of CPU per audio cycle and reach their caps, and the cause of the earlier stops on the 1 Ohm supply is not found (design notes, Stops at the ramp receivers).
+     - clkgen_edges prints its edge times and time points per cycle at every corner (rows clkgen_nonoverlap, clkgen_capture, clkgen_select, clkgen_phi2d and clkgen_window), and with the chains it ran through at all four corners. Every whole-macro bench must give a figure at every corner. That stays open, because the long runs cost about 25 s of CPU per audio cycle and reach their caps, and the cause of the earlier stops on the 1 Ohm supply is not found (design notes, Stops with timestep too small).

@@ -90,7 +90,7 @@ The deck-printed cpu_s_per_cycle needs a whole record, which no run has reached 
 
 Nearly every time point falls in the bursts that follow the clock, phase, strobe, capture and phi2d edges (doc/design_notes.rst, Simulation cost of the whole macro). At this cost a 256-cycle audio record with its wake needs about 2.5 hours and a 512-cycle EMG record about 5 hours, so the whole-macro benches are capped in CI and their rows stay open.
 
-The long runs still stop with "timestep too small" about 1 ns before a strobe, after 30 to 200 cycles (doc/design_notes.rst, Stops at the ramp receivers). The tt run above also showed the loop losing its feedback after ten cycles of conversion through a fault in the logic model, which is mended (doc/design_notes.rst, DWA select in the logic model). No transistor-level SNDR has been measured yet.
+The long runs still stop with "timestep too small" about 1 ns before a strobe, after 30 to 200 cycles (doc/design_notes.rst, Stops with timestep too small). The tt run above also showed the loop losing its feedback after ten cycles of conversion through a fault in the logic model, which is mended (doc/design_notes.rst, DWA select in the logic model). No transistor-level SNDR has been measured yet.
 
 A whole `.ci/run` on a clean clone, with an empty HOME, took 50 minutes of wall time on 8 cores (the sign-off's spec group 2,829 s, with 12 of 33 rows met), most of it in the 10-minute caps of the whole-macro benches, in clkgen_edges and in flash_dc. The specification aims at 30 minutes.
 
