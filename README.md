@@ -92,7 +92,7 @@ Nearly every time point falls in the bursts that follow the clock, phase, strobe
 
 The long runs still stop with "timestep too small" about 1 ns before a strobe, after 30 to 200 cycles (doc/design_notes.rst, Stops with timestep too small). The tt run above also showed the loop losing its feedback after ten cycles of conversion through a fault in the logic model, which is mended (doc/design_notes.rst, DWA select in the logic model). No transistor-level SNDR has been measured yet.
 
-A whole `.ci/run` on a clean clone, with an empty HOME, took 50 minutes of wall time on 8 cores (the sign-off's spec group 2,829 s, with 12 of 33 rows met), most of it in the 10-minute caps of the whole-macro benches, in clkgen_edges and in flash_dc. The specification aims at 30 minutes.
+A whole `.ci/run` on a clean clone, with an empty HOME, took 47 minutes of wall time on 8 cores (the sign-off's spec group 2,783 s, ending in SIGNOFF OPEN with 12 of 33 rows met), most of it in the 10-minute caps of the whole-macro benches, in clkgen_edges and in flash_dc. The specification aims at 30 minutes.
 
 A record of 256 (audio) or 512 (EMG) cycles holds only four in-band bins, so its SNDR reading of an ideal loop spreads from about 7 dB below to 6 dB above the long-record value. The transistor rows show that the loop works, and the datasheet's SNDR will come from the model's long records.
 
