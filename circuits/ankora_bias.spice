@@ -57,4 +57,19 @@ xsp2 ready_b rr sy vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28
 xsp3 vss ready_b sy vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; against xsp1 sets the lower threshold
 xrd ready ready_b vdd vss sg13g2_inv_1
 
+* Wire loads
+* The block is planned at about 80 by 90 um at the left end of the row that holds the OTAs,
+* beside OTA1 and below the DAC, with the logic at the far end of the macro.
+xwib1 ib_ota1 vss cparasitic c=5f ; to OTA1 beside it, about 40 um
+xwib2 ib_ota2 vss cparasitic c=29f ; along the row to OTA2, about 230 um
+xwpre1 vcmfb1_pre vss cparasitic c=8f ; to the CMFB switches along the top of OTA1, about 60 um
+xwpre2 vcmfb2_pre vss cparasitic c=29f ; along the row to the CMFB switches of OTA2, about 230 um
+xwvcmi vcmi vss cparasitic c=34f ; to the DAC's top-plate switches, int1 and int2, about 270 um
+xwready ready vss cparasitic c=39f ; to the logic at the bottom right, about 310 um
+xwen en vss cparasitic c=5f ; from the edge to its inverter and the mirror clamp, about 40 um
+xwpd pd vss cparasitic c=10f ; to the start-up, the sink clamp and the ready discharge, about 80 um
+xwenb en_buf vss cparasitic c=5f ; to the divider switch, about 40 um
+xwnb nb vss cparasitic c=8f ; from the core to the OTA sinks, the replicas and the start-up sense, about 60 um
+xwpg pg vss cparasitic c=5f ; from the core to the ready mirror and the clamp, about 40 um
+
 .ends ankora_bias

@@ -79,4 +79,20 @@ xr13 rd_b r9 vdd vss ankora_clkgen_sharp
 xr2 phi2d clk rd_b vdd vss sg13g2_nor2_2
 xr3 phi2d_b phi2d vdd vss sg13g2_inv_1
 
+* Wire loads
+* Routes from this block's edge to the blocks each output feeds. The macro is planned with
+* the DAC row along the top, the bias generator, OTA1, int1, int2 with OTA2 and the adder in
+* a row below it, the flash and the logic along the bottom, and this block at the right end
+* of the DAC row. The buses inside each block are that block's own loads. phi1e_b and
+* phi2d_b feed no block, so they carry no route.
+xwphi1 phi1 vss cparasitic c=42f ; to the DAC's end, OTA1, int2, OTA2 and the adder, about 335 um
+xwphi1b phi1_b vss cparasitic c=38f ; to OTA1, OTA2 and the adder, about 305 um
+xwphi1e phi1e vss cparasitic c=27f ; to the DAC's top-plate switches and int2, about 215 um
+xwphi2 phi2 vss cparasitic c=42f ; to int1, OTA1, int2, OTA2 and the adder, about 335 um
+xwphi2b phi2_b vss cparasitic c=38f ; to OTA1, OTA2 and the adder, about 305 um
+xwphi2d phi2d vss cparasitic c=3f ; to the DAC's end, about 25 um
+xwstrobe strobe vss cparasitic c=21f ; to the flash's strobe buffer, about 170 um
+xwcapture capture vss cparasitic c=16f ; to the logic and across its 15 capture flip-flops, about 130 um
+xwclk clk_buf vss cparasitic c=16f ; to the logic and across its 14 clocked flip-flops, about 130 um
+
 .ends ankora_clkgen

@@ -31,7 +31,7 @@ xrnn botn up refn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 .subckt ankora_dac inp inn refp refn vcmi topp topn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 phi1 phi1e phi2d vdd vss
 
 * Local phase complement
-xiphi phi1_b phi1 vdd vss sg13g2_inv_4 ; 30 sampling PMOS gates, about 60 fF with the bus
+xiphi phi1_b phi1 vdd vss sg13g2_inv_4 ; 30 sampling PMOS gates and their bus, about 120 fF
 
 * Fifteen unit elements
 xu0 inp inn refp refn topp topn sel0 phi2d phi1 phi1_b vdd vss ankora_dac_unit
@@ -65,23 +65,33 @@ xdrp refp vss cap_cmim w=82u l=82u ; 10 pF, holds the 2 pF step to about 30 mV
 xdrn refn vss cap_cmim w=82u l=82u
 
 * Wire loads
-xwtp topp vss cparasitic c=40f ; top-plate bus across 15 units
-xwtn topn vss cparasitic c=40f
-xwphi phi2d vss cparasitic c=20f ; phase bus across 15 units
-xws0 sel0 vss cparasitic c=5f
-xws1 sel1 vss cparasitic c=5f
-xws2 sel2 vss cparasitic c=5f
-xws3 sel3 vss cparasitic c=5f
-xws4 sel4 vss cparasitic c=5f
-xws5 sel5 vss cparasitic c=5f
-xws6 sel6 vss cparasitic c=5f
-xws7 sel7 vss cparasitic c=5f
-xws8 sel8 vss cparasitic c=5f
-xws9 sel9 vss cparasitic c=5f
-xws10 sel10 vss cparasitic c=5f
-xws11 sel11 vss cparasitic c=5f
-xws12 sel12 vss cparasitic c=5f
-xws13 sel13 vss cparasitic c=5f
-xws14 sel14 vss cparasitic c=5f
+* The 15 unit elements stand in a row about 380 um long, unit 0 at the left end. The phases
+* enter at the right end from the clock generator, the top plates drop to int1 below the
+* middle of the row, and the select lines come up from the logic at the bottom right of the
+* macro and run along the row's lower edge.
+xwtp topp vss cparasitic c=40f ; top-plate bus across 15 units and down to int1, about 400 um of top metal
+xwtn topn vss cparasitic c=40f ; as topp
+xwphi1 phi1 vss cparasitic c=48f ; across the 30 sampling NMOS gates, about 380 um
+xwphi1b phi1_b vss cparasitic c=48f ; across the 30 sampling PMOS gates, about 380 um
+xwphi2d phi2d vss cparasitic c=48f ; across the 30 driver inputs, about 380 um
+xwinp inp vss cparasitic c=48f ; across the 15 sampling switches, about 380 um
+xwinn inn vss cparasitic c=48f ; as inp
+xwrefp refp vss cparasitic c=48f ; across the 30 reference switches, about 380 um
+xwrefn refn vss cparasitic c=48f ; as refp
+xws0 sel0 vss cparasitic c=67f ; from the logic to unit 0, about 535 um
+xws1 sel1 vss cparasitic c=64f ; from the logic to unit 1, about 510 um
+xws2 sel2 vss cparasitic c=60f ; from the logic to unit 2, about 485 um
+xws3 sel3 vss cparasitic c=57f ; from the logic to unit 3, about 460 um
+xws4 sel4 vss cparasitic c=54f ; from the logic to unit 4, about 435 um
+xws5 sel5 vss cparasitic c=51f ; from the logic to unit 5, about 410 um
+xws6 sel6 vss cparasitic c=48f ; from the logic to unit 6, about 385 um
+xws7 sel7 vss cparasitic c=45f ; from the logic to unit 7, about 360 um
+xws8 sel8 vss cparasitic c=42f ; from the logic to unit 8, about 335 um
+xws9 sel9 vss cparasitic c=38f ; from the logic to unit 9, about 310 um
+xws10 sel10 vss cparasitic c=35f ; from the logic to unit 10, about 285 um
+xws11 sel11 vss cparasitic c=32f ; from the logic to unit 11, about 260 um
+xws12 sel12 vss cparasitic c=29f ; from the logic to unit 12, about 235 um
+xws13 sel13 vss cparasitic c=26f ; from the logic to unit 13, about 210 um
+xws14 sel14 vss cparasitic c=23f ; from the logic to unit 14, about 185 um
 
 .ends ankora_dac

@@ -48,9 +48,10 @@ xron v1n rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xronp v1n rst_b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Wire loads
-xwsp sump vss cparasitic c=20f
-xwsn sumn vss cparasitic c=20f
-xwop v1p vss cparasitic c=30f ; v1 runs to int2 and the adder
-xwon v1n vss cparasitic c=30f
+* The 30 Ci1 units stand in an array about 70 by 60 um between OTA1 and int2.
+xwsp sump vss cparasitic c=20f ; across the 15 Ci1 top plates and to the OTA1 input, about 160 um
+xwsn sumn vss cparasitic c=20f ; as sump
+xwop v1p vss cparasitic c=30f ; across the 15 Ci1 bottom plates, then to int2 and the adder, about 250 um
+xwon v1n vss cparasitic c=30f ; as v1p
 
 .ends ankora_int1

@@ -48,9 +48,10 @@ xron v2n rst vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xronp v2n rst_b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Wire loads
-xwsp sump vss cparasitic c=10f
-xwsn sumn vss cparasitic c=10f
-xwop v2p vss cparasitic c=20f
-xwon v2n vss cparasitic c=20f
+* The 12 capacitors stand in an array about 35 by 45 um beside OTA2.
+xwsp sump vss cparasitic c=10f ; across the 4 C2i top plates and to the OTA2 input, about 80 um
+xwsn sumn vss cparasitic c=10f ; as sump
+xwop v2p vss cparasitic c=20f ; across the 4 C2i bottom plates, then to the adder, about 160 um
+xwon v2n vss cparasitic c=20f ; as v2p
 
 .ends ankora_int2

@@ -142,4 +142,31 @@ XT2BNP crn_b phi2_b ctrl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 XTRSTN ctrl rst vcmfb_pre vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small switch
 XTRSTP ctrl rst_b vcmfb_pre vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small switch
 
+* Wire loads
+* The block is planned at about 100 by 80 um. The input pair, tail, mirror diodes and branch
+* switches form a centre column, the four outp branches are stacked on its left and the four
+* outn branches on its right with branch 0 nearest the top, and the CMFB capacitors and
+* switches run along the top. The inputs and outputs leave on the right towards int1.
+XWOP outp vss cparasitic c=15f ; across the four outp branches, to its CMFB capacitor and out to int1, about 120 um
+XWON outn vss cparasitic c=15f ; as outp
+XWIP inp vss cparasitic c=6f ; from the edge to the pair's gates, about 50 um
+XWIN inn vss cparasitic c=6f ; as inp
+XWX1 x1 vss cparasitic c=4f ; pair drains to the mirror diodes and branch switches, about 30 um
+XWX2 x2 vss cparasitic c=4f ; as x1
+XWGN0P gn0p vss cparasitic c=3f ; from its switch to branch 0, about 25 um
+XWGN0N gn0n vss cparasitic c=3f ; as gn0p
+XWGN1P gn1p vss cparasitic c=5f ; from its switch to branch 1, about 40 um
+XWGN1N gn1n vss cparasitic c=5f ; as gn1p
+XWGN2P gn2p vss cparasitic c=7f ; from its switch to branch 2, about 55 um
+XWGN2N gn2n vss cparasitic c=7f ; as gn2p
+XWGN3P gn3p vss cparasitic c=9f ; from its switch to branch 3, about 70 um
+XWGN3N gn3n vss cparasitic c=9f ; as gn3p
+XWGP0 gp0 vss cparasitic c=8f ; from its switches to both pull-ups of branch 0, about 60 um
+XWGP1 gp1 vss cparasitic c=9f ; from its switches to both pull-ups of branch 1, about 75 um
+XWGP2 gp2 vss cparasitic c=11f ; from its switches to both pull-ups of branch 2, about 90 um
+XWGP3 gp3 vss cparasitic c=13f ; from its switches to both pull-ups of branch 3, about 105 um
+XWCTRL ctrl vss cparasitic c=12f ; along the CMFB capacitors and down to the four gate switches, about 100 um
+XWTAIL tail vss cparasitic c=4f ; tail device to the pair's common-centroid sources, about 30 um
+XWIB ibias vss cparasitic c=5f ; from the edge to the diode, the tail gate and its pull-up, about 40 um
+
 .ends ankora_ota1

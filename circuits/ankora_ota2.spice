@@ -65,4 +65,19 @@ XT2BNP crn_b phi2_b ctrl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 XTRSTN ctrl rst vcmfb_pre vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small switch
 XTRSTP ctrl rst_b vcmfb_pre vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small switch
 
+* Wire loads
+* The block is planned at about 50 by 40 um, the pair and tail in the middle, each side's
+* mirror diode, output device and pull-up in a column beside them, and the CMFB capacitors
+* along the top.
+XWOP outp vss cparasitic c=5f ; output device to its pull-up, its CMFB capacitor and out to int2, about 40 um
+XWON outn vss cparasitic c=5f ; as outp
+XWIP inp vss cparasitic c=3f ; from the edge to the pair's gate, about 25 um
+XWIN inn vss cparasitic c=3f ; as inp
+XWX1 x1 vss cparasitic c=3f ; pair drain to the mirror diode and output device, about 20 um
+XWX2 x2 vss cparasitic c=3f ; as x1
+XWGP gp vss cparasitic c=5f ; from its switches to both pull-ups, about 40 um
+XWCTRL ctrl vss cparasitic c=5f ; along the CMFB capacitors to the gate switches, about 40 um
+XWTAIL tail vss cparasitic c=2f ; tail device to the pair's sources, about 15 um
+XWIB ibias vss cparasitic c=3f ; from the edge to the diode and the tail gate, about 25 um
+
 .ends ankora_ota2
