@@ -62,6 +62,10 @@ xadder inp inn v1p v1n v2p v2n yp yn phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_
 xflash yp yn refp refn strobe comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14
 + pd vdd vss ankora_flash
 
+* Clock pins of the control logic's flip-flops, whose routes the clock generator carries
+xccapture capture vss cparasitic c=42f ; 15 flip-flop clock pins of 2.8 fF
+xcclk clk_buf vss cparasitic c=39f ; 14 flip-flop clock pins of 2.8 fF
+
 .tran 1n {tstop} 0 100n uic
 
 .control

@@ -77,10 +77,12 @@ xota2 sum2p sum2n v2n v2p phi1 phi1_b phi2 phi2_b rst vcm vcmfb2 ib2 pd vdd vss 
 xadder inp inn v1p v1n v2p v2n yp yn phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_adder
 
 * The flash and the logic are two stages away, so only their input capacitance is kept
+* The clock generator carries the strobe, capture and clk_buf routes.
 xcyp yp vss cparasitic c=60f
 xcyn yn vss cparasitic c=60f
-xcstrobe strobe vss cparasitic c=10f ; strobe buffer input and wire
-xccapture capture vss cparasitic c=40f ; 15 flip-flop clock pins and wire
+xcstrobe strobe vss cparasitic c=3f ; flash strobe buffer input
+xccapture capture vss cparasitic c=42f ; 15 flip-flop clock pins of 2.8 fF
+xcclk clk_buf vss cparasitic c=39f ; 14 flip-flop clock pins of 2.8 fF
 
 .tran 2n {t_b + 0.5*period + t_long + 0.5u} 0 50n uic
 

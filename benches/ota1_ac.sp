@@ -47,13 +47,17 @@ VXN fbn outn dc 0 ac 0
 IXP 0 fbp dc 0 ac 0
 IXN 0 fbn dc 0 ac 0
 
-* feedback capacitors and wire loads
+* feedback capacitors and the wiring outside OTA1
+* OTA1 carries its own routes. These stand for int1's summing-node and v1 wires and, in the
+* integration phase, the DAC's top-plate bus, each as large as in those blocks.
 XCIP sump fbn cap_cmim w=36.5u l=36.5u
 XCIN sumn fbp cap_cmim w=36.5u l=36.5u
 XCWSP sump 0 cparasitic c=20f
 XCWSN sumn 0 cparasitic c=20f
-XCWOP fbp 0 cparasitic c=20f
-XCWON fbn 0 cparasitic c=20f
+XCWOP fbp 0 cparasitic c=30f
+XCWON fbn 0 cparasitic c=30f
+XCWTP sump 0 cparasitic c={40f*(1-hold)}
+XCWTN sumn 0 cparasitic c={40f*(1-hold)}
 
 * DAC capacitors in the integration phase, next-stage inputs in the hold phase
 * (second integrator 0.25 pF, adder 0.4 pF); an absent capacitor shrinks to 0.1 um

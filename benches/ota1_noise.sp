@@ -45,15 +45,19 @@ LSERVO servo vcmfb_pre 1e15
 XOTA ota_inp sumn outp outn br0 br1 br2 phi1 phi1_b phi2 phi2_b rst vcm vcmfb_pre ibias pd vdd 0 ankora_ota1
 VNIN ota_inp sump dc 0 ac 1
 
-* feedback and DAC capacitors, wire loads
+* feedback and DAC capacitors, and the wiring outside OTA1
+* OTA1 carries its own routes. These stand for int1's summing-node and v1 wires and the
+* DAC's top-plate bus, each as large as in those blocks.
 XCIP sump outn cap_cmim w=36.5u l=36.5u
 XCIN sumn outp cap_cmim w=36.5u l=36.5u
 XDACP sump refp dac_half
 XDACN sumn refn dac_half
 XCWSP sump 0 cparasitic c=20f
 XCWSN sumn 0 cparasitic c=20f
-XCWOP outp 0 cparasitic c=20f
-XCWON outn 0 cparasitic c=20f
+XCWOP outp 0 cparasitic c=30f
+XCWON outn 0 cparasitic c=30f
+XCWTP sump 0 cparasitic c=40f
+XCWTN sumn 0 cparasitic c=40f
 
 * summing nodes held at VCMI for DC only
 BSUMP sumbp 0 V = {vcmi} + 0.5*(v(outn)-v(outp))

@@ -42,11 +42,13 @@ VXN fbn outn dc 0 ac 0
 IXP 0 fbp dc 0 ac 0
 IXN 0 fbn dc 0 ac 0
 
-* feedback capacitors (0.5 pF) and wire loads
+* feedback capacitors (0.5 pF) and the wiring outside OTA2
+* OTA2 carries its own routes. These stand for int2's summing-node and v2 wires, each as
+* large as in int2.
 XCIP sump fbn cap_cmim w=18.26u l=18.26u
 XCIN sumn fbp cap_cmim w=18.26u l=18.26u
-XCWSP sump 0 cparasitic c=20f
-XCWSN sumn 0 cparasitic c=20f
+XCWSP sump 0 cparasitic c=10f
+XCWSN sumn 0 cparasitic c=10f
 XCWOP fbp 0 cparasitic c=20f
 XCWON fbn 0 cparasitic c=20f
 
