@@ -48,6 +48,8 @@ Settling bench at the slow corner
 
 int1_settle stopped with "timestep too small" at node refp on the sixteenth phi2d edge at ss, 1.08 V, 0 C. The bench drove the sixty DAC switch gates from behavioural sources that followed phi2d, and under trapezoidal integration the phase nodes rang from point to point until Newton failed. The bench now drives the DAC's select lines through 1 kOhm, so that the DAC's own kit-cell drivers move the switch gates, and it runs at Gear with trtol=1 at every corner. The row still misses at ss and ff (0.12 to 0.18 %, schematic). The error at the end of the window equals the error 1 us into the long phase within 0.04 %, so the miss is drift rather than settling: the bench holds v1 near -0.62 V (7.7 LSB) before its steps, where OTA1 has only about 37 dB of gain at ss, 1.08 V, 0 C, and the output common mode drifts about 0.2 mV/us while phi2 is held. A reltol of 1e-4, tried as a diagnostic only, left the ss figure at 0.128 %. With 10 pF of VDD decoupling at the DAC drivers the figures became 0.064 % at tt, 0.097 % at ss, 1.08 V, 0 C, 0.139 % at ss, 1.08 V, 70 C and 0.026 % at ff, 1.32 V, 0 C, which suggests that part of the earlier error came from the drivers' supply. Neither that nor the cause of the remaining miss at ss, 1.08 V, 70 C has been traced.
 
+With the estimated wire loads in every block, int1_settle gives 0.083 % at tt and 0.161 % at ss, 1.08 V, 70 C (schematic), against 0.0635 % and 0.1405 % without them. The loads took 10.5 degrees of OTA1's audio phase margin at ss, 1.08 V, 0 C (71.4 to 60.9 degrees in ota1_ac), 9.5 of them from the gate lines that run from its branch switches out to the four output branches, about 24 fF on each mirror side in audio mode. That may account for part of the rise, but it has not been traced, and the miss at ss, 1.08 V, 70 C is still open.
+
 Logic output ripple
 -------------------
 
