@@ -77,7 +77,7 @@ Ra2p a2p_s v2p 100
 Ra2n a2n_s v2n 100
 
 Xadder inp inn v1p v1n v2p v2n outp outn phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_adder
-Xflash outp outn refp refn strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd vss ankora_flash
+Xflash outp outn refp refn vcm phi1 phi2 phi2_b strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd vss ankora_flash
 
 * Capture flip-flop inputs on every output
 .include flash_loads.spice
