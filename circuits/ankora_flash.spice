@@ -41,12 +41,12 @@ XI2 spare outn vdd vss sg13g2_inv_1
 .subckt ankora_flash_tap top lad vcm phi1 phi2 phi2_b vdd vss
 XC top bot cap_cmim w=9.365u l=9.365u ; 131.6 fF, 2/15 of 1 pF less the ladder's 1.3 % wider step
 XR top phi1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; kit minimum, the adder's 0.5 um scaled
-XLN bot phi2_b lad vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; settles on the ladder through phi1
-XLP bot phi2 lad vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XVN bot phi2 vcm vss sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; the adder's vcm switches scaled
-XVP bot phi2_b vcm vdd sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u
-XWB bot vss cparasitic c=1f
-XWT top vss cparasitic c=6.6f ; 2/15 of the adder output's 50 fF of wire, across one comparator pair
+XLN bot phi2_b lad vss sg13_lv_nmos w=0.67u l=0.13u ng=1 as=0.228p ad=0.228p ps=2.02u pd=2.02u ; the adder's sampling switches scaled
+XLP bot phi2 lad vdd sg13_lv_pmos w=1.33u l=0.13u ng=1 as=0.452p ad=0.452p ps=3.34u pd=3.34u
+XVN bot phi2 vcm vss sg13_lv_nmos w=1.33u l=0.13u ng=1 as=0.452p ad=0.452p ps=3.34u pd=3.34u ; the adder's vcm switches scaled
+XVP bot phi2_b vcm vdd sg13_lv_pmos w=5.87u l=0.13u ng=1 as=1.996p ad=1.996p ps=12.42u pd=12.42u
+XWB bot vss cparasitic c=2f
+XWT top vss cparasitic c=6.67f ; 2/15 of the adder output's 50 fF of wire, across one comparator pair
 .ends ankora_flash_tap
 
 * Ladder unit
