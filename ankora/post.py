@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from ankora import decide, measure
+from ankora import decide, measure, trips
 
 OSR = {"audio": 32, "emg": 64}
 HOLD_BEFORE = 2e-9
@@ -226,6 +226,31 @@ def run_decide(tables, args):
     return list(decide.summarise(settings).items())
 
 
+def run_flash_dc(table, args):
+    if args.strobes < 4:
+        raise ValueError("--strobes must be at least 4")
+    time, u, phi1, strobe, supply = (table.column(name) for name in ("time", "u", "phi1", "strobe", "vdd"))
+    comps = [table.column(f"comp{index}") for index in range(trips.COMPARATORS)]
+    spares = [table.column(f"sp{index}") for index in range(trips.COMPARATORS)]
+
+    # Read every decision and the input held ahead of it
+    rises, states = trips.decisions(time, supply, strobe, comps, spares)
+    if rises.size != args.strobes:
+        raise ValueError(f"record holds {rises.size} strobes, expected {args.strobes}")
+    held = trips.held_inputs(time, u, phi1, rises)
+    progress(f"{rises.size} strobes, held input from {held.min():.4f} to {held.max():.4f} V")
+
+    # Find the trips on both ramps
+    found, missing = trips.trip_points(held, states, args.lsb, report=progress)
+    figures, worst = trips.summarise(found, missing)
+    if worst is None:
+        progress(f"{len(missing)} trips not found, so no trip error is given")
+    else:
+        progress(f"worst trip: comparator {worst['comparator']} on the {worst['ramp']} ramp, "
+                 f"{worst['error']:+.4f} LSB from nominal")
+    return figures
+
+
 def parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--data", required=True, help="ngspice wrdata file")
@@ -268,6 +293,11 @@ def parser():
     flash.add_argument("--case", required=True, action="append", help="COMPARATOR:OVERDRIVE_LSB, in strobe order")
     flash.add_argument("--skip-strobes", required=True, type=int, help="strobes before the first case")
     flash.set_defaults(run=run_decide)
+
+    dc = kinds.add_parser("flash_dc", parents=[common])
+    dc.add_argument("--strobes", required=True, type=int, help="strobes in the record, both ramps")
+    dc.add_argument("--lsb", required=True, type=float, help="input LSB in volts")
+    dc.set_defaults(run=run_flash_dc)
     return top
 
 
