@@ -13,10 +13,11 @@ Ankora flash trip points from a slow input ramp through the adder
 
 * Ramp of 16 LSB each way, 6 strobes per LSB (194 strobes in all)
 * The ramp runs 1 LSB past the outer thresholds, so that a trip up to 0.8 LSB off
-* is still found and measured.
+* is still found and measured. The held inputs fall 1/12 LSB either side of every
+* nominal threshold, so a trip reads in steps of 1/6 LSB, and one more than 1/12 LSB
+* off reads 0.25 LSB or more once the half step is added.
 .param nper=6 ustart={-8*lsb} uend={8*lsb}
 .param tstart={2*tper} tramp={16*nper*tper}
-.csparam tper={tper} lsb={lsb} tstart={tstart} tramp={tramp} nper={nper}
 
 * Supplies and references through the pin impedance
 Vdd vdd 0 {vdd}
@@ -65,61 +66,23 @@ Xflash outp outn refp refn vcm phi1 phi2 phi2_b strobe c0 c1 c2 c3 c4 c5 c6 c7 c
 
 .control
 set num_threads=1
-save v(vdd) v(inp) v(inn) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14)
-+ v(xflash.xc0.spare) v(xflash.xc1.spare) v(xflash.xc2.spare) v(xflash.xc3.spare) v(xflash.xc4.spare)
-+ v(xflash.xc5.spare) v(xflash.xc6.spare) v(xflash.xc7.spare) v(xflash.xc8.spare) v(xflash.xc9.spare)
-+ v(xflash.xc10.spare) v(xflash.xc11.spare) v(xflash.xc12.spare) v(xflash.xc13.spare) v(xflash.xc14.spare)
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(inp) v(inn) v(phi1) v(strobe)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14)
++ v(xflash.sp0) v(xflash.sp1) v(xflash.sp2) v(xflash.sp3) v(xflash.sp4) v(xflash.sp5) v(xflash.sp6) v(xflash.sp7) v(xflash.sp8) v(xflash.sp9) v(xflash.sp10) v(xflash.sp11) v(xflash.sp12) v(xflash.sp13) v(xflash.sp14)
 echo "flash_dc: ramp up and down over 16 LSB"
 run
 
-* Full-rail thresholds from the supply actually applied
-meas tran vdd_applied find v(vdd) at=1n
-let low = 0.1*vdd_applied
-let high = 0.9*vdd_applied
+* Write the input, the phases and both outputs of every comparator for the post
 let u = v(inp) - v(inn)
-
-* Find each comparator's first decision above its threshold on the way up (comp
-* rises) and its first below on the way down (the inverted other latch node falls).
-* Each output rests at the opposite rail, so only a full-rail move counts. The trip
-* lies between the inputs held at the deciding strobe and at the strobe before.
-let errors = vector(30)
-let found = 0
-let n = 0
-foreach output c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 xflash.xc0.spare xflash.xc1.spare xflash.xc2.spare xflash.xc3.spare xflash.xc4.spare xflash.xc5.spare xflash.xc6.spare xflash.xc7.spare xflash.xc8.spare xflash.xc9.spare xflash.xc10.spare xflash.xc11.spare xflash.xc12.spare xflash.xc13.spare xflash.xc14.spare
-  let k = n - 15*floor(n/15)
-  let edge = floor(n/15)
-  let tfrom = tstart + edge*tramp
-  let tcross = -1
-  if edge = 0
-    meas tran tcross when v($output)=$&high rise=1 td=$&tfrom
-  else
-    meas tran tcross when v($output)=$&low fall=1 td=$&tfrom
-  end
-  if tcross > tfrom
-    let cycle = floor(tcross/tper - 0.5)
-    let tnow = cycle*tper + tper/2 - 0.3e-9
-    let tbefore = tnow - tper
-    meas tran unow find u at=$&tnow
-    meas tran ubefore find u at=$&tbefore
-    let errors[2*k + edge] = (unow + ubefore)/2/lsb - (k - 7)
-    let found = found + 1
-  else
-    echo "error: no trip found for comp$&k, edge $&edge"
-  end
-  let n = n + 1
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let comp$k = v(c$k)
+  let sp$k = v(xflash.sp$k)
 end
-
-* Trip errors are referred to the input u, which equals the comparator input over
-* alpha. The largest counts half a strobe step more, the most that the midpoint
-* between two strobes can be off.
-echo "trips_found = $&found"
-if found = 30
-  let trip_error_lsb = vecmax(abs(errors)) + 0.5/nper
-  let trip_offset_lsb = mean(errors)
-  echo "trip_error_lsb = $&trip_error_lsb"
-  echo "trip_offset_lsb = $&trip_offset_lsb"
-  print errors
-end
+wrdata flash_dc.dat u v(phi1) v(strobe) v(vdd)
++ comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14
++ sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14
 .endc
 
 .end
