@@ -11,12 +11,12 @@ Ankora flash trip points from a slow input ramp through the adder
 .param tper=953.674n tedge=0.3n tgap=4n tstrobe=12n
 .param vcmv=0.6 lsb=0.08
 
-* Ramp of 16 LSB each way, 6 strobes per LSB (194 strobes in all)
+* Ramp of 16 LSB each way, 8 strobes per LSB (258 strobes in all)
 * The ramp runs 1 LSB past the outer thresholds, so that a trip up to 0.8 LSB off
-* is still found and measured. The held inputs fall 1/12 LSB either side of every
-* nominal threshold, so a trip reads in steps of 1/6 LSB, and one more than 1/12 LSB
-* off reads 0.25 LSB or more once the half step is added.
-.param nper=6 ustart={-8*lsb} uend={8*lsb}
+* is still found and measured. The held inputs fall 1/16 LSB either side of every
+* nominal threshold, so a trip reads in steps of 1/8 LSB, and one more than 3/16 LSB
+* off reads more than 0.25 LSB once the half step is added.
+.param nper=8 ustart={-8*lsb} uend={8*lsb}
 .param tstart={2*tper} tramp={16*nper*tper}
 
 * Supplies and references through the pin impedance

@@ -131,3 +131,16 @@ DWA select in the logic model
 -----------------------------
 
 The first tran_audio run that went past the wake (tt, by hand without the cap, 204 cycles before it stopped at a strobe) converted for ten cycles after the reset, with codes of 9 to 11 following the tone and each step of v1 matching the input less the code. In the eleventh cycle the DAC took 7 units for a code of 11, the loop lost its feedback, and v1 and v2 ran to the rails. The comparator outputs were full-rail at the capture edge, the captured code was right, and the control logic alone, driven with the same codes, gave the right select lines. In the whole macro the XSPICE gates left five select lines at 0 after the pointer moved to 10, and they never recovered. The gates and the padding delays used inertial delays, which cancel a pending output change when an input changes back. The suspected cause is such a cancellation undone or lost in the event backup that follows every rejected analog step, which leaves a net at a value that its inputs no longer give. The logic netlist now uses transport delays, and the same deck then converted through 22 cycles after the reset (as far as it was run, 48 us) with every select window matching its code and the DWA pointer, and v1 within 0.06 V.
+
+StrongARM flash and its threshold taps
+--------------------------------------
+
+The flash is now fifteen StrongARM latches (clocked tail, a differential-difference input of four devices, a cross-coupled pair, and resets that return every internal node to a rail). Each comparator weighs the adder output pair against its own pair of threshold taps, so its threshold moves with any common-mode difference between the adder output and the taps at the moment of decision. Several designs were tried in a scratch bench of the adder and the flash with the phases from sources, each comparator's trip point found by bisection over strobes. The figures below come from that bench (schematic), not from the project's benches.
+
+A first cut with NMOS inputs on the old resistive ladder, taps decoupled to ground, was not pursued, because the floating adder output takes the strobe's kick and the taps do not. The taps were instead made scaled copies of the adder output node: each tap is a capacitor whose top plate is reset with the adder's and whose bottom plate moves from a ladder node to VCM when phi2 rises, so that it takes the adder's attenuation and, in principle, its kick. With NMOS inputs at the 0.6 V common mode, comparator 14 still tripped 0.95 LSB low and comparator 0 0.88 LSB high at tt, with an error that grew linearly from the middle of the scale. Equalising switches between the latch's source nodes, neutralising capacitors, slower integration, a tail enabled from phi2 and a preamplifier ahead of each latch each changed it by less than half. The cause was a static common-mode difference of 4 to 7 mV between the adder output and the taps just before the strobe: the ladder's 75 units put its middle tap half a unit off VCM, the taps' minimum reset switches injected more charge for their size than the adder's, and the strobe's kick left the two nodes unequal. Inputs pulled down into weak inversion by that kick turned the difference into up to a whole LSB at the ends of the scale.
+
+Splitting the adder into fifteen slices, each with its own threshold capacitors so that every comparator sees a single differential input at one common mode, removed the common-mode difference but coupled the comparators through the shared bottom plates. Each comparator that decided kicked the bottom plates, which the VCM switches cannot hold during the strobe, and comparator 14 tripped 0.96 LSB high at tt. That design was dropped.
+
+The flash that landed has PMOS inputs with the adder outputs and the taps reset to 0 V, so the inputs have the full supply of gate drive at every corner and a millivolt of common-mode difference moves comparator 14 by about a tenth of a millivolt. The ladder has 74 equal units, so that its middle tap sits on VCM, and the tap capacitor is 1.3 % smaller to make up for the wider step. With the taps' bottom-plate switches and wires sized loosely, the trip points were still 0.13 to 0.23 LSB off at the ends of the scale. Scaling every part of a tap from the adder (capacitor, top-plate wire, bottom-plate switches and wire, each two fifteenths of the adder's) brought comparators 0 and 14 within 0.10 LSB at all four corners.
+
+The adder's bottom plates did not reach VCM before the strobe at ss, 1.08 V, 0 C, where the NMOS switches have only 0.48 V of gate drive at VCM, and the adder output was 2.8 % short against the taps. The PMOS halves of the VCM switches are now three times (input branch) and twice (integrator branches) as wide.
