@@ -5,22 +5,35 @@ import numpy as np
 from ankora import measure
 
 RAIL_FRACTION = 0.1
+LSB = 0.08
+BRACKET_LSB = 1.0
+INPUT_TOLERANCE_LSB = 0.002
+REFERENCES = ("trip", "nominal")
 
 
 def parse_case(text):
-    """Comparator index and overdrive in LSB from text such as 14:-0.05."""
-    index, separator, overdrive = str(text).partition(":")
-    if not separator:
-        raise ValueError(f"case {text!r} is not COMPARATOR:OVERDRIVE")
+    """Comparator, reference and overdrive in LSB from text such as 14:trip:-0.05."""
+    parts = str(text).split(":")
+    if len(parts) != 3:
+        raise ValueError(f"case {text!r} is not COMPARATOR:REFERENCE:OVERDRIVE")
+    index, reference, overdrive = parts
     try:
         comparator, overdrive = int(index), float(overdrive)
     except ValueError:
-        raise ValueError(f"case {text!r} is not COMPARATOR:OVERDRIVE") from None
+        raise ValueError(f"case {text!r} is not COMPARATOR:REFERENCE:OVERDRIVE") from None
     if not 0 <= comparator <= 14:
         raise ValueError(f"case {text!r} names comparator {comparator}, outside 0 to 14")
+    if reference not in REFERENCES:
+        raise ValueError(f"case {text!r} takes its overdrive about {reference!r}, "
+                         f"not one of {', '.join(REFERENCES)}")
     if not np.isfinite(overdrive) or overdrive == 0:
         raise ValueError(f"case {text!r} needs a nonzero overdrive")
-    return comparator, overdrive
+    return comparator, reference, overdrive
+
+
+def nominal(comparator):
+    """Nominal threshold of a comparator, in volts of the input u."""
+    return (comparator - 7) * LSB
 
 
 def pulses(t, v, level, end_level=None, name="strobe"):
@@ -85,96 +98,184 @@ def excursion(t, v, start, stop, name="node"):
     return float(np.max(np.abs(samples - np.interp(start, time, values))))
 
 
-def measure_setting(columns, cases, skip=1, before=1e-9, span=(0.25, 1.5), report=None):
-    """Decisions of one run. columns maps names to arrays: time, strobe, capture, vdd,
-    yp, yn, lad<k>, c<k> and spare<k>. spare<k> is the inverted other latch node, so it
-    rests opposite to c<k> and equals it once the latch has decided. Each case is
-    strobed in turn after `skip` strobes. The overdrive applied at the comparator must
-    lie within span times the case's own, which keeps its sign. Returns one record
-    per case."""
+def decision(columns, comparator, start, stop, supply):
+    """State (1 above, 0 below, None undecided), decision time from start and the
+    moment of decision of one comparator over one strobe. comp<k> high says the
+    input is above the threshold and sp<k> high says below. A decision needs one
+    of them at the high rail and the other at the low rail by stop. It takes as
+    long as the later of the two needs to settle, and its moment is the last
+    rising crossing of half the supply by the high one."""
+    time = measure._time(columns.get("time"))
+    outputs = {}
+    for name in (f"c{comparator}", f"sp{comparator}"):
+        outputs[name] = measure._waveform(name, columns.get(name), time)
+    above = settle(time, outputs[f"c{comparator}"], start, stop, supply, f"c{comparator}")
+    below = settle(time, outputs[f"sp{comparator}"], start, stop, supply, f"sp{comparator}")
+    if (above[0], below[0]) == (1, 0):
+        state, winner = 1, f"c{comparator}"
+    elif (above[0], below[0]) == (0, 1):
+        state, winner = 0, f"sp{comparator}"
+    else:
+        return None, None, None
+
+    inside = (time >= start) & (time <= stop)
+    rises = measure._crossings(time[inside], outputs[winner][inside], 0.5 * supply, "rising")
+    if rises.size == 0:
+        raise ValueError(f"{winner} ends high after the strobe at {start:.6g} s "
+                         "without crossing half the supply")
+    return state, max(above[1], below[1]), float(rises[-1])
+
+
+def bisect(comparator, inputs, states, report=None):
+    """Trip point of a comparator, in volts of u, from its bisection strobes in order.
+    The bracket starts at the nominal threshold plus and minus BRACKET_LSB, and each
+    input must be its midpoint. A strobe left undecided counts as above, because its
+    input can only lie at the trip point within the latch's resolution."""
+    low = nominal(comparator) - BRACKET_LSB * LSB
+    high = nominal(comparator) + BRACKET_LSB * LSB
+    sides = set()
+    for number, (applied, state) in enumerate(zip(inputs, states), start=1):
+        middle = 0.5 * (low + high)
+        if abs(applied - middle) > INPUT_TOLERANCE_LSB * LSB:
+            raise ValueError(f"comparator {comparator}: bisection strobe {number} has u of "
+                             f"{applied:.6g} V where the decisions before it call for {middle:.6g} V")
+        if state is None and report:
+            report(f"comparator {comparator}: bisection strobe {number} at {applied:.6g} V "
+                   "undecided, counted as above")
+        if state == 0:
+            low = middle
+            sides.add("below")
+        else:
+            high = middle
+            sides.add("above")
+    if len(sides) < 2:
+        side = sides.pop() if sides else "nothing"
+        raise ValueError(f"comparator {comparator}: every bisection strobe decided {side}, so its "
+                         f"trip point lies beyond {BRACKET_LSB:g} LSB from nominal")
+    return 0.5 * (low + high)
+
+
+def read_run(columns, cases, skip, comparators=(), bisections=0, trips=None, before=1e-9,
+             report=None):
+    """Trip points and case records of one run. columns maps names to arrays: time,
+    strobe, capture, vdd, inp, inn, yp, yn, c<k> and sp<k> of every tested comparator,
+    and th<k> of its taps. After `skip` strobes the run bisects each of `comparators`
+    in turn, `bisections` strobes each, then strobes each case in turn. A run without
+    bisection takes the trip points from trips. Each case's input, read `before` the
+    strobe, must be its overdrive about its reference."""
     time = measure._time(columns.get("time"))
     supply = float(np.median(measure._waveform("vdd", columns.get("vdd"), time)))
     if supply <= 0:
         raise ValueError(f"supply {supply} V is not positive")
     # Hold the decision from the strobe's midpoint until it starts to fall
     strobes = pulses(time, columns.get("strobe"), 0.5 * supply, (1 - RAIL_FRACTION) * supply)
-    if len(strobes) != skip + len(cases):
-        raise ValueError(f"{len(strobes)} strobes in the run, expected {skip} and one "
-                         f"for each of {len(cases)} cases")
+    searched = bisections * len(comparators)
+    if len(strobes) != skip + searched + len(cases):
+        raise ValueError(f"{len(strobes)} strobes in the run, expected {skip}, {searched} for "
+                         f"the bisection and one for each of {len(cases)} cases")
     captures = measure._crossings(time, measure._waveform("capture", columns.get("capture"), time),
                                   0.5 * supply, "rising")
-    difference = (measure._waveform("yp", columns.get("yp"), time)
-                  - measure._waveform("yn", columns.get("yn"), time))
-    top = measure._waveform("lad14", columns.get("lad14"), time)
-    bottom = measure._waveform("lad0", columns.get("lad0"), time)
+    difference = (measure._waveform("inp", columns.get("inp"), time)
+                  - measure._waveform("inn", columns.get("inn"), time))
+
+    # Bisect each comparator's trip point
+    if searched:
+        found = {comparator: ([], []) for comparator in comparators}
+        for number, (rise, fall) in enumerate(strobes[skip:skip + searched]):
+            comparator = comparators[number % len(comparators)]
+            state = decision(columns, comparator, rise, fall, supply)[0]
+            found[comparator][0].append(float(np.interp(rise - before, time, difference)))
+            found[comparator][1].append(state)
+        trips = {comparator: bisect(comparator, *found[comparator], report=report)
+                 for comparator in comparators}
+        if report:
+            for comparator, trip in trips.items():
+                report(f"comparator {comparator}: trip point {trip:.6g} V, "
+                       f"{(trip - nominal(comparator)) / LSB:+.4f} LSB from nominal")
+    if trips is None:
+        raise ValueError("a run without bisection needs the trip points of another")
 
     records = []
-    for (comparator, overdrive), (rise, fall) in zip(cases, strobes[skip:]):
-        # Check the overdrive against the ladder threshold just before the strobe
+    for (comparator, reference, overdrive), (rise, fall) in zip(cases, strobes[skip + searched:]):
+        # Check the input against the case
+        if reference == "trip":
+            if comparator not in trips:
+                raise ValueError(f"comparator {comparator} has a case about its trip point "
+                                 "but no bisection")
+            base = trips[comparator]
+        else:
+            base = nominal(comparator)
         ahead = rise - before
-        upper = measure._waveform(f"lad{comparator}", columns.get(f"lad{comparator}"), time)
-        lower = measure._waveform(f"lad{14 - comparator}", columns.get(f"lad{14 - comparator}"), time)
-        lsb = float(np.interp(ahead, time, top) - np.interp(ahead, time, bottom)) / 7
-        if lsb <= 0:
-            raise ValueError(f"ladder LSB {lsb:.4g} V at {ahead:.6g} s is not positive")
-        threshold = float(np.interp(ahead, time, upper) - np.interp(ahead, time, lower))
-        applied = (float(np.interp(ahead, time, difference)) - threshold) / lsb
-        if not span[0] <= applied / overdrive <= span[1]:
-            raise ValueError(f"comparator {comparator}: overdrive {applied:.4g} LSB applied "
-                             f"at {rise:.6g} s, case asks for {overdrive:.4g}")
+        applied = float(np.interp(ahead, time, difference))
+        if abs(applied - base - overdrive * LSB) > INPUT_TOLERANCE_LSB * LSB:
+            raise ValueError(f"comparator {comparator}: u of {applied:.6g} V at the strobe at "
+                             f"{rise:.6g} s, case asks for {overdrive:+g} LSB about the "
+                             f"{reference} threshold, {base + overdrive * LSB:.6g} V")
 
-        # Read the decision on both outputs while the strobe is high
+        # Read the decision while the strobe is high
         later = captures[(captures > rise) & (captures < fall)]
         if later.size == 0:
             raise ValueError(f"no capture edge while the strobe is high at {rise:.6g} s")
-        output, output_time = settle(time, columns.get(f"c{comparator}"), rise, fall, supply,
-                                     f"c{comparator}")
-        spare, spare_time = settle(time, columns.get(f"spare{comparator}"), rise, fall, supply,
-                                   f"spare{comparator}")
-        decided = output is not None and output == spare
+        state, decide_s, moment = decision(columns, comparator, rise, fall, supply)
+        taps = [f"th{14 - comparator}", f"th{comparator}"]
         record = {
             "comparator": comparator,
+            "reference": reference,
             "overdrive": overdrive,
-            "applied": applied,
-            "state": output if decided else None,
-            "decide_s": max(output_time, spare_time) if decided else None,
-            "capture_s": float(later[0] - rise),
+            "state": state,
+            "decide_s": decide_s,
+            "cm_v": None,
         }
+        if moment is not None:
+            waves = {name: np.interp(moment, time, measure._waveform(name, columns.get(name), time))
+                     for name in ["yp", "yn", *taps]}
+            record["cm_v"] = float(0.5 * (waves["yp"] + waves["yn"])
+                                   - 0.5 * (waves[taps[0]] + waves[taps[1]]))
 
         # Kickback from just before the strobe until the capture
-        kicks = [excursion(time, columns.get(name), ahead, float(later[0]), name)
-                 for name in ("yp", "yn", "lad0", "lad7", "lad14")]
-        record["kick_v"] = max(kicks)
-        record["supply_v"] = excursion(time, columns.get("vdd"), ahead, float(later[0]), "vdd")
+        record["kick_v"] = max(excursion(time, columns.get(name), ahead, float(later[0]), name)
+                               for name in ["yp", "yn", *taps])
         records.append(record)
         if report:
-            state = "undecided" if record["state"] is None else str(record["state"])
-            timing = "" if record["decide_s"] is None else f" in {record['decide_s'] * 1e9:.3f} ns"
-            report(f"comparator {comparator}, overdrive {applied:+.4f} LSB: "
-                   f"decided {state}{timing}, kickback {record['kick_v'] * 1e3:.2f} mV, "
-                   f"supply step {record['supply_v'] * 1e3:.2f} mV")
-    return records
+            if state is None:
+                outcome = "undecided"
+            else:
+                outcome = (f"{'above' if state else 'below'} in {decide_s * 1e9:.3f} ns, "
+                           f"common-mode difference {record['cm_v'] * 1e3:+.2f} mV")
+            report(f"comparator {comparator}, {overdrive:+g} LSB about the {reference} threshold: "
+                   f"{outcome}, kickback {record['kick_v'] * 1e3:.2f} mV")
+    return trips, records
 
 
-def summarise(settings, small=0.05):
-    """Wrong decisions over every setting, worst decision time at the small overdrives
-    and largest kickback. An undecided case is wrong, and leaves no decision time."""
+def count_wrong(records):
+    """Decisions against the sign of the overdrive. An undecided case is wrong."""
+    return sum(record["state"] != (1 if record["overdrive"] > 0 else 0) for record in records)
+
+
+def summarise(settings, trips, small=0.05):
+    """Figures over every setting's records: wrong decisions, the worst decision time at
+    the small overdrives about the trip point, the largest trip error, and the largest
+    common-mode difference at the moment of decision and kickback. A case left
+    undecided has no decision time or moment, so it fails the summary."""
+    records = [record for setting in settings for record in setting]
     if not settings or not all(settings):
         raise ValueError("no decisions to summarise")
-    wrong = 0
-    times = []
-    kick = 0.0
-    for records in settings:
-        for record in records:
-            expected = 1 if record["overdrive"] > 0 else 0
-            if record["state"] != expected:
-                wrong += 1
-            if abs(abs(record["overdrive"]) - small) < 1e-9:
-                if record["decide_s"] is None:
-                    raise ValueError(f"comparator {record['comparator']} did not decide at "
-                                     f"{record['overdrive']:+g} LSB, so no decision time")
-                times.append(record["decide_s"])
-            kick = max(kick, record["kick_v"])
+    if not trips:
+        raise ValueError("no trip points to summarise")
+    undecided = [record for record in records if record["state"] is None]
+    if undecided:
+        first = undecided[0]
+        raise ValueError(f"{len(undecided)} cases undecided, first comparator {first['comparator']} "
+                         f"at {first['overdrive']:+g} LSB about the {first['reference']} threshold, "
+                         "so they have no decision time or moment")
+    times = [record["decide_s"] for record in records
+             if record["reference"] == "trip" and abs(abs(record["overdrive"]) - small) < 1e-9]
     if not times:
-        raise ValueError(f"no case with an overdrive of {small} LSB")
-    return {"wrong_decisions": wrong, "decide_ns": max(times) * 1e9, "kickback_mv": kick * 1e3}
+        raise ValueError(f"no case at {small} LSB about a trip point")
+    return {
+        "wrong_decisions": count_wrong(records),
+        "decide_ns": max(times) * 1e9,
+        "trip_error_lsb": max(abs(trip - nominal(comparator)) / LSB for comparator, trip in trips.items()),
+        "cm_difference_mv": max(abs(record["cm_v"]) for record in records) * 1e3,
+        "kickback_mv": max(record["kick_v"] for record in records) * 1e3,
+    }

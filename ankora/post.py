@@ -209,21 +209,32 @@ def run_settle(table, args):
     return [("error_pct", max(errors))]
 
 
+def decide_columns(table, comparators):
+    columns = {name: table.column(name) for name in ("time", "strobe", "capture", "vdd", "inp", "inn", "yp", "yn")}
+    for comparator in comparators:
+        columns[f"c{comparator}"] = table.column(f"c{comparator}")
+        columns[f"sp{comparator}"] = table.column(f"xflash.sp{comparator}")
+        for tap in (comparator, 14 - comparator):
+            columns[f"th{tap}"] = table.column(f"xflash.th{tap}")
+    return columns
+
+
 def run_decide(tables, args):
     cases = [decide.parse_case(text) for text in args.case]
-    settings = []
-    for table in tables:
-        columns = {"time": table.column("time")}
-        for name in ("strobe", "capture", "vdd", "yp", "yn"):
-            columns[name] = table.column(name)
-        for index in sorted({index for case in cases for index in (case[0], 14 - case[0])} | {0, 7, 14}):
-            columns[f"lad{index}"] = table.column(f"xflash.lad{index}")
-        for index in sorted({case[0] for case in cases}):
-            columns[f"c{index}"] = table.column(f"c{index}")
-            columns[f"spare{index}"] = table.column(f"xflash.xc{index}.spare")
+    if args.bisect_strobes < 1 or not args.bisect:
+        raise ValueError("--bisect and a positive --bisect-strobes are needed")
+    if args.skip_strobes < 0:
+        raise ValueError("--skip-strobes must not be negative")
+    comparators = sorted({case[0] for case in cases} | set(args.bisect))
+
+    # Bisect at the bench options, then read the same cases at the tight ones
+    trips, settings = None, []
+    for table, bisections in zip(tables, (args.bisect_strobes, 0)):
         progress(f"decide: {table.path}")
-        settings.append(decide.measure_setting(columns, cases, skip=args.skip_strobes, report=progress))
-    return list(decide.summarise(settings).items())
+        trips, records = decide.read_run(decide_columns(table, comparators), cases, args.skip_strobes,
+                                         args.bisect, bisections, trips, report=progress)
+        settings.append(records)
+    return list(decide.summarise(settings, trips).items())
 
 
 def parser():
@@ -262,11 +273,14 @@ def parser():
                         metavar=("START", "END", "FINAL"), help="seconds; the worst window is printed")
     settle.set_defaults(run=run_settle)
 
-    # Decisions are read from one run per simulator setting
-    flash = kinds.add_parser("decide")
-    flash.add_argument("--data", required=True, action="append", help="ngspice wrdata file, one per setting")
-    flash.add_argument("--case", required=True, action="append", help="COMPARATOR:OVERDRIVE_LSB, in strobe order")
-    flash.add_argument("--skip-strobes", required=True, type=int, help="strobes before the first case")
+    flash = kinds.add_parser("decide", parents=[common])
+    flash.add_argument("--tight", required=True, help="wrdata file of the same cases at the tight options")
+    flash.add_argument("--bisect", required=True, type=int, action="append",
+                       help="comparator bisected in the first run, in strobe order")
+    flash.add_argument("--bisect-strobes", required=True, type=int, help="bisection strobes per comparator")
+    flash.add_argument("--case", required=True, action="append",
+                       help="COMPARATOR:trip|nominal:OVERDRIVE_LSB, in strobe order")
+    flash.add_argument("--skip-strobes", required=True, type=int, help="strobes before the first bisection")
     flash.set_defaults(run=run_decide)
     return top
 
@@ -274,11 +288,11 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        paths = args.data if isinstance(args.data, list) else [args.data]
+        paths = [args.data] + ([args.tight] if args.kind == "decide" else [])
         tables = [Table(path) for path in paths]
         for table in tables:
             progress(f"{args.kind}: read {table.data.shape[0]} rows of {len(table.names)} columns")
-        subject = tables if isinstance(args.data, list) else tables[0]
+        subject = tables if args.kind == "decide" else tables[0]
         lines = [figure_line(name, value) for name, value in args.run(subject, args)]
     except (OSError, ValueError) as error:
         print(f"ankora.post {args.kind}: error: {error}", file=sys.stderr)

@@ -1,4 +1,4 @@
-Ankora flash decisions near a threshold with the real strobe chain, ladder and adder
+Ankora flash decisions about the bisected trip points
 
 .include ../circuits/ankora_clkgen.spice
 .include ../circuits/ankora_adder.spice
@@ -7,14 +7,6 @@ Ankora flash decisions near a threshold with the real strobe chain, ladder and a
 
 .param vdd=1.2
 .param tper=953.674n vcmv=0.6
-
-* Differential input u of each strobe, in volts. The calibration run strobes u1 to u4,
-* a pair about comparator 7's threshold and a pair about comparator 14's; the control
-* block then sets the twelve cases from them.
-* Each comparator gets its own pair because the adder's gain is not linear at ss_1v08_0c
-* (the comparator gate load changes with the input), so a gain taken across the whole
-* range sets comparator 14's small overdrives with the wrong sign.
-.param u1=0.08 u2=-0.08 u3=0.5 u4=0.62 u5=0 u6=0 u7=0 u8=0 u9=0 u10=0 u11=0 u12=0
 
 * Supplies and references through the bench impedances
 Vdd vdd_s 0 {vdd}
@@ -36,22 +28,9 @@ Rclk clk_s clk 50
 Ven en_s 0 {vdd}
 Ren en_s en 1k
 
-* Case i is set in phi1 before strobe i+1, through 1 kOhm per side
-.param tr=10n
-.param t1={1.5*tper} t2={2.5*tper} t3={3.5*tper} t4={4.5*tper} t5={5.5*tper} t6={6.5*tper}
-.param t7={7.5*tper} t8={8.5*tper} t9={9.5*tper} t10={10.5*tper} t11={11.5*tper} t12={12.5*tper}
-Vup up_s 0 PWL(0 {vcmv} {t1} {vcmv} {t1+tr} {vcmv+u1/2} {t2} {vcmv+u1/2} {t2+tr} {vcmv+u2/2}
-+ {t3} {vcmv+u2/2} {t3+tr} {vcmv+u3/2} {t4} {vcmv+u3/2} {t4+tr} {vcmv+u4/2}
-+ {t5} {vcmv+u4/2} {t5+tr} {vcmv+u5/2} {t6} {vcmv+u5/2} {t6+tr} {vcmv+u6/2}
-+ {t7} {vcmv+u6/2} {t7+tr} {vcmv+u7/2} {t8} {vcmv+u7/2} {t8+tr} {vcmv+u8/2}
-+ {t9} {vcmv+u8/2} {t9+tr} {vcmv+u9/2} {t10} {vcmv+u9/2} {t10+tr} {vcmv+u10/2}
-+ {t11} {vcmv+u10/2} {t11+tr} {vcmv+u11/2} {t12} {vcmv+u11/2} {t12+tr} {vcmv+u12/2})
-Vun un_s 0 PWL(0 {vcmv} {t1} {vcmv} {t1+tr} {vcmv-u1/2} {t2} {vcmv-u1/2} {t2+tr} {vcmv-u2/2}
-+ {t3} {vcmv-u2/2} {t3+tr} {vcmv-u3/2} {t4} {vcmv-u3/2} {t4+tr} {vcmv-u4/2}
-+ {t5} {vcmv-u4/2} {t5+tr} {vcmv-u5/2} {t6} {vcmv-u5/2} {t6+tr} {vcmv-u6/2}
-+ {t7} {vcmv-u6/2} {t7+tr} {vcmv-u7/2} {t8} {vcmv-u7/2} {t8+tr} {vcmv-u8/2}
-+ {t9} {vcmv-u8/2} {t9+tr} {vcmv-u9/2} {t10} {vcmv-u9/2} {t10+tr} {vcmv-u10/2}
-+ {t11} {vcmv-u10/2} {t11+tr} {vcmv-u11/2} {t12} {vcmv-u11/2} {t12+tr} {vcmv-u12/2})
+* Input through 1 kOhm per side, set from the control block between strobes
+Vup up_s 0 dc {vcmv}
+Vun un_s 0 dc {vcmv}
 Rup up_s inp 1k
 Run un_s inn 1k
 
@@ -63,7 +42,7 @@ Rv2n vcm_s v2n 100
 
 xclkgen clk en clk_buf phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b strobe capture vdd vss ankora_clkgen
 xadder inp inn v1p v1n v2p v2n yp yn phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_adder
-xflash yp yn refp refn strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd vss ankora_flash
+xflash yp yn refp refn vcm phi1 phi1_b phi2 phi2_b strobe capture c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd vss ankora_flash
 
 * Capture flip-flop inputs on every output
 .include flash_loads.spice
@@ -72,127 +51,220 @@ xflash yp yn refp refn strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd_s) v(strobe) v(capture) v(c7) v(c14) v(xflash.xc7.spare) v(xflash.xc14.spare) v(yp) v(yn) v(xflash.lad0) v(xflash.lad7) v(xflash.lad14) v(vdd)
 
-* Declare everything before the first run so that it outlives each run
+* Declare every vector before the first run, so that it outlives each run
 let tper = 953.674e-9
-let ok = 1
-let half = 0
-let tend = 0
-let ts = 0
-let tfrom = 0
-let tpre = 0
-let ya = 0
-let l14 = 0
-let l0 = 0
-let ucal = vector(4)
-let ycal = vector(4)
-let lsbcal = vector(4)
-let kcase = vector(12)
-let odcase = vector(12)
-let i = 0
+let lsb = 0.08
+let vcmv = 0.6
+let bisections = 8
+let kk = vector(2)
+let kk[0] = 7
+let kk[1] = 14
+let lo = vector(2)
+let hi = vector(2)
+let trip = vector(2)
+let offset = 0
+let caseref = vector(8)
+let caseod = vector(8)
+let ucase = vector(16)
+let nbench = 1 + 2*bisections + 16
+let ntight = 1 + 16
+let tbench = (nbench + 0.6)*tper
+let ttight = (ntight + 0.6)*tper
+let uwarm = 7.5*lsb
 let n = 0
-let ip1 = 0
-let ucase = 0
+let j = 0
+let k = 0
+let c = 0
+let r = 0
+let u = 0
+let up = 0
+let un = 0
+let tread = 0
+let tset = 0
+let last = 0
+let tend = 0
+let vc = 0
+let vs = 0
+let vnow = 0
+let ok = 1
 
-* Calibrate the adder gain and offset and the ladder LSB at the first four strobes
-let ucal[0] = 0.08
-let ucal[1] = -0.08
-let ucal[2] = 0.5
-let ucal[3] = 0.62
-echo "flash_decide: calibration run"
-tran 1n 5000n 0 100n
+* Set the cases, in rows of one per comparator
+* caseref 0 takes the overdrive about the bisected trip point, 1 about the nominal
+* threshold. Every element is set, because vector(n) holds 0 to n - 1.
+let caseod[0] = 0.05
+let caseod[1] = -0.05
+let caseod[2] = 0.25
+let caseod[3] = -0.25
+let caseod[4] = 0.3
+let caseod[5] = -0.3
+let caseod[6] = 1
+let caseod[7] = -1
+let caseref[0] = 0
+let caseref[1] = 0
+let caseref[2] = 0
+let caseref[3] = 0
+let caseref[4] = 1
+let caseref[5] = 1
+let caseref[6] = 1
+let caseref[7] = 1
+
+* Start each bisection at the nominal threshold plus and minus 1 LSB
+let j = 0
+while j < 2
+  let lo[j] = (kk[j] - 8)*lsb
+  let hi[j] = (kk[j] - 6)*lsb
+  let j = j + 1
+end
+
+* Warm up with one strobe half an LSB above comparator 14's threshold
+* Strobe n rises just after CLK falls at n*tper. Each decision is read at
+* tread, late in its strobe, and the next input is set at tset, in the next phi1.
+save v(strobe) v(capture) v(vdd) v(inp) v(inn) v(yp) v(yn) v(c7) v(c14) v(xflash.sp7) v(xflash.sp14) v(xflash.th0) v(xflash.th7) v(xflash.th14)
+let n = 1
+let u = uwarm
+let up = vcmv + u/2
+let un = vcmv - u/2
+alter vup dc = $&up
+alter vun dc = $&un
+let tread = (n + 0.4)*tper
+stop when time = $&tread
+echo "flash_decide: bisection of comparators 7 and 14, then the cases, at the bench options"
+tran 1n $&tbench 0 100n
 let tend = time[length(time) - 1]
-if tend < 4.99e-6
-  echo "flash_decide: error: the calibration run stopped at $&tend s"
+if tend < tread - 1e-9
+  echo "Error: flash_decide: the run at the bench options stopped at $&tend s"
   let ok = 0
 end
-let half = 0.5*v(vdd_s)[0]
-let yd = v(yp) - v(yn)
-let n = 0
-while n < 4
-  let ts = -1
-  let tfrom = (n + 2)*tper - 5e-9
-  meas tran ts when v(strobe)=$&half rise=1 td=$&tfrom
-  let tpre = ts - 1e-9
-  let ya = -99
-  let l14 = -99
-  let l0 = -99
-  meas tran ya find yd at=$&tpre
-  meas tran l14 find v(xflash.lad14) at=$&tpre
-  meas tran l0 find v(xflash.lad0) at=$&tpre
-  if (ts < 0) | (ya = -99) | (l14 = -99) | (l0 = -99)
-    echo "flash_decide: error: calibration strobe $&n not measured"
+
+* Bisect the two comparators in turn, one strobe each
+* A strobe that leaves both outputs off their rails is counted as above the trip,
+* because its input can only lie at the trip point within the latch's resolution.
+while (n < nbench) & (ok = 1)
+  if (n > 1) & (n < 2 + 2*bisections)
+    let j = (n - 2) - 2*floor((n - 2)/2)
+    let k = kk[j]
+    let last = length(time) - 1
+    let vc = v(c$&k)[last]
+    let vs = v(xflash.sp$&k)[last]
+    let vnow = v(vdd)[last]
+    if (vs > 0.9*vnow) & (vc < 0.1*vnow)
+      let lo[j] = u
+      echo "flash_decide: strobe $&n, comparator $&k, u $&u V, below"
+    else
+      let hi[j] = u
+      if (vc > 0.9*vnow) & (vs < 0.1*vnow)
+        echo "flash_decide: strobe $&n, comparator $&k, u $&u V, above"
+      else
+        echo "flash_decide: strobe $&n, comparator $&k, u $&u V, undecided, counted as above"
+      end
+    end
+  end
+
+  * Run on to the next phi1
+  let tset = (n + 0.75)*tper
+  stop when time = $&tset
+  resume
+  let tend = time[length(time) - 1]
+  if tend < tset - 1e-9
+    echo "Error: flash_decide: the run at the bench options stopped at $&tend s"
+    let ok = 0
+    break
+  end
+
+  * Take the next strobe's input
+  let n = n + 1
+  if n < 2 + 2*bisections
+    let j = (n - 2) - 2*floor((n - 2)/2)
+    let u = (lo[j] + hi[j])/2
+  else
+    if n = 2 + 2*bisections
+      let trip = (lo + hi)/2
+      let c = 0
+      while c < 16
+        let j = c - 2*floor(c/2)
+        let r = floor(c/2)
+        let ucase[c] = trip[j] + caseod[r]*lsb
+        if caseref[r] = 1
+          let ucase[c] = (kk[j] - 7 + caseod[r])*lsb
+        end
+        let c = c + 1
+      end
+      let j = 0
+      while j < 2
+        let k = kk[j]
+        let u = trip[j]
+        let offset = (u - (k - 7)*lsb)/lsb
+        echo "flash_decide: comparator $&k trips at u $&u V, $&offset LSB from nominal"
+        let j = j + 1
+      end
+    end
+    let u = ucase[n - 2 - 2*bisections]
+  end
+  let up = vcmv + u/2
+  let un = vcmv - u/2
+  alter vup dc = $&up
+  alter vun dc = $&un
+
+  * Run on to the decision, or to the end after the last strobe
+  let tread = tbench
+  if n < nbench
+    let tread = (n + 0.4)*tper
+    stop when time = $&tread
+  end
+  resume
+  let tend = time[length(time) - 1]
+  if tend < tread - 1e-9
+    echo "Error: flash_decide: the run at the bench options stopped at $&tend s"
+    let ok = 0
+    break
+  end
+end
+wrdata decide_bench.dat v(strobe) v(capture) v(vdd) v(inp) v(inn) v(yp) v(yn) v(c7) v(c14) v(xflash.sp7) v(xflash.sp14) v(xflash.th0) v(xflash.th7) v(xflash.th14)
+
+* Run the same cases at a tenfold tighter trtol and a tenth of the maximum step
+* The option must follow reset, which restores the deck's own options.
+if ok = 1
+  delete all
+  reset
+  option trtol=0.1
+  save v(strobe) v(capture) v(vdd) v(inp) v(inn) v(yp) v(yn) v(c7) v(c14) v(xflash.sp7) v(xflash.sp14) v(xflash.th0) v(xflash.th7) v(xflash.th14)
+  let n = 1
+  let u = uwarm
+  let up = vcmv + u/2
+  let un = vcmv - u/2
+  alter vup dc = $&up
+  alter vun dc = $&un
+  let tset = (n + 0.75)*tper
+  stop when time = $&tset
+  echo "flash_decide: the cases at trtol 0.1 and a 10 ns maximum step"
+  tran 1n $&ttight 0 10n
+  let tend = time[length(time) - 1]
+  if tend < tset - 1e-9
+    echo "Error: flash_decide: the run at the tight options stopped at $&tend s"
     let ok = 0
   end
-  let ycal[n] = ya
-  let lsbcal[n] = (l14 - l0)/7
-  let n = n + 1
-end
-let gain7 = (ycal[0] - ycal[1])/(ucal[0] - ucal[1])
-let offset7 = ycal[0] - gain7*ucal[0]
-let gain14 = (ycal[3] - ycal[2])/(ucal[3] - ucal[2])
-let offset14 = ycal[2] - gain14*ucal[2]
-let lsb_cal = mean(lsbcal)
-echo "flash_decide: adder gain $&gain7 and offset $&offset7 V about comparator 7"
-echo "flash_decide: adder gain $&gain14 and offset $&offset14 V about comparator 14"
-echo "flash_decide: ladder LSB $&lsb_cal V"
-if (gain7 < 0.05) | (gain14 < 0.05)
-  echo "flash_decide: error: adder gain out of range"
-  let ok = 0
-end
-
-* Set the cases, comparator k and overdrive od LSB about its ladder threshold
-let kcase[0] = 7
-let kcase[1] = 7
-let kcase[2] = 7
-let kcase[3] = 7
-let kcase[4] = 7
-let kcase[5] = 7
-let kcase[6] = 14
-let kcase[7] = 14
-let kcase[8] = 14
-let kcase[9] = 14
-let kcase[10] = 14
-let kcase[11] = 14
-let odcase[0] = 0.05
-let odcase[1] = -0.05
-let odcase[2] = 0.25
-let odcase[3] = -0.25
-let odcase[4] = 1
-let odcase[5] = -1
-let odcase[6] = 0.05
-let odcase[7] = -0.05
-let odcase[8] = 0.25
-let odcase[9] = -0.25
-let odcase[10] = 1
-let odcase[11] = -1
-let i = 0
-while i < 12
-  if kcase[i] = 7
-    let ucase = (odcase[i]*lsb_cal - offset7)/gain7
-  else
-    let ucase = ((kcase[i] - 7 + odcase[i])*lsb_cal - offset14)/gain14
+  while (n < ntight) & (ok = 1)
+    let n = n + 1
+    let u = ucase[n - 2]
+    let up = vcmv + u/2
+    let un = vcmv - u/2
+    alter vup dc = $&up
+    alter vun dc = $&un
+    let tset = ttight
+    if n < ntight
+      let tset = (n + 0.75)*tper
+      stop when time = $&tset
+    end
+    resume
+    let tend = time[length(time) - 1]
+    if tend < tset - 1e-9
+      echo "Error: flash_decide: the run at the tight options stopped at $&tend s"
+      let ok = 0
+      break
+    end
   end
-  let ip1 = i + 1
-  alterparam u$&ip1 = $&ucase
-  echo "flash_decide: case $&i, u = $&ucase V"
-  let i = i + 1
-end
-
-* Run the cases at the bench options, then at a tenfold tighter trtol and maximum step
-if ok = 1
-  reset
-  echo "flash_decide: cases at the bench options"
-  tran 1n 12970n 0 100n
-  wrdata decide_bench.dat v(strobe) v(capture) v(c7) v(c14) v(xflash.xc7.spare) v(xflash.xc14.spare) v(yp) v(yn) v(xflash.lad0) v(xflash.lad7) v(xflash.lad14) v(vdd)
-  option trtol=0.1
-  reset
-  echo "flash_decide: cases at trtol 0.1 and a 10 ns maximum step"
-  tran 1n 12970n 0 10n
-  wrdata decide_tight.dat v(strobe) v(capture) v(c7) v(c14) v(xflash.xc7.spare) v(xflash.xc14.spare) v(yp) v(yn) v(xflash.lad0) v(xflash.lad7) v(xflash.lad14) v(vdd)
-else
-  echo "flash_decide: error: calibration failed, no cases run"
+  wrdata decide_tight.dat v(strobe) v(capture) v(vdd) v(inp) v(inn) v(yp) v(yn) v(c7) v(c14) v(xflash.sp7) v(xflash.sp14) v(xflash.th0) v(xflash.th7) v(xflash.th14)
 end
 quit
 .endc

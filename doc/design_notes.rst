@@ -106,10 +106,14 @@ Power window
 
 The power bench first found its window in the deck's control language. It now writes the four source powers, CLK and rst, and the tested post finds the falling edge of rst and averages over 8 cycles from 2 cycles later, on a run that raises EN at 0.5 us. With the logic as kit cells the whole macro costs about 80 s of CPU per audio cycle on the shared machine, and the run needs about 41 cycles, so it cannot finish within its 10-minute cap.
 
-Applied overdrive in flash_decide
----------------------------------
+Trip points in flash_decide
+---------------------------
 
-The first post of flash_decide required the overdrive applied at the comparator to lie within 30 % of the case's own, and it failed at ss, 1.08 V, 0 C, where the adder's gain through the strobe gave comparator 14 only 0.02 LSB for a 0.05 LSB case. The check now accepts an applied overdrive from a quarter to 1.5 times the case's own, of the same sign, so a smaller applied overdrive makes the case harder rather than voiding it.
+flash_decide finds the trip points of comparators 7 and 14 in its own run. After one warm-up strobe it bisects the two in turn, eight strobes each from the nominal threshold plus and minus 1 LSB, which leaves each trip point within 1/256 LSB. The control block stops the transient late in each strobe to read the decision, and again in the next phi1 to alter the two DC input sources, so that the new input reaches the adder while it samples, as any input would. The sixteen cases follow in the same transient, alternating between the two comparators as the bisection does, and a second transient after ``reset`` repeats them at the tight options on the same mismatch sample.
+
+``reset`` restores the deck's own options, so ``option trtol=0.1`` must come after it. The earlier deck set the option first, so its second run kept trtol=1 and only cut the maximum step to 10 ns.
+
+The post replays the bisection from the waveforms. It stops when an input lies more than 0.002 LSB from the midpoint that the decisions before it call for, or from its case, so a deck and a post that disagree give no figure. A bisection strobe left undecided counts as above in both, because its input can only lie at the trip point within the latch's resolution.
 
 Whole-macro runs in CI
 ----------------------
@@ -119,7 +123,7 @@ With the RC-ramp clock generator, every tran_audio and tran_emg run of a whole C
 Comparator 14 over the corners
 ------------------------------
 
-With the chain clock generator every wrong decision in flash_decide is comparator 14's (6 cases at ss, 1.08 V, 0 C, 4 at ss, 1.08 V, 70 C, 2 at ff, 1.32 V, 0 C, none at tt), while comparator 7 is right in every case, and the worst decision takes 2.15 ns. The bench first took the adder's gain across the whole range, but at the slow corners the gain is 0.146 about comparator 7 and 0.158 about comparator 14, so a +0.05 LSB case at comparator 14 was applied as -0.012 LSB and the overdrive check stopped the run. The bench now calibrates each tested comparator on its own pair of strobes.
+With the chain clock generator every wrong decision in flash_decide is comparator 14's (6 cases at ss, 1.08 V, 0 C, 4 at ss, 1.08 V, 70 C, 2 at ff, 1.32 V, 0 C, none at tt), while comparator 7 is right in every case, and the worst decision takes 2.15 ns. The bench first took the adder's gain across the whole range, but at the slow corners the gain is 0.146 about comparator 7 and 0.158 about comparator 14, so a +0.05 LSB case at comparator 14 was applied as -0.012 LSB and the overdrive check stopped the run. The bench then calibrated each tested comparator on its own pair of strobes, until the bisection replaced the calibration (Trip points in flash_decide).
 
 Two effects move comparator 14's threshold. The strobe kicks the adder outputs by about -55 mV in common mode, recovering within 0.5 ns, and the ladder taps by about -35 mV with -12 mV left after 1 ns. Comparator 14's input gates sit 78 mV apart at the end of the scale, in weak inversion at ss, so that common-mode difference becomes a differential error of about 1.7 times itself. The fourteen comparators that have already decided, all the same way at the end of the scale, also kick the adder output difference by up to 8 mV (0.75 LSB) while comparator 14 is still deciding. Four times the tap decoupling cut the tap kick to -14 mV but did not cure ss, 1.08 V, 70 C.
 

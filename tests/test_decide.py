@@ -13,11 +13,27 @@ sys.path.insert(0, str(ROOT))
 from ankora import decide  # noqa: E402
 
 NS = 1e-9
+LSB = 0.08
 SUPPLY = 1.2
 PERIOD = 100 * NS
+STEP = 0.05 * NS
 STROBE_WIDTH = 40 * NS
 CAPTURE_DELAY = 4 * NS
-LSB = 0.011
+CM_RAMP = 2 * NS
+ALPHA = 0.136
+TAP = ALPHA * LSB / 2
+BISECTIONS = 8
+COMPARATORS = (7, 14)
+ROWS = [("trip", 0.05), ("trip", -0.05), ("trip", 0.25), ("trip", -0.25),
+        ("nominal", 0.3), ("nominal", -0.3), ("nominal", 1.0), ("nominal", -1.0)]
+CASES = [(comparator, reference, overdrive) for reference, overdrive in ROWS for comparator in COMPARATORS]
+
+# The strobe crosses its midpoint 0.1 ns after it starts, and a winning output
+# ramps over the 0.5 ns before its decide time, so it enters its band 0.05 ns
+# before that time and crosses half the supply 0.25 ns before it.
+TO_MIDPOINT = 0.1 * NS
+TO_BAND = 0.05 * NS
+TO_HALF = 0.25 * NS
 
 
 def ramp(time, start, duration, low, high):
@@ -32,162 +48,352 @@ def pulse_train(time, starts, width, edge=0.2 * NS):
     return values
 
 
-def run_columns(cases, decide_times, states=None, kicks=None, skip=1):
-    """A record with strobes at 50 ns + n PERIOD, comparator outputs that move to
-    their final rail decide_times[i] after strobe i + skip, and the ladder and
-    adder output set to each case's overdrive."""
-    time = np.arange(0.0, (len(cases) + skip + 1) * PERIOD, 0.05 * NS)
-    starts = [50 * NS + n * PERIOD for n in range(len(cases) + skip)]
+def waveforms(strobes):
+    """Columns of a run with one strobe per entry, each a dict with u (V), comparator,
+    state (1, 0 or None) and decide (s after the strobe starts), and optionally slope
+    (V/s of common mode on yp and yn over CM_RAMP from the start), kick (V, a bump on
+    the comparator's first tap 3 to 4 ns after the start), late (V, the same bump 6 to
+    7 ns after the start, after the capture), loser (s after the start at which a
+    glitch on the losing output is back at 0) and glitch (the winner's own glitch
+    through half the supply, 0.2 to 0.7 ns after the start)."""
+    count = len(strobes)
+    time = np.arange(0.0, (count + 1) * PERIOD, STEP)
+    starts = [50 * NS + number * PERIOD for number in range(count)]
     columns = {"time": time, "vdd": np.full_like(time, SUPPLY)}
     columns["strobe"] = pulse_train(time, starts, STROBE_WIDTH)
     columns["capture"] = pulse_train(time, [start + CAPTURE_DELAY for start in starts], 20 * NS)
-
-    # Ladder taps at 0.6 V plus (k - 7) half LSB
-    for index in range(15):
-        columns[f"lad{index}"] = np.full_like(time, 0.6 + (index - 7) * LSB / 2)
-
-    # Adder output steps to the case's input before its strobe
     difference = np.zeros_like(time)
-    for number, (comparator, overdrive) in enumerate(cases):
-        start = starts[number + skip]
-        level = (comparator - 7 + overdrive) * LSB
-        inside = (time > start - PERIOD / 2) & (time < start + PERIOD / 2)
-        difference[inside] = level
-    columns["yp"] = 0.6 + difference / 2
-    columns["yn"] = 0.6 - difference / 2
-
-    # comp rests low and the other output high, and one of them moves at the decision
-    for comparator in sorted({case[0] for case in cases}):
+    common = np.zeros_like(time)
+    for index in range(15):
+        columns[f"th{index}"] = np.full_like(time, 0.6 - (index - 7) * TAP / 2)
+    for comparator in COMPARATORS:
         columns[f"c{comparator}"] = np.zeros_like(time)
-        columns[f"spare{comparator}"] = np.full_like(time, SUPPLY)
-    for number, (comparator, overdrive) in enumerate(cases):
-        start = starts[number + skip]
-        state = (1 if overdrive > 0 else 0) if states is None else states[number]
-        during = (time >= start) & (time < start + STROBE_WIDTH + 0.3 * NS)
-        late = start + decide_times[number]
-        output = columns[f"c{comparator}"]
-        spare = columns[f"spare{comparator}"]
-        if state == 1:
-            output[during] = ramp(time[during], late - 0.5 * NS, 0.5 * NS, 0.0, SUPPLY)
-        elif state == 0:
-            spare[during] = ramp(time[during], late - 0.5 * NS, 0.5 * NS, SUPPLY, 0.0)
-        else:
-            output[during] = 0.5 * SUPPLY
-            spare[during] = 0.5 * SUPPLY
+        columns[f"sp{comparator}"] = np.zeros_like(time)
 
-    # Kickback on the adder output just after each strobe
-    if kicks is not None:
-        for number, kick in enumerate(kicks):
-            start = starts[number + skip]
-            bump = kick * ramp(time, start, 1 * NS, 0.0, 1.0) * (time < start + 3 * NS)
-            columns["yp"] = columns["yp"] - bump
+    for start, strobe in zip(starts, strobes):
+        comparator = strobe["comparator"]
+        difference[(time >= start - PERIOD / 2) & (time < start + PERIOD / 2)] = strobe["u"]
+
+        # Common-mode ramp on the adder output and a kick on one tap
+        during = (time >= start) & (time < start + STROBE_WIDTH)
+        common[during] += strobe.get("slope", 0.0) * ramp(time[during], start, CM_RAMP, 0.0, CM_RAMP)
+        bump = np.interp(time, [start + 3 * NS, start + 3.5 * NS, start + 4 * NS], [0.0, 1.0, 0.0])
+        late = np.interp(time, [start + 6 * NS, start + 6.5 * NS, start + 7 * NS], [0.0, 1.0, 0.0])
+        columns[f"th{14 - comparator}"] = (columns[f"th{14 - comparator}"] + strobe.get("kick", 0.0) * bump
+                                           + strobe.get("late", 0.0) * late)
+
+        # One output rises at the decision, and the other may glitch first
+        if strobe["state"] is None:
+            continue
+        held = (time >= start) & (time < start + STROBE_WIDTH + 0.3 * NS)
+        winner, loser = (f"c{comparator}", f"sp{comparator}") if strobe["state"] else (f"sp{comparator}", f"c{comparator}")
+        settled = start + strobe["decide"]
+        columns[winner][held] = ramp(time[held], settled - 0.5 * NS, 0.5 * NS, 0.0, SUPPLY)
+        if strobe.get("glitch"):
+            points = [start + 0.2 * NS, start + 0.4 * NS, start + 0.7 * NS]
+            columns[winner][held] += np.interp(time[held], points, [0.0, 0.7 * SUPPLY, 0.0])
+        if "loser" in strobe:
+            points = [start + 0.2 * NS, start + 0.5 * NS, start + strobe["loser"]]
+            columns[loser][held] = np.interp(time[held], points, [0.0, 0.5 * SUPPLY, 0.0])
+
+    columns["inp"] = 0.6 + difference / 2
+    columns["inn"] = 0.6 - difference / 2
+    columns["yp"] = 0.6 + common + ALPHA * difference / 2
+    columns["yn"] = 0.6 + common - ALPHA * difference / 2
     return columns
 
 
-CASES = [(7, 0.05), (7, -0.05), (14, 0.05), (14, -0.05), (14, 1.0)]
+def bisection(comparator, trip):
+    """Inputs and states of the bench's bisection for a comparator that trips at trip
+    (V), and the trip point it finds. A strobe at the trip itself stays undecided."""
+    low = (comparator - 8) * LSB
+    high = (comparator - 6) * LSB
+    steps = []
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        state = None if middle == trip else int(middle > trip)
+        steps.append({"u": middle, "comparator": comparator, "state": state, "decide": 1 * NS})
+        if state == 0:
+            low = middle
+        else:
+            high = middle
+    return steps, 0.5 * (low + high)
 
 
-def test_known_decision_times_and_kickback():
-    times = [1.0 * NS, 2.0 * NS, 1.5 * NS, 0.8 * NS, 0.4 * NS]
-    kicks = [2e-3, 5e-3, 1e-3, 0.0, 0.0]
-    records = decide.measure_setting(run_columns(CASES, times, kicks=kicks), CASES)
-    assert [record["state"] for record in records] == [1, 0, 1, 0, 1]
-    for record, expected in zip(records, times):
-        # The moving output enters its band 0.05 ns before the decision time, and
-        # the strobe crosses its midpoint 0.1 ns after its start
-        assert record["decide_s"] == pytest.approx(expected - 0.15 * NS, abs=0.01 * NS)
-    result = decide.summarise([records])
+def case_strobes(found, true_trips, changes=None):
+    """One strobe per case, deciding by its input against the true trip point."""
+    strobes = []
+    for number, (comparator, reference, overdrive) in enumerate(CASES):
+        base = found[comparator] if reference == "trip" else (comparator - 7) * LSB
+        u = base + overdrive * LSB
+        strobe = {"u": u, "comparator": comparator, "state": int(u > true_trips[comparator]),
+                  "decide": 1 * NS, "slope": -0.5e6}
+        strobe.update((changes or {}).get(number, {}))
+        strobes.append(strobe)
+    return strobes
+
+
+WARM_UP = {"u": 7.5 * LSB, "comparator": 14, "state": 1, "decide": 1 * NS}
+
+
+def runs(true_trips, bench_changes=None, tight_changes=None):
+    """Columns of the bench run (warm-up, interleaved bisections, cases) and of the
+    tight run (warm-up, cases), and the trip points that the bisection finds."""
+    searches = {comparator: bisection(comparator, true_trips[comparator]) for comparator in COMPARATORS}
+    found = {comparator: searches[comparator][1] for comparator in COMPARATORS}
+    interleaved = [step for pair in zip(*(searches[comparator][0] for comparator in COMPARATORS)) for step in pair]
+    bench = [WARM_UP] + interleaved + case_strobes(found, true_trips, bench_changes)
+    tight = [WARM_UP] + case_strobes(found, true_trips, tight_changes)
+    return waveforms(bench), waveforms(tight), found
+
+
+def measure(bench, tight):
+    trips, first = decide.read_run(bench, CASES, 1, COMPARATORS, BISECTIONS)
+    trips, second = decide.read_run(tight, CASES, 1, trips=trips)
+    return trips, [first, second]
+
+
+TRIPS = {7: 0.21 * LSB, 14: 7 * LSB - 0.1 * LSB}
+
+
+def test_known_figures():
+    # Case 3 is comparator 14 at -0.05 LSB about its trip, 8 is comparator 7 at
+    # +0.3 LSB about nominal, which must not count in the decision time.
+    bench, tight, found = runs(TRIPS, {3: {"decide": 1.6 * NS}, 8: {"decide": 2.8 * NS}},
+                               {3: {"decide": 2.2 * NS, "slope": -2e6, "kick": 7e-3}})
+    trips, settings = measure(bench, tight)
+
+    # 8 strobes from -1 to +1 LSB leave a bracket 1/128 LSB wide about the trip
+    assert trips[7] == pytest.approx((26.5 / 128) * LSB, abs=1e-12)
+    assert trips[14] == pytest.approx(7 * LSB - (12.5 / 128) * LSB, abs=1e-12)
+    assert settings[1][3]["decide_s"] == pytest.approx(2.2 * NS - TO_MIDPOINT - TO_BAND, abs=0.01 * NS)
+    assert settings[1][3]["cm_v"] == pytest.approx(-2e6 * (2.2 * NS - TO_HALF), abs=2e-5)
+    assert settings[0][0]["cm_v"] == pytest.approx(-0.5e6 * (1 * NS - TO_HALF), abs=2e-5)
+
+    result = decide.summarise(settings, trips)
     assert result["wrong_decisions"] == 0
-    assert result["decide_ns"] == pytest.approx(2.0 - 0.15, abs=0.01)
-    assert result["kickback_mv"] == pytest.approx(5.0, abs=0.05)
+    assert result["decide_ns"] == pytest.approx(2.2 - 0.15, abs=0.01)
+    assert result["trip_error_lsb"] == pytest.approx(26.5 / 128, abs=1e-9)
+    assert result["cm_difference_mv"] == pytest.approx(2e6 * (2.2 * NS - TO_HALF) * 1e3, abs=0.02)
+    assert result["kickback_mv"] == pytest.approx(7.0, abs=0.02)
 
 
-def test_worst_time_taken_in_either_order():
-    early, late = [1.0 * NS] * 5, [1.0 * NS] * 5
-    late[3] = 2.5 * NS
-    first = decide.measure_setting(run_columns(CASES, early), CASES)
-    second = decide.measure_setting(run_columns(CASES, late), CASES)
-    forward = decide.summarise([first, second])["decide_ns"]
-    backward = decide.summarise([second, first])["decide_ns"]
-    assert forward == pytest.approx(backward)
-    assert forward == pytest.approx(2.5 - 0.15, abs=0.01)
+def test_later_output_sets_the_decision_time():
+    bench, tight, _ = runs(TRIPS, {0: {"decide": 1.0 * NS, "loser": 2.5 * NS}})
+    _, settings = measure(bench, tight)
+    # The losing output falls from half the supply at 0.5 ns to 0 at 2.5 ns, so it
+    # enters the low band at 2.1 ns, after the winner's 0.95 ns.
+    assert settings[0][0]["state"] == 1
+    assert settings[0][0]["decide_s"] == pytest.approx(2.1 * NS - TO_MIDPOINT, abs=0.01 * NS)
+    assert settings[0][0]["cm_v"] == pytest.approx(-0.5e6 * (1 * NS - TO_HALF), abs=2e-5)
 
 
-def test_larger_kick_taken_in_either_order():
-    times = [1.0 * NS] * 5
-    small = decide.measure_setting(run_columns(CASES, times, kicks=[1e-3, 0, 0, 0, 0]), CASES)
-    large = decide.measure_setting(run_columns(CASES, times, kicks=[0, 0, 0, 0, 4e-3]), CASES)
-    assert decide.summarise([small, large])["kickback_mv"] == pytest.approx(4.0, abs=0.05)
-    assert decide.summarise([large, small])["kickback_mv"] == pytest.approx(4.0, abs=0.05)
+def test_moment_is_the_winner_last_crossing():
+    bench, tight, _ = runs(TRIPS, None, {4: {"decide": 2.0 * NS, "glitch": True, "slope": 1e6}})
+    _, settings = measure(bench, tight)
+    assert settings[1][4]["decide_s"] == pytest.approx(2.0 * NS - TO_MIDPOINT - TO_BAND, abs=0.01 * NS)
+    assert settings[1][4]["cm_v"] == pytest.approx(1e6 * (2.0 * NS - TO_HALF), abs=2e-5)
 
 
-def test_wrong_sign_is_counted():
-    states = [0, 0, 1, 1, 1]
-    records = decide.measure_setting(run_columns(CASES, [1.0 * NS] * 5, states=states), CASES)
-    assert decide.summarise([records])["wrong_decisions"] == 2
+def test_decision_time_only_about_the_trip_point():
+    records = [{"comparator": 7, "reference": "trip", "overdrive": 0.05, "state": 1, "decide_s": 1e-9,
+                "cm_v": 0.0, "kick_v": 0.0},
+               {"comparator": 7, "reference": "nominal", "overdrive": -0.05, "state": 0, "decide_s": 2e-9,
+                "cm_v": 0.0, "kick_v": 0.0},
+               {"comparator": 7, "reference": "trip", "overdrive": 0.25, "state": 1, "decide_s": 3e-9,
+                "cm_v": 0.0, "kick_v": 0.0}]
+    assert decide.summarise([records], {7: 0.0})["decide_ns"] == pytest.approx(1.0)
 
 
-def test_undecided_small_case_fails():
-    states = [1, None, 1, 0, 1]
-    records = decide.measure_setting(run_columns(CASES, [1.0 * NS] * 5, states=states), CASES)
-    assert records[1]["state"] is None
-    with pytest.raises(ValueError, match="did not decide"):
-        decide.summarise([records])
+def test_kick_after_the_capture_left_out():
+    bench, tight, _ = runs(TRIPS, {2: {"kick": 3e-3, "late": 9e-3}})
+    trips, settings = measure(bench, tight)
+    assert decide.summarise(settings, trips)["kickback_mv"] == pytest.approx(3.0, abs=0.02)
 
 
-def test_undecided_large_case_is_wrong():
-    cases = CASES + [(7, -1.0)]
-    states = [1, 0, 1, 0, 1, None]
-    records = decide.measure_setting(run_columns(cases, [1.0 * NS] * 6, states=states), cases)
-    assert decide.summarise([records])["wrong_decisions"] == 1
+@pytest.mark.parametrize("slow", ["bench", "tight"])
+def test_worst_decision_time_in_either_run(slow):
+    changes = {1: {"decide": 2.6 * NS}}
+    bench, tight, _ = runs(TRIPS, changes if slow == "bench" else None, changes if slow == "tight" else None)
+    trips, settings = measure(bench, tight)
+    assert decide.summarise(settings, trips)["decide_ns"] == pytest.approx(2.6 - 0.15, abs=0.01)
+    assert decide.summarise(settings[::-1], trips)["decide_ns"] == pytest.approx(2.6 - 0.15, abs=0.01)
 
 
-def test_overdrive_of_wrong_sign_fails():
-    columns = run_columns(CASES, [1.0 * NS] * 5)
-    swapped = [(7, -0.05), (7, 0.05), (14, 0.05), (14, -0.05), (14, 1.0)]
-    with pytest.raises(ValueError, match="overdrive"):
-        decide.measure_setting(columns, swapped)
+@pytest.mark.parametrize("far", [7, 14])
+def test_larger_trip_error_of_either_comparator(far):
+    true_trips = {7: 0.2 * LSB, 14: 7.2 * LSB}
+    true_trips[far] -= 0.8 * LSB
+    bench, tight, _ = runs(true_trips)
+    trips, settings = measure(bench, tight)
+    # -0.6 LSB falls in the bracket from -77/128 to -76/128 LSB
+    assert decide.summarise(settings, trips)["trip_error_lsb"] == pytest.approx(76.5 / 128, abs=1e-9)
 
 
-def test_doubled_overdrive_fails():
-    columns = run_columns([(14, 0.1)] + CASES[1:], [1.0 * NS] * 5)
-    with pytest.raises(ValueError, match="overdrive"):
-        decide.measure_setting(columns, CASES)
+@pytest.mark.parametrize("order", [(2e6, -1e6), (-2e6, 1e6)])
+def test_larger_common_mode_difference_of_either_sign(order):
+    larger, smaller = order
+    bench, tight, _ = runs(TRIPS, {5: {"slope": larger}}, {9: {"slope": smaller}})
+    trips, settings = measure(bench, tight)
+    expected = 2e6 * (1 * NS - TO_HALF) * 1e3
+    assert decide.summarise(settings, trips)["cm_difference_mv"] == pytest.approx(expected, abs=0.02)
+    assert decide.summarise(settings[::-1], trips)["cm_difference_mv"] == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("where", ["bench", "tight"])
+def test_larger_kick_in_either_run(where):
+    small, large = {2: {"kick": 2e-3}}, {12: {"kick": 5e-3}}
+    bench, tight, _ = runs(TRIPS, {**small, **large} if where == "bench" else small,
+                           large if where == "tight" else None)
+    trips, settings = measure(bench, tight)
+    assert decide.summarise(settings, trips)["kickback_mv"] == pytest.approx(5.0, abs=0.02)
+
+
+def test_nominal_cases_judged_against_nominal():
+    # Comparator 7 trips at +0.4 LSB, so it reads the +0.3 LSB case about nominal
+    # (case 8) low in both runs, and the cases about its own trip point right.
+    true_trips = {7: 0.4 * LSB, 14: 7 * LSB}
+    bench, tight, _ = runs(true_trips)
+    trips, settings = measure(bench, tight)
+    assert [record["state"] for record in settings[0]][8] == 0
+    assert decide.summarise(settings, trips)["wrong_decisions"] == 2
+
+
+def test_wrong_sign_counted_in_both_runs():
+    bench, tight, _ = runs(TRIPS, {0: {"state": 0}, 13: {"state": 0}}, {15: {"state": 1}})
+    trips, settings = measure(bench, tight)
+    assert decide.summarise(settings, trips)["wrong_decisions"] == 3
+
+
+def test_undecided_case_is_wrong_and_fails_the_summary():
+    bench, tight, _ = runs(TRIPS, None, {12: {"state": None}})
+    trips, settings = measure(bench, tight)
+    assert settings[1][12]["state"] is None
+    assert decide.count_wrong(settings[1]) == 1
+    with pytest.raises(ValueError, match="undecided"):
+        decide.summarise(settings, trips)
+
+
+def test_undecided_bisection_strobe_counts_as_above():
+    # Comparator 7 trips at exactly its nominal threshold, where the first
+    # bisection strobe falls, so every later strobe lies below it.
+    bench, tight, _ = runs({7: 0.0, 14: 7.2 * LSB})
+    trips, settings = measure(bench, tight)
+    assert trips[7] == pytest.approx(-0.5 / 128 * LSB, abs=1e-12)
+    assert decide.summarise(settings, trips)["wrong_decisions"] == 0
+
+
+def test_trip_beyond_the_bracket_fails():
+    bench, tight, _ = runs({7: 1.2 * LSB, 14: 7 * LSB})
+    with pytest.raises(ValueError, match="beyond"):
+        measure(bench, tight)
+
+
+def test_bisection_input_off_its_midpoint_fails():
+    bench, tight, _ = runs(TRIPS)
+    time = bench["time"]
+    # Move the third strobe's input, comparator 7's second, by 0.01 LSB
+    third = (time > 50 * NS + 2.5 * PERIOD) & (time < 50 * NS + 3.5 * PERIOD)
+    bench["inp"] = bench["inp"] + np.where(third, 0.005 * LSB, 0.0)
+    bench["inn"] = bench["inn"] - np.where(third, 0.005 * LSB, 0.0)
+    with pytest.raises(ValueError, match="call for"):
+        measure(bench, tight)
+
+
+@pytest.mark.parametrize("factor", [2.0, -1.0])
+def test_case_input_of_wrong_size_or_sign_fails(factor):
+    # Case 1 is comparator 14 at +0.05 LSB about its trip point
+    bench, tight, found = runs(TRIPS)
+    u = found[14] + factor * 0.05 * LSB
+    _, wrong, _ = runs(TRIPS, None, {1: {"u": u}})
+    with pytest.raises(ValueError, match="case asks"):
+        measure(bench, wrong)
 
 
 def test_missing_strobe_fails():
-    columns = run_columns(CASES, [1.0 * NS] * 5)
+    bench, tight, _ = runs(TRIPS)
     with pytest.raises(ValueError, match="strobes"):
-        decide.measure_setting(columns, CASES + [(7, 1.0)])
+        decide.read_run(tight, CASES + [(7, "nominal", 1.0)], 1, trips={7: 0.0, 14: 0.56})
+    with pytest.raises(ValueError, match="strobes"):
+        decide.read_run(bench, CASES, 1, COMPARATORS, BISECTIONS - 1)
+
+
+def test_tight_run_needs_trip_points():
+    _, tight, _ = runs(TRIPS)
+    with pytest.raises(ValueError, match="trip points"):
+        decide.read_run(tight, CASES, 1)
 
 
 def test_missing_column_fails():
-    columns = run_columns(CASES, [1.0 * NS] * 5)
-    del columns["spare14"]
-    with pytest.raises(ValueError, match="spare14"):
-        decide.measure_setting(columns, CASES)
+    bench, tight, _ = runs(TRIPS)
+    del tight["sp14"]
+    with pytest.raises(ValueError, match="sp14"):
+        measure(bench, tight)
 
 
 def test_garbled_column_fails():
-    columns = run_columns(CASES, [1.0 * NS] * 5)
-    columns["c7"] = columns["c7"].copy()
-    columns["c7"][100] = np.nan
+    bench, tight, _ = runs(TRIPS)
+    bench["th7"] = bench["th7"].copy()
+    bench["th7"][100] = np.nan
     with pytest.raises(ValueError, match="non-finite"):
-        decide.measure_setting(columns, CASES)
+        measure(bench, tight)
 
 
 def test_case_text():
-    assert decide.parse_case("14:-0.05") == (14, -0.05)
-    for text in ("14", "15:1", "7:0", "a:b"):
+    assert decide.parse_case("14:trip:-0.05") == (14, "trip", -0.05)
+    assert decide.parse_case("7:nominal:1") == (7, "nominal", 1.0)
+    for text in ("14:-0.05", "15:trip:1", "7:trip:0", "a:trip:b", "7:ideal:1", "7:trip:nan"):
         with pytest.raises(ValueError):
             decide.parse_case(text)
+
+
+NAMES = {"strobe": "v(strobe)", "capture": "v(capture)", "vdd": "v(vdd)", "inp": "v(inp)", "inn": "v(inn)",
+         "yp": "v(yp)", "yn": "v(yn)", "c7": "v(c7)", "c14": "v(c14)", "sp7": "v(xflash.sp7)",
+         "sp14": "v(xflash.sp14)", "th0": "v(xflash.th0)", "th7": "v(xflash.th7)", "th14": "v(xflash.th14)"}
+
+
+def write_wrdata(path, columns):
+    header = ["time"] + list(NAMES.values())
+    table = np.column_stack([columns["time"]] + [columns[name] for name in NAMES])
+    np.savetxt(path, table, header=" ".join(header), comments="", fmt="%.9e")
+
+
+def post(tmp_path, bench, tight):
+    write_wrdata(tmp_path / "bench.dat", bench)
+    write_wrdata(tmp_path / "tight.dat", tight)
+    cases = [argument for case in CASES for argument in ("--case", ":".join(map(str, case)))]
+    return subprocess.run([sys.executable, "-m", "ankora.post", "decide", "--data", str(tmp_path / "bench.dat"),
+                           "--tight", str(tmp_path / "tight.dat"), "--skip-strobes", "1", "--bisect", "7",
+                           "--bisect", "14", "--bisect-strobes", str(BISECTIONS), *cases],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_post_prints_known_figures(tmp_path):
+    bench, tight, _ = runs(TRIPS, None, {3: {"decide": 2.2 * NS}})
+    result = post(tmp_path, bench, tight)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert set(figures) == {"wrong_decisions", "decide_ns", "trip_error_lsb", "cm_difference_mv", "kickback_mv"}
+    assert int(figures["wrong_decisions"]) == 0
+    assert float(figures["decide_ns"]) == pytest.approx(2.05, abs=0.01)
+    assert float(figures["trip_error_lsb"]) == pytest.approx(26.5 / 128, abs=1e-5)
+
+
+def test_post_fails_on_undecided_case(tmp_path):
+    bench, tight, _ = runs(TRIPS, {6: {"state": None}})
+    result = post(tmp_path, bench, tight)
+    assert result.returncode != 0
+    assert "undecided" in result.stderr
+    assert " = " not in result.stdout
 
 
 def test_post_fails_on_garbled_file(tmp_path):
     path = tmp_path / "decide.dat"
     path.write_text("time v(strobe)\n0 0\n1e-9 zz\n")
     result = subprocess.run([sys.executable, "-m", "ankora.post", "decide", "--data", str(path),
-                             "--skip-strobes", "1", "--case", "7:0.05"],
+                             "--tight", str(path), "--skip-strobes", "1", "--bisect", "7",
+                             "--bisect-strobes", "8", "--case", "7:trip:0.05"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
-    assert "=" not in result.stdout.replace("decide:", "")
+    assert "not numeric" in result.stderr
+    assert " = " not in result.stdout
