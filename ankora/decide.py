@@ -163,10 +163,13 @@ def read_run(columns, cases, skip, comparators=(), bisections=0, trips=None, bef
     in turn, `bisections` strobes each, then strobes each case in turn. A run without
     bisection takes the trip points from trips. Each case's input, read `before` the
     strobe, must be its overdrive about its reference."""
+    if len(set(comparators)) != len(comparators):
+        raise ValueError(f"comparators {list(comparators)} name one more than once")
     time = measure._time(columns.get("time"))
     supply = float(np.median(measure._waveform("vdd", columns.get("vdd"), time)))
     if supply <= 0:
         raise ValueError(f"supply {supply} V is not positive")
+
     # Hold the decision from the strobe's midpoint until it starts to fall
     strobes = pulses(time, columns.get("strobe"), 0.5 * supply, (1 - RAIL_FRACTION) * supply)
     searched = bisections * len(comparators)

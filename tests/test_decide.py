@@ -318,6 +318,12 @@ def test_missing_strobe_fails():
         decide.read_run(bench, CASES, 1, COMPARATORS, BISECTIONS - 1)
 
 
+def test_comparator_bisected_twice_fails():
+    bench, _, _ = runs(TRIPS)
+    with pytest.raises(ValueError, match="more than once"):
+        decide.read_run(bench, CASES, 1, (7, 7), BISECTIONS)
+
+
 def test_tight_run_needs_trip_points():
     _, tight, _ = runs(TRIPS)
     with pytest.raises(ValueError, match="trip points"):
