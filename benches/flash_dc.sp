@@ -31,7 +31,7 @@ Rrn refn_s refn 100
 Vpd pd_s 0 0
 Rpd pd_s pd 1k
 
-* Clock phases with real edges, phi1 high from the start
+* Clock and phases with real edges, CLK falling 1 ns ahead of phi1, phi1 high from the start
 Vphi1 phi1_s 0 PULSE({vdd} 0 {tper/2-tedge} {tedge} {tedge} {tper/2+tgap-tedge} {tper})
 Vphi1b phi1b_s 0 PULSE(0 {vdd} {tper/2-tedge} {tedge} {tedge} {tper/2+tgap-tedge} {tper})
 Vphi2 phi2_s 0 PULSE(0 {vdd} {tper/2+tgap} {tedge} {tedge} {tper/2-tgap-2*tedge} {tper})
@@ -42,6 +42,8 @@ Rphi1b phi1b_s phi1_b 100
 Rphi2 phi2_s phi2 100
 Rphi2b phi2b_s phi2_b 100
 Rstb strobe_s strobe 100
+Vclk clk_s 0 PULSE({vdd} 0 {tper/2-tedge-1n} {tedge} {tedge} {tper/2+1n-tedge} {tper})
+Rclk clk_s clk 100
 
 * Input ramp up then down, through 1 kOhm per side
 Vup up_s 0 PWL(0 {vcmv+ustart/2} {tstart} {vcmv+ustart/2} {tstart+tramp} {vcmv+uend/2} {tstart+2*tramp} {vcmv+ustart/2})
@@ -55,8 +57,8 @@ Rv1n vcm_s v1n 100
 Rv2p vcm_s v2p 100
 Rv2n vcm_s v2n 100
 
-Xadder inp inn v1p v1n v2p v2n outp outn phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_adder
-Xflash outp outn refp refn vcm phi1 phi2 phi2_b strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd vss ankora_flash
+Xadder inp inn v1p v1n v2p v2n outp outn clk phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_adder
+Xflash outp outn refp refn vcm clk phi1 phi1_b strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd vss ankora_flash
 
 * Capture flip-flop inputs on every output
 .include flash_loads.spice

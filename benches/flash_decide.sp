@@ -41,8 +41,8 @@ Rv2p vcm_s v2p 100
 Rv2n vcm_s v2n 100
 
 xclkgen clk en clk_buf phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b strobe capture vdd vss ankora_clkgen
-xadder inp inn v1p v1n v2p v2n yp yn phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_adder
-xflash yp yn refp refn vcm phi1 phi2 phi2_b strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd vss ankora_flash
+xadder inp inn v1p v1n v2p v2n yp yn clk_buf phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_adder
+xflash yp yn refp refn vcm clk_buf phi1 phi1_b strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd vss ankora_flash
 
 * Capture flip-flop inputs on every output
 .include flash_loads.spice
@@ -117,6 +117,9 @@ while j < 2
   let j = j + 1
 end
 
+* Hold the maximum step to 20 ns. With 100 ns the run stopped with "timestep too small"
+* (node vdd) at a CLK falling edge within seven cycles at every corner.
+
 * Warm up with one strobe half an LSB above comparator 14's threshold
 * Strobe n rises just after CLK falls at n*tper. Each decision is read at
 * tread, late in its strobe, and the next input is set at tset, in the next phi1.
@@ -130,7 +133,7 @@ alter vun dc = $&un
 let tread = (n + 0.4)*tper
 stop when time = $&tread
 echo "flash_decide: bisection of comparators 7 and 14, then the cases, at the bench options"
-tran 1n $&tbench 0 100n
+tran 1n $&tbench 0 20n
 let tend = time[length(time) - 1]
 if tend < tread - 1e-9
   echo "Error: flash_decide: the run at the bench options stopped at $&tend s"
@@ -237,8 +240,8 @@ if ok = 1
   alter vun dc = $&un
   let tset = (n + 0.75)*tper
   stop when time = $&tset
-  echo "flash_decide: the cases at trtol 0.1 and a 10 ns maximum step"
-  tran 1n $&ttight 0 10n
+  echo "flash_decide: the cases at trtol 0.1 and a 2 ns maximum step"
+  tran 1n $&ttight 0 2n
   let tend = time[length(time) - 1]
   if tend < tset - 1e-9
     echo "Error: flash_decide: the run at the tight options stopped at $&tend s"

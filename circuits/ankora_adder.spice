@@ -1,6 +1,6 @@
 * Ankora passive adder
 
-.subckt ankora_adder inp inn v1p v1n v2p v2n outp outn phi1 phi1_b phi2 phi2_b vcm vdd vss
+.subckt ankora_adder inp inn v1p v1n v2p v2n outp outn clk phi1 phi1_b phi2 phi2_b vcm vdd vss
 
 * Delay phi1 so the bottom plates open after the top plates
 XMD1P d1 phi1 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow stage for delay
@@ -13,7 +13,10 @@ XMD4P phi1d phi1d_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=
 XMD4N phi1d phi1d_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives six gates
 
 * Top plate reset, outp
-XMTpN outp phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; resets to 0 V, where the flash's PMOS inputs have full drive
+* The top plates are held at 0 V while CLK is high. The reset closes as the strobe
+* falls, so the comparators' reset kick goes to ground rather than into the bottom
+* plates, and it opens on CLK falling, ahead of phi1 and the bottom plates.
+XMTpN outp clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; resets to 0 V, where the flash's PMOS inputs have full drive
 XCWpT outp vss cparasitic c=10f
 
 * Branch inn to outp
@@ -43,7 +46,7 @@ XCbp1 outp bbp cap_cmim w=11.5u l=11.5u ; 200 fF unit
 XCWbp bbp vss cparasitic c=5f
 
 * Top plate reset, outn
-XMTnN outn phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; resets to 0 V, where the flash's PMOS inputs have full drive
+XMTnN outn clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; resets to 0 V, where the flash's PMOS inputs have full drive
 XCWnT outn vss cparasitic c=10f
 
 * Branch inp to outn

@@ -33,18 +33,19 @@ XI2 spare outn vdd vss sg13g2_inv_1
 .ends ankora_flash_comparator
 
 * Threshold tap, a scaled copy of one adder output node
-* The top plate is reset with the adder's, and the bottom plate moves from its ladder
-* tap to vcm when phi2 rises, as the adder's bottom plates do. A tap carries two
-* comparator gates against fifteen on an adder output, and every other capacitance
-* is two fifteenths of the adder's too, so the tap follows the adder's attenuation,
-* its common mode and the strobe's kick at every corner.
-.subckt ankora_flash_tap top lad vcm phi1 phi2 phi2_b vdd vss
+* The top plate is reset with the adder's while CLK is high, and the bottom plate sits
+* on its ladder node through phi1 and on VCM otherwise, so it leaves the ladder after
+* the top plate has opened and takes the comparators' kicks from VCM. A tap carries
+* two comparator gates against fifteen on an adder output, and every other capacitance
+* is two fifteenths of the adder's, so the tap follows the adder's attenuation, its
+* common mode and the strobe's kick at every corner.
+.subckt ankora_flash_tap top lad vcm clk phi1 phi1_b vdd vss
 XC top bot cap_cmim w=9.365u l=9.365u ; 131.6 fF, 2/15 of 1 pF less the ladder's 1.3 % wider step
-XR top phi1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; kit minimum, the adder's 0.5 um scaled
-XLN bot phi2_b lad vss sg13_lv_nmos w=0.67u l=0.13u ng=1 as=0.228p ad=0.228p ps=2.02u pd=2.02u ; the adder's sampling switches scaled
-XLP bot phi2 lad vdd sg13_lv_pmos w=1.33u l=0.13u ng=1 as=0.452p ad=0.452p ps=3.34u pd=3.34u
-XVN bot phi2 vcm vss sg13_lv_nmos w=1.33u l=0.13u ng=1 as=0.452p ad=0.452p ps=3.34u pd=3.34u ; the adder's vcm switches scaled
-XVP bot phi2_b vcm vdd sg13_lv_pmos w=5.87u l=0.13u ng=1 as=1.996p ad=1.996p ps=12.42u pd=12.42u
+XR top clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; kit minimum, the adder's 0.5 um scaled
+XLN bot phi1 lad vss sg13_lv_nmos w=0.67u l=0.13u ng=1 as=0.228p ad=0.228p ps=2.02u pd=2.02u ; the adder's sampling switches scaled
+XLP bot phi1_b lad vdd sg13_lv_pmos w=1.33u l=0.13u ng=1 as=0.452p ad=0.452p ps=3.34u pd=3.34u
+XVN bot phi1_b vcm vss sg13_lv_nmos w=1.33u l=0.13u ng=1 as=0.452p ad=0.452p ps=3.34u pd=3.34u ; the adder's vcm switches scaled
+XVP bot phi1 vcm vdd sg13_lv_pmos w=5.87u l=0.13u ng=1 as=1.996p ad=1.996p ps=12.42u pd=12.42u
 XWB bot vss cparasitic c=2f
 XWT top vss cparasitic c=6.67f ; 2/15 of the adder output's 50 fF of wire, across one comparator pair
 .ends ankora_flash_tap
@@ -54,7 +55,7 @@ XWT top vss cparasitic c=6.67f ; 2/15 of the adder output's 50 fF of wire, acros
 XR a b vss rppd w=0.5u l=6.2u b=0 ; about 3.2 kohm, 74 of them draw 2.5 uA
 .ends ankora_flash_unit
 
-.subckt ankora_flash inp inn refp refn vcm phi1 phi2 phi2_b strobe comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14 pd vdd vss
+.subckt ankora_flash inp inn refp refn vcm clk phi1 phi1_b strobe comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14 pd vdd vss
 
 * Active-low strobe for 15 tails and 60 resets
 XSB1P sb strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -150,21 +151,21 @@ XU72 w28 w29 vss ankora_flash_unit
 XU73 w29 lbot vss ankora_flash_unit
 
 * Threshold taps
-XT0 th0 lad0 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
-XT1 th1 lad1 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
-XT2 th2 lad2 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
-XT3 th3 lad3 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
-XT4 th4 lad4 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
-XT5 th5 lad5 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
-XT6 th6 lad6 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
-XT7 th7 lad7 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
-XT8 th8 lad8 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
-XT9 th9 lad9 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
-XT10 th10 lad10 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
-XT11 th11 lad11 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
-XT12 th12 lad12 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
-XT13 th13 lad13 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
-XT14 th14 lad14 vcm phi1 phi2 phi2_b vdd vss ankora_flash_tap
+XT0 th0 lad0 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
+XT1 th1 lad1 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
+XT2 th2 lad2 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
+XT3 th3 lad3 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
+XT4 th4 lad4 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
+XT5 th5 lad5 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
+XT6 th6 lad6 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
+XT7 th7 lad7 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
+XT8 th8 lad8 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
+XT9 th9 lad9 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
+XT10 th10 lad10 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
+XT11 th11 lad11 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
+XT12 th12 lad12 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
+XT13 th13 lad13 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
+XT14 th14 lad14 vcm clk phi1 phi1_b vdd vss ankora_flash_tap
 
 * Supply decoupling
 * The strobe draws about 1 pC from vdd in the first half nanosecond, as the tails charge

@@ -148,3 +148,10 @@ Splitting the adder into fifteen slices, each with its own threshold capacitors 
 The flash that landed has PMOS inputs with the adder outputs and the taps reset to 0 V, so the inputs have the full supply of gate drive at every corner and a millivolt of common-mode difference moves comparator 14 by about a tenth of a millivolt. The ladder has 74 equal units, so that its middle tap sits on VCM, and the tap capacitor is 1.3 % smaller to make up for the wider step. With the taps' bottom-plate switches and wires sized loosely, the trip points were still 0.13 to 0.23 LSB off at the ends of the scale. Scaling every part of a tap from the adder (capacitor, top-plate wire, bottom-plate switches and wire, each two fifteenths of the adder's) brought comparators 0 and 14 within 0.10 LSB at all four corners.
 
 The adder's bottom plates did not reach VCM before the strobe at ss, 1.08 V, 0 C, where the NMOS switches have only 0.48 V of gate drive at VCM, and the adder output was 2.8 % short against the taps. The PMOS halves of the VCM switches are now three times (input branch) and twice (integrator branches) as wide.
+
+Comparator reset kick and the ladder
+------------------------------------
+
+With the PMOS latches, each comparator's reset pulls its tail node and both drains to 0 V as the strobe falls, and the input gates follow through their gate capacitance. The floating adder outputs and the taps fell from about +0.2 V to -0.6 V, well past the reset switches' junctions, and stayed there until phi1 reset them. The taps' bottom plates, which then moved from VCM to the ladder, dragged every ladder node to about 0 V, and the ladder, at 237 kohm, took several hundred nanoseconds to recover, so its nodes were still 2 to 6 mV short when the next phi2 began. The top plates of the adder and of the taps are now reset by the clock buffer's output, which rises with the strobe's fall and falls on CLK falling, ahead of phi1 and the adder's delayed bottom-plate phase, so the kick goes to ground. Each tap's bottom plate sits on VCM except through phi1, so it never reaches the ladder while its top plate moves, and the ladder sees only its own share of the switch charge.
+
+flash_decide, with the clock generator, the adder and the flash, stopped with "timestep too small" (node vdd) at a CLK falling edge within five to seven cycles at every corner, each time right after a step of about 95 ns through the quiet end of phi1. The same deck ran through with a 20 ns maximum step, with 1 fF on every slow clock-generator stage output, or on a 10 mOhm supply, but not with 0.5 fF. The cause is not found. The bench now holds the maximum step to 20 ns, and the stop stays with the other stops of the whole-macro runs (Stops with timestep too small).
