@@ -1,6 +1,5 @@
 # Ankora flash trip point tests
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from ankora import trips  # noqa: E402
+from test_measure import run_post as run_ankora_post  # noqa: E402
 
 US = 1e-6
 NS = 1e-9
@@ -91,14 +91,7 @@ def write_wrdata(path, columns):
 
 
 def run_post(path, strobes, lsb=LSB):
-    result = subprocess.run([sys.executable, "-m", "ankora.post", "flash_dc", "--strobes", str(strobes),
-                             "--lsb", str(lsb), "--data", str(path)], cwd=ROOT, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return result, figures
+    return run_ankora_post("flash_dc", "--strobes", strobes, "--lsb", lsb, "--data", path)
 
 
 def post(tmp_path, columns, strobes, lsb=LSB):
