@@ -10,14 +10,10 @@ xn y a vss vss sg13_lv_nmos w=0.15u l={l} ng=1 as=0.051p ad=0.051p ps=0.98u pd=0
 .ends ankora_clkgen_slow
 
 * End of a chain: a 0.5 um stage takes the 2 ns edge down to 0.25 ns for the kit inverter
-* With only the kit inverter's input on the node between them, runs with the flash
-* stopped with "timestep too small" at a clock edge or just before a strobe. A 3 fF
-* capacitor there removed the stops that were reproduced, and 1 or 2 fF did not.
 .subckt ankora_clkgen_sharp y a vdd vss
 xp m a vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 0.25 ns edge into one kit input
 xn m a vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half the p width
 xi y m vdd vss sg13g2_inv_1
-xc m vss cap_cmim w=1.42u l=1.42u ; 3 fF, doubles the node under the kit inverter's input
 .ends ankora_clkgen_sharp
 
 .subckt ankora_clkgen clk en clk_buf phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b strobe capture vdd vss
