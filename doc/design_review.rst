@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by reading and hand calculation. Each finding below gives the failing case, its severity, the fix taken into the plan (or the reason for none) and the test or run that covers it. A second review of the plan added C1 to C3. After the first build, in which no whole-modulator transient ran, the changed parts of the plan were reviewed again, partly from runs of the first cut at tt, which added R11 to R18.
+The plan was reviewed before design work by reading and hand calculation. Each finding below gives the failing case, its severity, the fix taken into the plan (or the reason for none) and the test or run that covers it. A second review of the plan added C1 to C3. After the first build, in which no whole-modulator transient ran, the changed parts of the plan were reviewed again, partly from runs of the first cut at tt, which added R11 to R18. After the rebuild a third round, from the rebuilt netlists and runs of it, added R19 to R26. R20, R23, R24 and R26 are covered below. R19, R21, R22 and R25 (the long records' cost and their stops, the cost budget and the wake replay) are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - An adder attenuation of 0.17 leaves about 6 fF of gate for each comparator input, so the offset misses its budget, and a larger pair lowers alpha and the quantizer gain.
      - high
      - Adder unit of 200 fF, alpha measured with the comparators' input capacitance, PMOS comparator pairs, offset budget set later by the model's threshold sweep.
-     - adder_alpha measures alpha with the real flash as load; the mismatch run and the model sweep are not built yet.
+     - adder_alpha measures alpha with the real flash as load (0.168 to 0.173 over the corners with the StrongARM flash, whose PMOS inputs are off until the strobe). The taps now copy the adder node, so the thresholds no longer depend on alpha (R20). The mismatch run and the model sweep are not built yet.
    * - R4
      - OTA1's sampled thermal noise grows with the mirror ratio, about 6.4e-10 V^2 in band in audio mode.
      - medium
@@ -81,12 +81,12 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - One first-cut comparator given 1 mV, strobed from a source with a 10 ns maximum step at the truncation tolerance of 7 that the whole-macro benches set, held both latch outputs near 0.46 V for 390 ns under Gear and decided at random under trapezoidal integration. At trtol=1 it decided within nanoseconds, so every flash decision in the first whole-macro runs was numerically meaningless.
      - high
      - The comparator must reach a full-rail decision within 3 ns of the strobe at ss, 1.08 V, 0 C for 0.05 LSB. Every bench in which a latch decides includes one set of options (Gear, trtol=1, the default sparse solver), and a decision counts only where it also holds at a tenfold tighter tolerance and a tenth of the maximum step.
-     - flash_decide at every corner, at the bench options and at the tighter ones (rows flash_wrong_decisions and flash_decide_time). With the chain clock generator the comparators decide within 0.84 to 2.15 ns at every corner, which meets the decision-time row. Comparator 14 reads 6, 4 and 2 cases wrong at the two ss corners and at ff, so the wrong-decision row stays open.
+     - flash_decide at every corner, at the bench options and at the tighter ones (rows flash_wrong_decisions and flash_decide_time): FIG_R11.
    * - R12
      - At the first strobe the floating adder output fell 65 mV in common mode and ladder tap lad7 fell 32 mV, against an LSB of about 11 mV at the comparators.
      - medium
      - The threshold error at the moment of decision, kickback included, counts in the 0.25 LSB budget and is measured with the real comparators strobed.
-     - flash_dc strobes the real comparators over a slow ramp (row flash_trip_error) at every corner, and flash_decide prints kickback_mv (46 to 65 mV over the corners). The trip points miss at ss and ff (row open), and the mismatch samples that feed the model are not run yet.
+     - flash_dc strobes the real comparators over a slow ramp at every corner (rows flash_trip_error and flash_trips: every trip point within 3/16 LSB of its threshold at all four corners), and flash_decide prints kickback_mv and the common-mode difference at the moment of decision (FIG_R12). The mismatch samples that feed the model are not run yet.
    * - R13
      - Registering SEL on a CLK edge feeds the previous cycle's code back, the loop polynomial gains poles of magnitude 1.52 and the quantizer overloads within about five cycles. The default XSPICE gate delay of 1 ns would also stretch the COMP to SEL path past phi2d.
      - high
@@ -117,3 +117,24 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - high
      - The plan asks for inverter-chain delays, no RC ramp into a logic input and VDD decoupling in the flash. Every delay in the clock generator is now a chain of long-channel inverters ending in a 0.5 um stage and a kit inverter, and every phase gate also takes CLK, so the phases drop at once on the opposite edge and EN low holds them all. The flash (97 pF), the clock generator (20 pF) and the DAC drivers (10 pF) carry their own VDD decoupling. The bias generator's ready output goes through a Schmitt stage.
      - clkgen_edges prints its edge times and time points per cycle at every corner (rows clkgen_nonoverlap, clkgen_capture, clkgen_select, clkgen_phi2d and clkgen_window), and with the chains it ran through at all four corners. Every whole-macro bench must give a figure at every corner. That stays open, because the long runs cost about 25 s of CPU per audio cycle and reach their caps, and the cause of the earlier stops on the 1 Ohm supply is not found (design notes, Stops with timestep too small).
+   * - R20
+     - The rebuilt comparator was not a StrongARM latch: each input device had its source at VDD and a drain switch of its own, with no shared tail. At ss, 1.08 V its inputs sat in weak inversion, where a common-mode difference between the adder output and a tap pair turned into about 1.7 times as much differential error, and the strobe kicked the adder output about 20 mV further than the taps. Comparator 14 read 2 to 6 of its 12 flash_decide cases wrong at the ss corners and at ff, and the outer trip points missed by 0.75 to 1.58 LSB.
+     - high
+     - Fifteen PMOS StrongARM latches (clocked tail, differential-difference input, cross-coupled pair, resets to ground). Each comparator's taps are scaled copies of an adder output node, reset with it and switched from a ladder node to VCM as the adder's bottom plates are switched, so they follow the adder's attenuation, common mode and kick. The adder outputs and the taps rest at 0 V, which gives the PMOS inputs the whole supply of gate drive.
+     - flash_decide (rows flash_wrong_decisions and flash_decide_time) and flash_dc (rows flash_trip_error and flash_trips) at every corner: FIG_R20.
+   * - R23
+     - A shared tail does not make the threshold independent of the common-mode difference dV between the adder output and a tap pair. With inputs near weak inversion, comparator 14, whose taps are 78 mV apart, moves about 1.7 mV for every millivolt of dV at ss, 1.08 V, 0 C, so the 20 mV kick difference of the first rebuild moved it by more than an LSB.
+     - high
+     - dV is held small by construction, because each tap copies an adder output node, and its effect small, because the inputs have the whole supply as gate drive (a millivolt of dV moves comparator 14 by about 0.1 mV). A ladder of 74 equal units puts its middle tap on VCM. A first version with NMOS inputs at the 0.6 V common mode still tripped up to 0.95 LSB off from 4 to 7 mV of dV (design notes, StrongARM flash and its threshold taps).
+     - flash_decide prints dV at the moment of each decision (cm_difference_mv) at every corner: FIG_R23. flash_dc's trip error at every corner.
+   * - R24
+     - flash_decide judged its small cases about the nominal threshold, while the trip budget is 0.25 LSB, so a comparator within budget could read the +0.05 LSB case wrong, and one further off was never timed near its own trip point.
+     - medium
+     - flash_decide bisects the trip points of comparators 7 and 14 to about 0.01 LSB in the same ngspice run, judges plus and minus 0.05 and 0.25 LSB about each trip point at the bench options and at a tenfold tighter trtol with a tenth of the maximum step, judges plus and minus 0.3 and 1 LSB about the nominal threshold, and takes decide_ns at 0.05 LSB about the trip point. flash_dc bounds all 30 trip points, swept up and down at 8 strobes per LSB, at 0.25 LSB with half a step added.
+     - flash_decide and flash_dc at every corner, with known-answer tests of both posts.
+   * - R26
+     - The schematics carried estimated wire loads only in the DAC, the adder and the integrators, so the clock generator's edges (1.25 and 2.3 ns of margin on its tightest rows), the flash's kick balance and OTA1's phase margin were all read without the buses that load them.
+     - high
+     - Every block carries kit cparasitic loads sized from its floorplan at about 0.125 fF per um of route. The clock generator carries its buses to the blocks (the phase buses about 300 to 335 um, 38 to 42 fF), OTA1 its outputs, summing-node inputs, mirror nodes and branch lines, the bias generator its reference and preset lines, the flash the adder outputs and the strobe across its comparators (40 fF each) and its decisions to the logic (12 fF), and the benches carry only what lies outside the block under test.
+     - clkgen_edges, ota1_ac and ota2_ac at every corner with the loads: every row met, with phi2d at 39.03 ns at ss, 1.08 V, 70 C, select at 11.34 ns at ff and OTA1's audio phase margin at 60.87 deg at ss, 1.08 V, 0 C the tightest. flash_decide and flash_dc at every corner.
+

@@ -4,6 +4,8 @@ Ankora is a second-order, feed-forward, switched-capacitor delta-sigma modulator
 
 The first integrator uses a programmable gain-enhanced current-mirror OTA. Its PMOS input pair has a fixed tail and is always on. Four output mirror branches per side are switched in per mode (one for EMG, four for audio), so the bandwidth and current follow the clock while the input-referred noise stays the same. A switched-capacitor CMFB holds the output common mode in every branch setting, and the OTA drives in both phases.
 
+The quantizer is fifteen PMOS StrongARM latches. Each one weighs the passive adder's output pair against its own pair of threshold taps with a differential-difference input on one clocked tail. A tap is a scaled copy of one adder output node: its capacitor, wires and switches are each two fifteenths of the adder's, its top plate is reset with the adder's, and its bottom plate moves from a node of a 74-unit resistor ladder to VCM, as the adder's bottom plates move from their inputs. The taps therefore take the adder's attenuation, common mode and strobe kick at every corner, and each threshold sits at (k - 7) x 80 mV of the input whatever the adder's attenuation. The adder outputs and the taps are reset to 0 V while CLK is high, so the PMOS inputs have the whole supply as gate drive.
+
 ```
             +--------------------- u (feed-forward) ---------------------+
             |                                                            v
@@ -17,14 +19,14 @@ CLK -> [CLKGEN: phi1, phi1e, phi2, phi2d, strobe, capture]   EN, MODE -> [CTRL] 
 
 After CLK falls, the clock generator opens the sampling switches, starts phi2, fires the comparators once the adder has redistributed its charge, and then raises capture, on which the control logic stores the fifteen decisions in flip-flops. SEL follows combinationally from the stored code and the DWA pointer, which moves on CLK rising, and the DAC's own kit-cell drivers gate SEL with phi2d, so all sixty reference switches move together. Every delay in the clock generator is a chain of long-channel inverters that ends in a 0.5 um stage and a kit inverter, so every logic input sees an edge of a fraction of a nanosecond. Each phase gate also takes CLK, so a phase drops at once on the opposite clock edge and its chain recovers in the other half period. EN low holds every phase, the strobe, capture and phi2d low, and only the logic's clock buffer keeps running.
 
-| Interval after CLK falls, audio | Budget | tt, 1.2 V, 27 C (schematic, clkgen_edges with the chain delays) |
+| Interval after CLK falls, audio | Budget | tt, 1.2 V, 27 C (schematic with wire loads, clkgen_edges) |
 |---|---|---|
-| Non-overlap, phi1 to phi2 and back | at least 3 ns | 4.42 ns |
-| Strobe | | 8.55 ns |
-| Capture of the decisions | at most 20 ns | 11.6 ns |
-| Capture to phi2d, for the DWA select | at least 10 ns | 14.58 ns |
-| phi2d rising | at most 40 ns | 26.18 ns |
-| Integration window, phi2d to phi2 falling | at least 420 ns | 450.96 ns |
+| Non-overlap, phi1 to phi2 and back | at least 3 ns | 4.48 ns |
+| Strobe | | 8.93 ns |
+| Capture of the decisions | at most 20 ns | 12.17 ns |
+| Capture to phi2d, for the DWA select | at least 10 ns | 14.75 ns |
+| phi2d rising | at most 40 ns | 26.93 ns |
+| Integration window, phi2d to phi2 falling | at least 420 ns | 450.29 ns |
 
 ## Pins
 
@@ -41,40 +43,42 @@ After CLK falls, the clock generator opens the sampling switches, starts phi2, f
 
 ## Results
 
-Every figure below is a schematic figure (no block is drawn yet) from `signoff sim signoff/ankora.toml BENCH --corner CORNER`. The rows marked first build were run on blocks that this landing leaves unchanged. Transistor figures carry no device noise, since ngspice's devices are silent in transient, and the noise figures are estimates from `.noise`. The full `signoff run` of CI covers all four corners, and its open items are listed in `signoff/pending`.
+Every figure below is a schematic figure (no block is drawn yet), with every block's estimated wire loads, from `signoff sim signoff/ankora.toml BENCH --corner CORNER` on this landing's circuits, run at each of the four corners unless a row says otherwise. Transistor figures carry no device noise, since ngspice's devices are silent in transient, and the noise figures are estimates from `.noise`. The full `signoff run` of CI covers all four corners, and its open items are listed in `signoff/pending`.
 
-| Row | Limit | Figure at tt, 1.2 V, 27 C | Run |
-|---|---|---|---|
-| First-OTA phase margin, audio / EMG | at least 60 deg | 72.4 / 87.2 deg | ota1_ac, first build |
-| First-OTA common-mode phase margin, audio / EMG | at least 45 deg | 90.2 / 91.3 deg | ota1_ac, first build |
-| Second-OTA phase margin | at least 60 deg | 79.1 deg | ota2_ac, first build |
-| Second-OTA common-mode phase margin | at least 45 deg | 88.1 deg | ota2_ac, first build |
-| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.064 % (0.096 % at ss, 1.08 V, 0 C, 0.141 % at ss, 1.08 V, 70 C and 0.026 % at ff, 1.32 V, 0 C) | int1_settle with the chain clock generator |
-| Clock generator edges | see the timing table | met at all four corners | clkgen_edges with the chain delays |
-| Power-down current, clock stopped | at most 200 nA | 60.0 nA | sleep, last CI run |
-| Adder attenuation with the flash as load | 0.123 to 0.151 | 0.1359 (0.1281 at ff, 1.32 V, 0 C to 0.1486 at ss, 1.08 V, 0 C); the ladder is scaled for 0.1376 | adder_alpha, rebuilt flash |
-| OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 8.8e-10 V^2 (estimate) | ota1_noise, first build |
-| OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 5.2e-10 V^2 (estimate) | ota1_noise, first build |
-| Flash trip points, swept up and down | at most 0.25 LSB, 30 trips | 0.087 LSB, 30 trips (0.75 LSB at ff, 1.32 V, 0 C, 1.08 and 1.58 LSB at the ss corners) | flash_dc, rebuilt flash |
-| Comparator decision, 0.05 LSB | at most 3 ns, no wrong decision | 1.10 ns, no wrong decision (2.15 ns at ss, 1.08 V, 0 C and 0.84 ns at ff, 1.32 V, 0 C, where comparator 14 reads 6 and 2 cases wrong; the ss, 1.08 V, 70 C run stopped with "timestep too small" at 2.87 us) | flash_decide, last CI run |
-| Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | tran_audio, tran_emg |
-| Total power, audio | at most 80 uW | not measured | power |
-| Wake-up and start-up | at most 50 us | not measured | wake, bias_start |
-| Model SNDR and model agreement | 70 dB, 78 dB, 10 % | the model is not built | model |
+| Row | Limit | Figure at tt, 1.2 V, 27 C | Over the corners | Run |
+|---|---|---|---|---|
+| First-OTA phase margin, audio / EMG | at least 60 deg | 64.31 / 86.57 deg | lowest 60.87 deg (audio, ss, 1.08 V, 0 C) | ota1_ac |
+| First-OTA common-mode phase margin, audio / EMG | at least 45 deg | 90.57 / 91.37 deg | lowest 88.94 deg | ota1_ac |
+| Second-OTA phase margin | at least 60 deg | 77.77 deg | lowest 76.19 deg (ff, 1.32 V, 0 C) | ota2_ac |
+| Second-OTA common-mode phase margin | at least 45 deg | 88.20 deg | lowest 86.76 deg | ota2_ac |
+| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.0837 % | 0.1606 % at ss, 1.08 V, 70 C (not met) | int1_settle, tt and ss, 1.08 V, 70 C only |
+| Clock generator edges | see the timing table | met | met at all four corners | clkgen_edges |
+| Power-down current, clock stopped | at most 200 nA | 56.8 nA | typical only | sleep |
+| Adder attenuation with the flash as load | 0.1615 to 0.1785 | 0.1707 | 0.1684 (ff, 1.32 V, 0 C) to 0.1725 (ss, 1.08 V, 70 C) | adder_alpha |
+| Flash trip points, swept up and down at 8 strobes per LSB | at most 0.25 LSB with half a step, 30 trips | 0.188 LSB, 30 trips | 0.188 LSB, 30 trips at every corner | flash_dc |
+| Comparator decisions about the bisected trip points | no wrong decision, at most 3 ns at 0.05 LSB | FIG_DEC_TT | FIG_DEC_CORNERS | flash_decide |
+| OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 133 % of budget (estimate) | typical only | ota1_noise |
+| OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 1721 % of budget (estimate) | typical only | ota1_noise |
+| Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | | tran_audio, tran_emg |
+| Total power, audio | at most 80 uW | not measured | | power |
+| Wake-up and start-up | at most 50 us | not measured | | wake, bias_start |
+| Model SNDR and model agreement | 70 dB, 78 dB, 10 % | the model is not built | | model |
 
-The clock generator's edges over the corners (clkgen_edges, with the real loads and the bench's 1 Ohm supply, schematic) are:
+A trip point of flash_dc reads as the midpoint of the two inputs held 1/16 LSB either side of its threshold, or 1/8 LSB further out, and the figure adds half a step, so 0.188 LSB means that every trip point lies within 3/16 LSB of its nominal threshold. At tt, comparators 0 and 1 read 1/8 LSB low and 10 to 14 read 1/8 LSB high, and the rest read on their thresholds, so the outer thresholds sit up to 2 % wider apart than nominal. The trip points of comparators 7 and 14, bisected to about 0.01 LSB, are in the flash_decide row.
+
+The clock generator's edges over the corners (clkgen_edges, with every block's estimated wire loads, the flip-flops' clock pins and the bench's 1 Ohm supply, schematic) are:
 
 | Figure | Budget | tt, 1.2 V, 27 C | ss, 1.08 V, 0 C | ss, 1.08 V, 70 C | ff, 1.32 V, 0 C |
 |---|---|---|---|---|---|
-| nonoverlap_ns | at least 3 | 4.42 | 5.35 | 6.31 | 3.41 |
-| strobe_ns | | 8.55 | 10.48 | 12.24 | 6.57 |
-| capture_ns | at most 20 | 11.60 | 14.19 | 16.70 | 8.89 |
-| select_ns | at least 10 | 14.58 | 17.33 | 20.96 | 11.25 |
-| phi2d_ns | at most 40 | 26.18 | 31.54 | 37.67 | 20.14 |
-| window_ns | at least 420 | 450.96 | 445.71 | 439.57 | 456.93 |
-| timepoints_per_cycle | | 516 | 499 | 486 | 546 |
+| nonoverlap_ns | at least 3 | 4.48 | 5.45 | 6.42 | 3.43 |
+| strobe_ns | | 8.93 | 11.17 | 12.93 | 6.79 |
+| capture_ns | at most 20 | 12.17 | 15.25 | 17.74 | 9.22 |
+| select_ns | at least 10 | 14.75 | 17.67 | 21.28 | 11.34 |
+| phi2d_ns | at most 40 | 26.93 | 32.93 | 39.03 | 20.57 |
+| window_ns | at least 420 | 450.29 | 444.41 | 438.30 | 456.56 |
+| timepoints_per_cycle | | 546 | 547 | 527 | 583 |
 
-These come from one `signoff sim` run of clkgen_edges at each corner with the chain delays, which all four ran through their 20 cycles, and the last CI run gave the same figures. The chains' delays spread by a factor of 1.85 from ff, 1.32 V, 0 C to ss, 1.08 V, 70 C, so the select time at ff and phi2d at ss, 1.08 V, 70 C are the two tight figures.
+These come from one `signoff sim` run of clkgen_edges at each corner. The wire loads moved every edge later by 0.1 to 1.3 ns, and the taps' switches on phi1 and the adder's wider VCM switches on phi2_b add about 0.1 ns more at the slow corners. The chains' delays spread by a factor of 1.85 from ff, 1.32 V, 0 C to ss, 1.08 V, 70 C, so the select time at ff (1.34 ns to spare) and phi2d at ss, 1.08 V, 70 C (0.97 ns to spare) are the two tight figures.
 
 ### Simulation cost
 
