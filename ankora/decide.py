@@ -100,11 +100,11 @@ def excursion(t, v, start, stop, name="node"):
 
 def decision(columns, comparator, start, stop, supply):
     """State (1 above, 0 below, None undecided), decision time from start and the
-    moment of decision of one comparator over one strobe. comp<k> high says the
-    input is above the threshold and sp<k> high says below. A decision needs one
-    of them at the high rail and the other at the low rail by stop. It takes as
-    long as the later of the two needs to settle, and its moment is the last
-    rising crossing of half the supply by the high one."""
+    moment of decision of one comparator over one strobe. comp<k> and sp<k> rest
+    high, and sp<k> falls for an input above the threshold and comp<k> for one
+    below. A decision needs one of them held at the high rail and the other at the
+    low rail by stop. It takes as long as the later of the two needs to settle, and
+    its moment is the last falling crossing of half the supply by the low one."""
     time = measure._time(columns.get("time"))
     outputs = {}
     for name in (f"c{comparator}", f"sp{comparator}"):
@@ -112,18 +112,18 @@ def decision(columns, comparator, start, stop, supply):
     above = settle(time, outputs[f"c{comparator}"], start, stop, supply, f"c{comparator}")
     below = settle(time, outputs[f"sp{comparator}"], start, stop, supply, f"sp{comparator}")
     if (above[0], below[0]) == (1, 0):
-        state, winner = 1, f"c{comparator}"
+        state, loser = 1, f"sp{comparator}"
     elif (above[0], below[0]) == (0, 1):
-        state, winner = 0, f"sp{comparator}"
+        state, loser = 0, f"c{comparator}"
     else:
         return None, None, None
 
     inside = (time >= start) & (time <= stop)
-    rises = measure._crossings(time[inside], outputs[winner][inside], 0.5 * supply, "rising")
-    if rises.size == 0:
-        raise ValueError(f"{winner} ends high after the strobe at {start:.6g} s "
+    falls = measure._crossings(time[inside], outputs[loser][inside], 0.5 * supply, "falling")
+    if falls.size == 0:
+        raise ValueError(f"{loser} ends low after the strobe at {start:.6g} s "
                          "without crossing half the supply")
-    return state, max(above[1], below[1]), float(rises[-1])
+    return state, max(above[1], below[1]), float(falls[-1])
 
 
 def bisect(comparator, inputs, states, report=None):
@@ -137,10 +137,10 @@ def bisect(comparator, inputs, states, report=None):
     for number, (applied, state) in enumerate(zip(inputs, states), start=1):
         middle = 0.5 * (low + high)
         if abs(applied - middle) > INPUT_TOLERANCE_LSB * LSB:
-            raise ValueError(f"comparator {comparator}: bisection strobe {number} has u of "
+            raise ValueError(f"comparator {comparator}: bisection step {number} has u of "
                              f"{applied:.6g} V where the decisions before it call for {middle:.6g} V")
         if state is None and report:
-            report(f"comparator {comparator}: bisection strobe {number} at {applied:.6g} V "
+            report(f"comparator {comparator}: bisection step {number} at {applied:.6g} V "
                    "undecided, counted as above")
         if state == 0:
             low = middle
@@ -150,56 +150,70 @@ def bisect(comparator, inputs, states, report=None):
             sides.add("above")
     if len(sides) < 2:
         side = sides.pop() if sides else "nothing"
-        raise ValueError(f"comparator {comparator}: every bisection strobe decided {side}, so its "
+        raise ValueError(f"comparator {comparator}: every bisection step decided {side}, so its "
                          f"trip point lies beyond {BRACKET_LSB:g} LSB from nominal")
     return 0.5 * (low + high)
 
 
-def read_run(columns, cases, skip, comparators=(), bisections=0, trips=None, before=1e-9,
-             report=None):
-    """Trip points and case records of one run. columns maps names to arrays: time,
-    strobe, capture, vdd, inp, inn, yp, yn, c<k> and sp<k> of every tested comparator,
-    and th<k> of its taps. After `skip` strobes the run bisects each of `comparators`
-    in turn, `bisections` strobes each, then strobes each case in turn. A run without
-    bisection takes the trip points from trips. Each case's input, read `before` the
-    strobe, must be its overdrive about its reference."""
-    if len(set(comparators)) != len(comparators):
-        raise ValueError(f"comparators {list(comparators)} name one more than once")
+def strobes_of(columns, expected, label):
+    """Time, supply, strobe windows and input u of one run, which must hold exactly
+    `expected` strobes. Each window runs from the strobe's midpoint until it starts
+    to fall."""
     time = measure._time(columns.get("time"))
     supply = float(np.median(measure._waveform("vdd", columns.get("vdd"), time)))
     if supply <= 0:
-        raise ValueError(f"supply {supply} V is not positive")
-
-    # Hold the decision from the strobe's midpoint until it starts to fall
+        raise ValueError(f"{label}: supply {supply} V is not positive")
     strobes = pulses(time, columns.get("strobe"), 0.5 * supply, (1 - RAIL_FRACTION) * supply)
-    searched = bisections * len(comparators)
-    if len(strobes) != skip + searched + len(cases):
-        raise ValueError(f"{len(strobes)} strobes in the run, expected {skip}, {searched} for "
-                         f"the bisection and one for each of {len(cases)} cases")
-    captures = measure._crossings(time, measure._waveform("capture", columns.get("capture"), time),
-                                  0.5 * supply, "rising")
+    if len(strobes) != expected:
+        raise ValueError(f"{label}: {len(strobes)} strobes in the run, expected {expected}")
     difference = (measure._waveform("inp", columns.get("inp"), time)
                   - measure._waveform("inn", columns.get("inn"), time))
+    return time, supply, strobes, difference
 
-    # Bisect each comparator's trip point
-    if searched:
-        found = {comparator: ([], []) for comparator in comparators}
-        for number, (rise, fall) in enumerate(strobes[skip:skip + searched]):
-            comparator = comparators[number % len(comparators)]
+
+def read_bisection(steps, comparators, skip, before=1e-9, report=None):
+    """Trip points from the bisection runs, one per step in order. Each run strobes
+    `skip` times, then once for each of `comparators` in turn, and each input, read
+    `before` its strobe, must be the midpoint of that comparator's bracket."""
+    if not comparators:
+        raise ValueError("no comparator to bisect")
+    if len(set(comparators)) != len(comparators):
+        raise ValueError(f"comparators {list(comparators)} name one more than once")
+    if not steps:
+        raise ValueError("no bisection runs")
+
+    # Read each step's inputs and decisions
+    found = {comparator: ([], []) for comparator in comparators}
+    for number, columns in enumerate(steps, start=1):
+        label = f"bisection step {number}"
+        time, supply, strobes, difference = strobes_of(columns, skip + len(comparators), label)
+        for comparator, (rise, fall) in zip(comparators, strobes[skip:]):
             state = decision(columns, comparator, rise, fall, supply)[0]
             found[comparator][0].append(float(np.interp(rise - before, time, difference)))
             found[comparator][1].append(state)
-        trips = {comparator: bisect(comparator, *found[comparator], report=report)
-                 for comparator in comparators}
-        if report:
-            for comparator, trip in trips.items():
-                report(f"comparator {comparator}: trip point {trip:.6g} V, "
-                       f"{(trip - nominal(comparator)) / LSB:+.4f} LSB from nominal")
-    if trips is None:
-        raise ValueError("a run without bisection needs the trip points of another")
+
+    # Replay each comparator's bisection
+    trips = {comparator: bisect(comparator, *found[comparator], report=report)
+             for comparator in comparators}
+    if report:
+        for comparator, trip in trips.items():
+            report(f"comparator {comparator}: trip point {trip:.6g} V, "
+                   f"{(trip - nominal(comparator)) / LSB:+.4f} LSB from nominal")
+    return trips
+
+
+def read_cases(columns, cases, skip, trips, before=1e-9, label="cases", report=None):
+    """Case records of one run, which strobes `skip` times and then once for each
+    case in turn. columns maps names to arrays: time, strobe, capture, vdd, inp, inn,
+    yp, yn, c<k> and sp<k> of every tested comparator, and th<k> of its taps. Each
+    case's input, read `before` the strobe, must be its overdrive about its
+    reference, the trip point in trips or the nominal threshold."""
+    time, supply, strobes, difference = strobes_of(columns, skip + len(cases), label)
+    captures = measure._crossings(time, measure._waveform("capture", columns.get("capture"), time),
+                                  0.5 * supply, "rising")
 
     records = []
-    for (comparator, reference, overdrive), (rise, fall) in zip(cases, strobes[skip + searched:]):
+    for (comparator, reference, overdrive), (rise, fall) in zip(cases, strobes[skip:]):
         # Check the input against the case
         if reference == "trip":
             if comparator not in trips:
@@ -211,14 +225,14 @@ def read_run(columns, cases, skip, comparators=(), bisections=0, trips=None, bef
         ahead = rise - before
         applied = float(np.interp(ahead, time, difference))
         if abs(applied - base - overdrive * LSB) > INPUT_TOLERANCE_LSB * LSB:
-            raise ValueError(f"comparator {comparator}: u of {applied:.6g} V at the strobe at "
-                             f"{rise:.6g} s, case asks for {overdrive:+g} LSB about the "
+            raise ValueError(f"{label}: comparator {comparator}: u of {applied:.6g} V at the strobe "
+                             f"at {rise:.6g} s, case asks for {overdrive:+g} LSB about the "
                              f"{reference} threshold, {base + overdrive * LSB:.6g} V")
 
         # Read the decision while the strobe is high
         later = captures[(captures > rise) & (captures < fall)]
         if later.size == 0:
-            raise ValueError(f"no capture edge while the strobe is high at {rise:.6g} s")
+            raise ValueError(f"{label}: no capture edge while the strobe is high at {rise:.6g} s")
         state, decide_s, moment = decision(columns, comparator, rise, fall, supply)
         taps = [f"th{14 - comparator}", f"th{comparator}"]
         record = {
@@ -247,7 +261,7 @@ def read_run(columns, cases, skip, comparators=(), bisections=0, trips=None, bef
                            f"common-mode difference {record['cm_v'] * 1e3:+.2f} mV")
             report(f"comparator {comparator}, {overdrive:+g} LSB about the {reference} threshold: "
                    f"{outcome}, kickback {record['kick_v'] * 1e3:.2f} mV")
-    return trips, records
+    return records
 
 
 def count_wrong(records):

@@ -221,19 +221,20 @@ def decide_columns(table, comparators):
 
 def run_decide(tables, args):
     cases = [decide.parse_case(text) for text in args.case]
-    if args.bisect_strobes < 1 or not args.bisect:
-        raise ValueError("--bisect and a positive --bisect-strobes are needed")
     if args.skip_strobes < 0:
         raise ValueError("--skip-strobes must not be negative")
     comparators = sorted({case[0] for case in cases} | set(args.bisect))
+    bench, tight, *steps = tables
 
-    # Bisect at the bench options, then read the same cases at the tight ones
-    trips, settings = None, []
-    for table, bisections in zip(tables, (args.bisect_strobes, 0)):
-        progress(f"decide: {table.path}")
-        trips, records = decide.read_run(decide_columns(table, comparators), cases, args.skip_strobes,
-                                         args.bisect, bisections, trips, report=progress)
-        settings.append(records)
+    # Replay the bisection, then read the same cases at the bench and tight options
+    progress(f"decide: bisection over {len(steps)} runs")
+    trips = decide.read_bisection([decide_columns(table, comparators) for table in steps], args.bisect,
+                                  args.skip_strobes, report=progress)
+    settings = []
+    for table in (bench, tight):
+        progress(f"decide: cases in {table.path}")
+        settings.append(decide.read_cases(decide_columns(table, comparators), cases, args.skip_strobes,
+                                          trips, label=table.path, report=progress))
     return list(decide.summarise(settings, trips).items())
 
 
@@ -300,12 +301,13 @@ def parser():
 
     flash = kinds.add_parser("decide", parents=[common])
     flash.add_argument("--tight", required=True, help="wrdata file of the same cases at the tight options")
+    flash.add_argument("--steps", required=True, nargs="+",
+                       help="wrdata file of each bisection run, in step order")
     flash.add_argument("--bisect", required=True, type=int, action="append",
-                       help="comparator bisected in the first run, in strobe order")
-    flash.add_argument("--bisect-strobes", required=True, type=int, help="bisection strobes per comparator")
+                       help="comparator bisected in each step run, in strobe order")
     flash.add_argument("--case", required=True, action="append",
                        help="COMPARATOR:trip|nominal:OVERDRIVE_LSB, in strobe order")
-    flash.add_argument("--skip-strobes", required=True, type=int, help="strobes before the first bisection")
+    flash.add_argument("--skip-strobes", required=True, type=int, help="strobes before the first of each run")
     flash.set_defaults(run=run_decide)
 
     dc = kinds.add_parser("flash_dc", parents=[common])
@@ -318,10 +320,11 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        paths = [args.data] + ([args.tight] if args.kind == "decide" else [])
+        paths = [args.data] + ([args.tight, *args.steps] if args.kind == "decide" else [])
         tables = [Table(path) for path in paths]
         for table in tables:
-            progress(f"{args.kind}: read {table.data.shape[0]} rows of {len(table.names)} columns")
+            progress(f"{args.kind}: read {table.data.shape[0]} rows of {len(table.names)} columns "
+                     f"from {table.path}")
         subject = tables if args.kind == "decide" else tables[0]
         lines = [figure_line(name, value) for name, value in args.run(subject, args)]
     except (OSError, ValueError) as error:

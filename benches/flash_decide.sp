@@ -28,9 +28,10 @@ Rclk clk_s clk 50
 Ven en_s 0 {vdd}
 Ren en_s en 1k
 
-* Input through 1 kOhm per side, set from the control block between strobes
-Vup up_s 0 dc {vcmv}
-Vun un_s 0 dc {vcmv}
+* Input through 1 kOhm per side
+* The control block sets both PWL point lists before each run.
+Vup up_s 0 pwl(0 {vcmv} 1 {vcmv})
+Vun un_s 0 pwl(0 {vcmv} 1 {vcmv})
 Rup up_s inp 1k
 Run un_s inn 1k
 
@@ -54,9 +55,11 @@ set wr_vecnames
 
 * Declare every vector before the first run, so that it outlives each run
 let tper = 953.674e-9
+let tedge = 1e-9
 let lsb = 0.08
 let vcmv = 0.6
 let bisections = 8
+let levels = 17
 let kk = vector(2)
 let kk[0] = 7
 let kk[1] = 14
@@ -67,23 +70,27 @@ let offset = 0
 let caseref = vector(8)
 let caseod = vector(8)
 let ucase = vector(16)
-let nbench = 1 + 2*bisections + 16
-let ntight = 1 + 16
-let tbench = (nbench + 0.6)*tper
-let ttight = (ntight + 0.6)*tper
+let level = vector(17)
+let pwlup = vector(66)
+let pwlun = vector(66)
 let uwarm = 7.5*lsb
+let run = 0
+let step = 0
+let count = 0
+let tstop = 0
+let tmax = 0
+let tend = 0
+let tread = 0
+let tchange = 0
+let at = 0
+let last = 0
 let n = 0
+let p = 0
 let j = 0
 let k = 0
 let c = 0
 let r = 0
 let u = 0
-let up = 0
-let un = 0
-let tread = 0
-let tset = 0
-let last = 0
-let tend = 0
 let vc = 0
 let vs = 0
 let vnow = 0
@@ -117,71 +124,33 @@ while j < 2
   let j = j + 1
 end
 
-* Hold the maximum step to 20 ns. With 100 ns the run stopped with "timestep too small"
-* (node vdd) at a CLK falling edge within seven cycles at every corner.
-
-* Warm up with one strobe half an LSB above comparator 14's threshold
-* Strobe n rises just after CLK falls at n*tper. Each decision is read at
-* tread, late in its strobe, and the next input is set at tset, in the next phi1.
 save v(strobe) v(capture) v(vdd) v(inp) v(inn) v(yp) v(yn) v(c7) v(c14) v(xflash.sp7) v(xflash.sp14) v(xflash.th0) v(xflash.th7) v(xflash.th14)
-let n = 1
-let u = uwarm
-let up = vcmv + u/2
-let un = vcmv - u/2
-alter vup dc = $&up
-alter vun dc = $&un
-let tread = (n + 0.4)*tper
-stop when time = $&tread
-echo "flash_decide: bisection of comparators 7 and 14, then the cases, at the bench options"
-tran 1n $&tbench 0 20n
-let tend = time[length(time) - 1]
-if tend < tread - 1e-9
-  echo "Error: flash_decide: the run at the bench options stopped at $&tend s"
-  let ok = 0
-end
 
-* Bisect the two comparators in turn, one strobe each
-* A strobe that leaves both outputs off their rails is counted as above the trip,
-* because its input can only lie at the trip point within the latch's resolution.
-while (n < nbench) & (ok = 1)
-  if (n > 1) & (n < 2 + 2*bisections)
-    let j = (n - 2) - 2*floor((n - 2)/2)
-    let k = kk[j]
-    let last = length(time) - 1
-    let vc = v(c$&k)[last]
-    let vs = v(xflash.sp$&k)[last]
-    let vnow = v(vdd)[last]
-    if (vs > 0.9*vnow) & (vc < 0.1*vnow)
-      let lo[j] = u
-      echo "flash_decide: strobe $&n, comparator $&k, u $&u V, below"
-    else
-      let hi[j] = u
-      if (vc > 0.9*vnow) & (vs < 0.1*vnow)
-        echo "flash_decide: strobe $&n, comparator $&k, u $&u V, above"
-      else
-        echo "flash_decide: strobe $&n, comparator $&k, u $&u V, undecided, counted as above"
+* Run the bisection steps, then the cases at the bench options and at the tight ones
+* Every run is a fresh transient from its own operating point. Resuming a stopped
+* transient after altering the input stopped with "timestep too small" at a CLK
+* falling edge, where the same input as one PWL ran through.
+echo "flash_decide: bisection of comparators 7 and 14 in $&bisections runs, then the cases"
+while (run < bisections + 2) & (ok = 1)
+
+  * Set the input of each strobe
+  * Strobe n + 1 rises just after CLK falls at (n + 1) tper and takes level n. The
+  * warm-up strobe sits half an LSB above comparator 14's threshold, and a bisection
+  * run holds comparator 14's input after its strobe.
+  let level[0] = uwarm
+  if run < bisections
+    let count = 3
+    let n = 1
+    while n < levels
+      let j = 1
+      if n = 1
+        let j = 0
       end
+      let level[n] = (lo[j] + hi[j])/2
+      let n = n + 1
     end
-  end
-
-  * Run on to the next phi1
-  let tset = (n + 0.75)*tper
-  stop when time = $&tset
-  resume
-  let tend = time[length(time) - 1]
-  if tend < tset - 1e-9
-    echo "Error: flash_decide: the run at the bench options stopped at $&tend s"
-    let ok = 0
-    break
-  end
-
-  * Take the next strobe's input
-  let n = n + 1
-  if n < 2 + 2*bisections
-    let j = (n - 2) - 2*floor((n - 2)/2)
-    let u = (lo[j] + hi[j])/2
   else
-    if n = 2 + 2*bisections
+    if run = bisections
       let trip = (lo + hi)/2
       let c = 0
       while c < 16
@@ -202,72 +171,109 @@ while (n < nbench) & (ok = 1)
         let j = j + 1
       end
     end
-    let u = ucase[n - 2 - 2*bisections]
+    let count = levels
+    let n = 1
+    while n < levels
+      let level[n] = ucase[n - 1]
+      let n = n + 1
+    end
   end
-  let up = vcmv + u/2
-  let un = vcmv - u/2
-  alter vup dc = $&up
-  alter vun dc = $&un
 
-  * Run on to the decision, or to the end after the last strobe
-  let tread = tbench
-  if n < nbench
-    let tread = (n + 0.4)*tper
-    stop when time = $&tread
-  end
-  resume
-  let tend = time[length(time) - 1]
-  if tend < tread - 1e-9
-    echo "Error: flash_decide: the run at the bench options stopped at $&tend s"
-    let ok = 0
-    break
-  end
-end
-wrdata decide_bench.dat v(strobe) v(capture) v(vdd) v(inp) v(inn) v(yp) v(yn) v(c7) v(c14) v(xflash.sp7) v(xflash.sp14) v(xflash.th0) v(xflash.th7) v(xflash.th14)
-
-* Run the same cases at a tenfold tighter trtol and a tenth of the maximum step
-* The option must follow reset, which restores the deck's own options.
-if ok = 1
-  delete all
-  reset
-  option trtol=0.1
-  save v(strobe) v(capture) v(vdd) v(inp) v(inn) v(yp) v(yn) v(c7) v(c14) v(xflash.sp7) v(xflash.sp14) v(xflash.th0) v(xflash.th7) v(xflash.th14)
+  * Change the input in phi1, a quarter period before each strobe
+  let pwlup[0] = 0
+  let pwlup[1] = vcmv + level[0]/2
+  let pwlun[0] = 0
+  let pwlun[1] = vcmv - level[0]/2
   let n = 1
-  let u = uwarm
-  let up = vcmv + u/2
-  let un = vcmv - u/2
-  alter vup dc = $&up
-  alter vun dc = $&un
-  let tset = (n + 0.75)*tper
-  stop when time = $&tset
-  echo "flash_decide: the cases at trtol 0.1 and a 2 ns maximum step"
-  tran 1n $&ttight 0 2n
-  let tend = time[length(time) - 1]
-  if tend < tset - 1e-9
-    echo "Error: flash_decide: the run at the tight options stopped at $&tend s"
+  while n < levels
+    let p = 4*n - 2
+    let tchange = (n + 0.75)*tper
+    let pwlup[p] = tchange
+    let pwlup[p + 1] = vcmv + level[n - 1]/2
+    let pwlup[p + 2] = tchange + tedge
+    let pwlup[p + 3] = vcmv + level[n]/2
+    let pwlun[p] = tchange
+    let pwlun[p + 1] = vcmv - level[n - 1]/2
+    let pwlun[p + 2] = tchange + tedge
+    let pwlun[p + 3] = vcmv - level[n]/2
+    let n = n + 1
+  end
+
+  * Reload the circuit, then set the run's options and input
+  * reset restores the deck's own options and sources, so the tight option and both
+  * PWL lists must follow it. The maximum step is held to 20 ns, because with 100 ns
+  * the run stopped with "timestep too small" (node vdd) at a CLK falling edge within
+  * seven cycles at every corner.
+  reset
+  let tmax = 20e-9
+  if run = bisections + 1
+    option trtol=0.1
+    let tmax = 2e-9
+  end
+  alter @vup[pwl] = pwlup
+  alter @vun[pwl] = pwlun
+  let tstop = (count + 0.6)*tper
+  let step = run + 1
+  if run < bisections
+    echo "flash_decide: bisection step $&step of $&bisections at the bench options"
+  else
+    if run = bisections
+      echo "flash_decide: the cases at the bench options"
+    else
+      echo "flash_decide: the cases at trtol 0.1 and a 2 ns maximum step"
+    end
+  end
+  tran 1n $&tstop 0 $&tmax
+
+  * Check that the run reached its end
+  let last = length(time) - 1
+  let tend = time[last]
+  if tend < tstop - 1e-9
+    echo "Error: flash_decide: run $&step stopped at $&tend s of $&tstop s"
     let ok = 0
   end
-  while (n < ntight) & (ok = 1)
-    let n = n + 1
-    let u = ucase[n - 2]
-    let up = vcmv + u/2
-    let un = vcmv - u/2
-    alter vup dc = $&up
-    alter vun dc = $&un
-    let tset = ttight
-    if n < ntight
-      let tset = (n + 0.75)*tper
-      stop when time = $&tset
-    end
-    resume
-    let tend = time[length(time) - 1]
-    if tend < tset - 1e-9
-      echo "Error: flash_decide: the run at the tight options stopped at $&tend s"
-      let ok = 0
-      break
+
+  * Read each comparator's decision late in its strobe and narrow its bracket
+  * A strobe that leaves both outputs off their rails is counted as above the trip,
+  * because its input can only lie at the trip point within the latch's resolution.
+  if (ok = 1) & (run < bisections)
+    let j = 0
+    while j < 2
+      let k = kk[j]
+      let u = level[j + 1]
+      let tread = (j + 2.4)*tper
+      let at = floor(mean(time le tread)*length(time) + 0.5) - 1
+      let vc = v(c$&k)[at]
+      let vs = v(xflash.sp$&k)[at]
+      let vnow = v(vdd)[at]
+      if (vs > 0.9*vnow) & (vc < 0.1*vnow)
+        let lo[j] = u
+        echo "flash_decide: step $&step, comparator $&k, u $&u V, below"
+      else
+        let hi[j] = u
+        if (vc > 0.9*vnow) & (vs < 0.1*vnow)
+          echo "flash_decide: step $&step, comparator $&k, u $&u V, above"
+        else
+          echo "flash_decide: step $&step, comparator $&k, u $&u V, undecided, counted as above"
+        end
+      end
+      let j = j + 1
     end
   end
-  wrdata decide_tight.dat v(strobe) v(capture) v(vdd) v(inp) v(inn) v(yp) v(yn) v(c7) v(c14) v(xflash.sp7) v(xflash.sp14) v(xflash.th0) v(xflash.th7) v(xflash.th14)
+
+  * Write the run's waveforms
+  if ok = 1
+    if run < bisections
+      set name = "step$&step"
+    else
+      set name = "bench"
+      if run = bisections + 1
+        set name = "tight"
+      end
+    end
+    wrdata decide_{$name}.dat v(strobe) v(capture) v(vdd) v(inp) v(inn) v(yp) v(yn) v(c7) v(c14) v(xflash.sp7) v(xflash.sp14) v(xflash.th0) v(xflash.th7) v(xflash.th14)
+  end
+  let run = run + 1
 end
 quit
 .endc

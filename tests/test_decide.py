@@ -28,9 +28,9 @@ ROWS = [("trip", 0.05), ("trip", -0.05), ("trip", 0.25), ("trip", -0.25),
         ("nominal", 0.3), ("nominal", -0.3), ("nominal", 1.0), ("nominal", -1.0)]
 CASES = [(comparator, reference, overdrive) for reference, overdrive in ROWS for comparator in COMPARATORS]
 
-# The strobe crosses its midpoint 0.1 ns after it starts, and a winning output
-# ramps over the 0.5 ns before its decide time, so it enters its band 0.05 ns
-# before that time and crosses half the supply 0.25 ns before it.
+# The strobe crosses its midpoint 0.1 ns after it starts, and the output that
+# falls ramps over the 0.5 ns before its decide time, so it enters its band
+# 0.05 ns before that time and crosses half the supply 0.25 ns before it.
 TO_MIDPOINT = 0.1 * NS
 TO_BAND = 0.05 * NS
 TO_HALF = 0.25 * NS
@@ -53,9 +53,11 @@ def waveforms(strobes):
     state (1, 0 or None) and decide (s after the strobe starts), and optionally slope
     (V/s of common mode on yp and yn over CM_RAMP from the start), kick (V, a bump on
     the comparator's first tap 3 to 4 ns after the start), late (V, the same bump 6 to
-    7 ns after the start, after the capture), loser (s after the start at which a
-    glitch on the losing output is back at 0) and glitch (the winner's own glitch
-    through half the supply, 0.2 to 0.7 ns after the start)."""
+    7 ns after the start, after the capture), hold_glitch (s after the start at which
+    a dip to half the supply on the output that stays high is back at the rail) and
+    fall_glitch (a dip through half the supply on the output that falls, 0.2 to
+    0.7 ns after the start). Both outputs rest high, and an undecided strobe holds
+    both mid-rail."""
     count = len(strobes)
     time = np.arange(0.0, (count + 1) * PERIOD, STEP)
     starts = [50 * NS + number * PERIOD for number in range(count)]
@@ -67,8 +69,8 @@ def waveforms(strobes):
     for index in range(15):
         columns[f"th{index}"] = np.full_like(time, 0.6 - (index - 7) * TAP / 2)
     for comparator in COMPARATORS:
-        columns[f"c{comparator}"] = np.zeros_like(time)
-        columns[f"sp{comparator}"] = np.zeros_like(time)
+        columns[f"c{comparator}"] = np.full_like(time, SUPPLY)
+        columns[f"sp{comparator}"] = np.full_like(time, SUPPLY)
 
     for start, strobe in zip(starts, strobes):
         comparator = strobe["comparator"]
@@ -82,19 +84,22 @@ def waveforms(strobes):
         columns[f"th{14 - comparator}"] = (columns[f"th{14 - comparator}"] + strobe.get("kick", 0.0) * bump
                                            + strobe.get("late", 0.0) * late)
 
-        # One output rises at the decision, and the other may glitch first
-        if strobe["state"] is None:
-            continue
+        # One output falls at the decision, and either may glitch first
         held = (time >= start) & (time < start + STROBE_WIDTH + 0.3 * NS)
-        winner, loser = (f"c{comparator}", f"sp{comparator}") if strobe["state"] else (f"sp{comparator}", f"c{comparator}")
+        if strobe["state"] is None:
+            for name in (f"c{comparator}", f"sp{comparator}"):
+                columns[name][held] = ramp(time[held], start + 0.2 * NS, 0.5 * NS, SUPPLY, 0.45 * SUPPLY)
+            continue
+        stays, falls = ((f"c{comparator}", f"sp{comparator}") if strobe["state"]
+                        else (f"sp{comparator}", f"c{comparator}"))
         settled = start + strobe["decide"]
-        columns[winner][held] = ramp(time[held], settled - 0.5 * NS, 0.5 * NS, 0.0, SUPPLY)
-        if strobe.get("glitch"):
+        columns[falls][held] = ramp(time[held], settled - 0.5 * NS, 0.5 * NS, SUPPLY, 0.0)
+        if strobe.get("fall_glitch"):
             points = [start + 0.2 * NS, start + 0.4 * NS, start + 0.7 * NS]
-            columns[winner][held] += np.interp(time[held], points, [0.0, 0.7 * SUPPLY, 0.0])
-        if "loser" in strobe:
-            points = [start + 0.2 * NS, start + 0.5 * NS, start + strobe["loser"]]
-            columns[loser][held] = np.interp(time[held], points, [0.0, 0.5 * SUPPLY, 0.0])
+            columns[falls][held] -= np.interp(time[held], points, [0.0, 0.7 * SUPPLY, 0.0])
+        if "hold_glitch" in strobe:
+            points = [start + 0.2 * NS, start + 0.5 * NS, start + strobe["hold_glitch"]]
+            columns[stays][held] = SUPPLY - np.interp(time[held], points, [0.0, 0.5 * SUPPLY, 0.0])
 
     columns["inp"] = 0.6 + difference / 2
     columns["inn"] = 0.6 - difference / 2
@@ -137,20 +142,20 @@ WARM_UP = {"u": 7.5 * LSB, "comparator": 14, "state": 1, "decide": 1 * NS}
 
 
 def runs(true_trips, bench_changes=None, tight_changes=None):
-    """Columns of the bench run (warm-up, interleaved bisections, cases) and of the
-    tight run (warm-up, cases), and the trip points that the bisection finds."""
+    """Columns of each bisection run (warm-up, then one strobe per comparator), of the
+    bench run and of the tight run (warm-up, cases), and the trip points that the
+    bisection finds."""
     searches = {comparator: bisection(comparator, true_trips[comparator]) for comparator in COMPARATORS}
     found = {comparator: searches[comparator][1] for comparator in COMPARATORS}
-    interleaved = [step for pair in zip(*(searches[comparator][0] for comparator in COMPARATORS)) for step in pair]
-    bench = [WARM_UP] + interleaved + case_strobes(found, true_trips, bench_changes)
-    tight = [WARM_UP] + case_strobes(found, true_trips, tight_changes)
-    return waveforms(bench), waveforms(tight), found
+    steps = [waveforms([WARM_UP, *pair]) for pair in zip(*(searches[comparator][0] for comparator in COMPARATORS))]
+    bench = waveforms([WARM_UP] + case_strobes(found, true_trips, bench_changes))
+    tight = waveforms([WARM_UP] + case_strobes(found, true_trips, tight_changes))
+    return steps, bench, tight, found
 
 
-def measure(bench, tight):
-    trips, first = decide.read_run(bench, CASES, 1, COMPARATORS, BISECTIONS)
-    trips, second = decide.read_run(tight, CASES, 1, trips=trips)
-    return trips, [first, second]
+def measure(steps, bench, tight):
+    trips = decide.read_bisection(steps, COMPARATORS, 1)
+    return trips, [decide.read_cases(bench, CASES, 1, trips), decide.read_cases(tight, CASES, 1, trips)]
 
 
 TRIPS = {7: 0.21 * LSB, 14: 7 * LSB - 0.1 * LSB}
@@ -159,9 +164,9 @@ TRIPS = {7: 0.21 * LSB, 14: 7 * LSB - 0.1 * LSB}
 def test_known_figures():
     # Case 3 is comparator 14 at -0.05 LSB about its trip, 8 is comparator 7 at
     # +0.3 LSB about nominal, which must not count in the decision time.
-    bench, tight, found = runs(TRIPS, {3: {"decide": 1.6 * NS}, 8: {"decide": 2.8 * NS}},
-                               {3: {"decide": 2.2 * NS, "slope": -2e6, "kick": 7e-3}})
-    trips, settings = measure(bench, tight)
+    steps, bench, tight, found = runs(TRIPS, {3: {"decide": 1.6 * NS}, 8: {"decide": 2.8 * NS}},
+                                      {3: {"decide": 2.2 * NS, "slope": -2e6, "kick": 7e-3}})
+    trips, settings = measure(steps, bench, tight)
 
     # 8 strobes from -1 to +1 LSB leave a bracket 1/128 LSB wide about the trip
     assert trips[7] == pytest.approx((26.5 / 128) * LSB, abs=1e-12)
@@ -179,18 +184,19 @@ def test_known_figures():
 
 
 def test_later_output_sets_the_decision_time():
-    bench, tight, _ = runs(TRIPS, {0: {"decide": 1.0 * NS, "loser": 2.5 * NS}})
-    _, settings = measure(bench, tight)
-    # The losing output falls from half the supply at 0.5 ns to 0 at 2.5 ns, so it
-    # enters the low band at 2.1 ns, after the winner's 0.95 ns.
+    steps, bench, tight, _ = runs(TRIPS, {0: {"decide": 1.0 * NS, "hold_glitch": 2.5 * NS}})
+    _, settings = measure(steps, bench, tight)
+    # c7 dips to half the supply at 0.5 ns and is back at the rail at 2.5 ns, so it
+    # enters the high band at 2.1 ns, after sp7 enters the low band at 0.95 ns.
     assert settings[0][0]["state"] == 1
     assert settings[0][0]["decide_s"] == pytest.approx(2.1 * NS - TO_MIDPOINT, abs=0.01 * NS)
     assert settings[0][0]["cm_v"] == pytest.approx(-0.5e6 * (1 * NS - TO_HALF), abs=2e-5)
 
 
-def test_moment_is_the_winner_last_crossing():
-    bench, tight, _ = runs(TRIPS, None, {4: {"decide": 2.0 * NS, "glitch": True, "slope": 1e6}})
-    _, settings = measure(bench, tight)
+def test_moment_is_the_last_fall_of_the_low_output():
+    # sp7 falls through half the supply at 0.34 ns and recovers before it falls for good
+    steps, bench, tight, _ = runs(TRIPS, None, {4: {"decide": 2.0 * NS, "fall_glitch": True, "slope": 1e6}})
+    _, settings = measure(steps, bench, tight)
     assert settings[1][4]["decide_s"] == pytest.approx(2.0 * NS - TO_MIDPOINT - TO_BAND, abs=0.01 * NS)
     assert settings[1][4]["cm_v"] == pytest.approx(1e6 * (2.0 * NS - TO_HALF), abs=2e-5)
 
@@ -206,16 +212,16 @@ def test_decision_time_only_about_the_trip_point():
 
 
 def test_kick_after_the_capture_left_out():
-    bench, tight, _ = runs(TRIPS, {2: {"kick": 3e-3, "late": 9e-3}})
-    trips, settings = measure(bench, tight)
+    steps, bench, tight, _ = runs(TRIPS, {2: {"kick": 3e-3, "late": 9e-3}})
+    trips, settings = measure(steps, bench, tight)
     assert decide.summarise(settings, trips)["kickback_mv"] == pytest.approx(3.0, abs=0.02)
 
 
 @pytest.mark.parametrize("slow", ["bench", "tight"])
 def test_worst_decision_time_in_either_run(slow):
     changes = {1: {"decide": 2.6 * NS}}
-    bench, tight, _ = runs(TRIPS, changes if slow == "bench" else None, changes if slow == "tight" else None)
-    trips, settings = measure(bench, tight)
+    steps, bench, tight, _ = runs(TRIPS, changes if slow == "bench" else None, changes if slow == "tight" else None)
+    trips, settings = measure(steps, bench, tight)
     assert decide.summarise(settings, trips)["decide_ns"] == pytest.approx(2.6 - 0.15, abs=0.01)
     assert decide.summarise(settings[::-1], trips)["decide_ns"] == pytest.approx(2.6 - 0.15, abs=0.01)
 
@@ -224,8 +230,8 @@ def test_worst_decision_time_in_either_run(slow):
 def test_larger_trip_error_of_either_comparator(far):
     true_trips = {7: 0.2 * LSB, 14: 7.2 * LSB}
     true_trips[far] -= 0.8 * LSB
-    bench, tight, _ = runs(true_trips)
-    trips, settings = measure(bench, tight)
+    steps, bench, tight, _ = runs(true_trips)
+    trips, settings = measure(steps, bench, tight)
     # -0.6 LSB falls in the bracket from -77/128 to -76/128 LSB
     assert decide.summarise(settings, trips)["trip_error_lsb"] == pytest.approx(76.5 / 128, abs=1e-9)
 
@@ -233,8 +239,8 @@ def test_larger_trip_error_of_either_comparator(far):
 @pytest.mark.parametrize("order", [(2e6, -1e6), (-2e6, 1e6)])
 def test_larger_common_mode_difference_of_either_sign(order):
     larger, smaller = order
-    bench, tight, _ = runs(TRIPS, {5: {"slope": larger}}, {9: {"slope": smaller}})
-    trips, settings = measure(bench, tight)
+    steps, bench, tight, _ = runs(TRIPS, {5: {"slope": larger}}, {9: {"slope": smaller}})
+    trips, settings = measure(steps, bench, tight)
     expected = 2e6 * (1 * NS - TO_HALF) * 1e3
     assert decide.summarise(settings, trips)["cm_difference_mv"] == pytest.approx(expected, abs=0.02)
     assert decide.summarise(settings[::-1], trips)["cm_difference_mv"] == pytest.approx(expected, abs=0.02)
@@ -243,9 +249,9 @@ def test_larger_common_mode_difference_of_either_sign(order):
 @pytest.mark.parametrize("where", ["bench", "tight"])
 def test_larger_kick_in_either_run(where):
     small, large = {2: {"kick": 2e-3}}, {12: {"kick": 5e-3}}
-    bench, tight, _ = runs(TRIPS, {**small, **large} if where == "bench" else small,
+    steps, bench, tight, _ = runs(TRIPS, {**small, **large} if where == "bench" else small,
                            large if where == "tight" else None)
-    trips, settings = measure(bench, tight)
+    trips, settings = measure(steps, bench, tight)
     assert decide.summarise(settings, trips)["kickback_mv"] == pytest.approx(5.0, abs=0.02)
 
 
@@ -253,21 +259,21 @@ def test_nominal_cases_judged_against_nominal():
     # Comparator 7 trips at +0.4 LSB, so it reads the +0.3 LSB case about nominal
     # (case 8) low in both runs, and the cases about its own trip point right.
     true_trips = {7: 0.4 * LSB, 14: 7 * LSB}
-    bench, tight, _ = runs(true_trips)
-    trips, settings = measure(bench, tight)
+    steps, bench, tight, _ = runs(true_trips)
+    trips, settings = measure(steps, bench, tight)
     assert [record["state"] for record in settings[0]][8] == 0
     assert decide.summarise(settings, trips)["wrong_decisions"] == 2
 
 
 def test_wrong_sign_counted_in_both_runs():
-    bench, tight, _ = runs(TRIPS, {0: {"state": 0}, 13: {"state": 0}}, {15: {"state": 1}})
-    trips, settings = measure(bench, tight)
+    steps, bench, tight, _ = runs(TRIPS, {0: {"state": 0}, 13: {"state": 0}}, {15: {"state": 1}})
+    trips, settings = measure(steps, bench, tight)
     assert decide.summarise(settings, trips)["wrong_decisions"] == 3
 
 
 def test_undecided_case_is_wrong_and_fails_the_summary():
-    bench, tight, _ = runs(TRIPS, None, {12: {"state": None}})
-    trips, settings = measure(bench, tight)
+    steps, bench, tight, _ = runs(TRIPS, None, {12: {"state": None}})
+    trips, settings = measure(steps, bench, tight)
     assert settings[1][12]["state"] is None
     assert decide.count_wrong(settings[1]) == 1
     with pytest.raises(ValueError, match="undecided"):
@@ -277,72 +283,101 @@ def test_undecided_case_is_wrong_and_fails_the_summary():
 def test_undecided_bisection_strobe_counts_as_above():
     # Comparator 7 trips at exactly its nominal threshold, where the first
     # bisection strobe falls, so every later strobe lies below it.
-    bench, tight, _ = runs({7: 0.0, 14: 7.2 * LSB})
-    trips, settings = measure(bench, tight)
+    steps, bench, tight, _ = runs({7: 0.0, 14: 7.2 * LSB})
+    trips, settings = measure(steps, bench, tight)
     assert trips[7] == pytest.approx(-0.5 / 128 * LSB, abs=1e-12)
     assert decide.summarise(settings, trips)["wrong_decisions"] == 0
 
 
 def test_trip_beyond_the_bracket_fails():
-    bench, tight, _ = runs({7: 1.2 * LSB, 14: 7 * LSB})
+    steps, bench, tight, _ = runs({7: 1.2 * LSB, 14: 7 * LSB})
     with pytest.raises(ValueError, match="beyond"):
-        measure(bench, tight)
+        measure(steps, bench, tight)
 
 
 def test_bisection_input_off_its_midpoint_fails():
-    bench, tight, _ = runs(TRIPS)
-    time = bench["time"]
-    # Move the third strobe's input, comparator 7's second, by 0.01 LSB
-    third = (time > 50 * NS + 2.5 * PERIOD) & (time < 50 * NS + 3.5 * PERIOD)
-    bench["inp"] = bench["inp"] + np.where(third, 0.005 * LSB, 0.0)
-    bench["inn"] = bench["inn"] - np.where(third, 0.005 * LSB, 0.0)
+    steps, bench, tight, _ = runs(TRIPS)
+    second = steps[1]
+    time = second["time"]
+    # Move comparator 7's input in the second step by 0.01 LSB
+    strobe = (time > 50 * NS + 0.5 * PERIOD) & (time < 50 * NS + 1.5 * PERIOD)
+    second["inp"] = second["inp"] + np.where(strobe, 0.005 * LSB, 0.0)
+    second["inn"] = second["inn"] - np.where(strobe, 0.005 * LSB, 0.0)
     with pytest.raises(ValueError, match="call for"):
-        measure(bench, tight)
+        measure(steps, bench, tight)
+
+
+def test_bisection_steps_out_of_order_fail():
+    steps, bench, tight, _ = runs(TRIPS)
+    steps[2], steps[3] = steps[3], steps[2]
+    with pytest.raises(ValueError, match="step 3 .* call for"):
+        measure(steps, bench, tight)
+
+
+def test_missing_last_bisection_step_fails():
+    # Seven steps leave a bracket twice as wide, so the cases about the trip
+    # points no longer match their inputs
+    steps, bench, tight, _ = runs(TRIPS)
+    with pytest.raises(ValueError, match="case asks"):
+        measure(steps[:-1], bench, tight)
 
 
 @pytest.mark.parametrize("factor", [2.0, -1.0])
 def test_case_input_of_wrong_size_or_sign_fails(factor):
     # Case 1 is comparator 14 at +0.05 LSB about its trip point
-    bench, tight, found = runs(TRIPS)
+    steps, bench, tight, found = runs(TRIPS)
     u = found[14] + factor * 0.05 * LSB
-    _, wrong, _ = runs(TRIPS, None, {1: {"u": u}})
+    _, _, wrong, _ = runs(TRIPS, None, {1: {"u": u}})
     with pytest.raises(ValueError, match="case asks"):
-        measure(bench, wrong)
+        measure(steps, bench, wrong)
 
 
 def test_missing_strobe_fails():
-    bench, tight, _ = runs(TRIPS)
-    with pytest.raises(ValueError, match="strobes"):
-        decide.read_run(tight, CASES + [(7, "nominal", 1.0)], 1, trips={7: 0.0, 14: 0.56})
-    with pytest.raises(ValueError, match="strobes"):
-        decide.read_run(bench, CASES, 1, COMPARATORS, BISECTIONS - 1)
+    steps, bench, tight, found = runs(TRIPS)
+    with pytest.raises(ValueError, match="17 strobes in the run, expected 18"):
+        decide.read_cases(tight, CASES + [(7, "nominal", 1.0)], 1, found)
+
+    # A step run that ends after comparator 7's strobe
+    short = bisection(7, TRIPS[7])[0][4]
+    steps[4] = waveforms([WARM_UP, short])
+    with pytest.raises(ValueError, match="step 5: 2 strobes in the run, expected 3"):
+        decide.read_bisection(steps, COMPARATORS, 1)
 
 
 def test_comparator_bisected_twice_fails():
-    bench, _, _ = runs(TRIPS)
+    steps, _, _, _ = runs(TRIPS)
     with pytest.raises(ValueError, match="more than once"):
-        decide.read_run(bench, CASES, 1, (7, 7), BISECTIONS)
+        decide.read_bisection(steps, (7, 7), 1)
 
 
-def test_tight_run_needs_trip_points():
-    _, tight, _ = runs(TRIPS)
-    with pytest.raises(ValueError, match="trip points"):
-        decide.read_run(tight, CASES, 1)
+def test_no_bisection_step_or_comparator_fails():
+    steps, _, _, _ = runs(TRIPS)
+    with pytest.raises(ValueError, match="no bisection runs"):
+        decide.read_bisection([], COMPARATORS, 1)
+    with pytest.raises(ValueError, match="no comparator"):
+        decide.read_bisection(steps, (), 1)
 
 
-def test_missing_column_fails():
-    bench, tight, _ = runs(TRIPS)
-    del tight["sp14"]
+def test_trip_case_needs_a_bisection():
+    _, _, tight, found = runs(TRIPS)
+    with pytest.raises(ValueError, match="comparator 7 has a case about its trip point but no bisection"):
+        decide.read_cases(tight, CASES, 1, {14: found[14]})
+
+
+@pytest.mark.parametrize("run", ["step", "tight"])
+def test_missing_column_fails(run):
+    steps, bench, tight, _ = runs(TRIPS)
+    del (steps[6] if run == "step" else tight)["sp14"]
     with pytest.raises(ValueError, match="sp14"):
-        measure(bench, tight)
+        measure(steps, bench, tight)
 
 
 def test_garbled_column_fails():
-    bench, tight, _ = runs(TRIPS)
+    steps, bench, tight, _ = runs(TRIPS)
     bench["th7"] = bench["th7"].copy()
     bench["th7"][100] = np.nan
     with pytest.raises(ValueError, match="non-finite"):
-        measure(bench, tight)
+        measure(steps, bench, tight)
 
 
 def test_case_text():
@@ -364,19 +399,24 @@ def write_wrdata(path, columns):
     np.savetxt(path, table, header=" ".join(header), comments="", fmt="%.9e")
 
 
-def post(tmp_path, bench, tight):
+def post(tmp_path, steps, bench, tight, leave_out=None):
+    paths = []
+    for number, columns in enumerate(steps, start=1):
+        paths.append(str(tmp_path / f"step{number}.dat"))
+        if number != leave_out:
+            write_wrdata(paths[-1], columns)
     write_wrdata(tmp_path / "bench.dat", bench)
     write_wrdata(tmp_path / "tight.dat", tight)
     cases = [argument for case in CASES for argument in ("--case", ":".join(map(str, case)))]
     return subprocess.run([sys.executable, "-m", "ankora.post", "decide", "--data", str(tmp_path / "bench.dat"),
-                           "--tight", str(tmp_path / "tight.dat"), "--skip-strobes", "1", "--bisect", "7",
-                           "--bisect", "14", "--bisect-strobes", str(BISECTIONS), *cases],
+                           "--tight", str(tmp_path / "tight.dat"), "--steps", *paths, "--skip-strobes", "1",
+                           "--bisect", "7", "--bisect", "14", *cases],
                           cwd=ROOT, capture_output=True, text=True)
 
 
 def test_post_prints_known_figures(tmp_path):
-    bench, tight, _ = runs(TRIPS, None, {3: {"decide": 2.2 * NS}})
-    result = post(tmp_path, bench, tight)
+    steps, bench, tight, _ = runs(TRIPS, None, {3: {"decide": 2.2 * NS}})
+    result = post(tmp_path, steps, bench, tight)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert set(figures) == {"wrong_decisions", "decide_ns", "trip_error_lsb", "cm_difference_mv", "kickback_mv"}
@@ -386,10 +426,18 @@ def test_post_prints_known_figures(tmp_path):
 
 
 def test_post_fails_on_undecided_case(tmp_path):
-    bench, tight, _ = runs(TRIPS, {6: {"state": None}})
-    result = post(tmp_path, bench, tight)
+    steps, bench, tight, _ = runs(TRIPS, {6: {"state": None}})
+    result = post(tmp_path, steps, bench, tight)
     assert result.returncode != 0
     assert "undecided" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_post_fails_on_missing_step_file(tmp_path):
+    steps, bench, tight, _ = runs(TRIPS)
+    result = post(tmp_path, steps, bench, tight, leave_out=6)
+    assert result.returncode != 0
+    assert "step6.dat" in result.stderr
     assert " = " not in result.stdout
 
 
@@ -397,8 +445,8 @@ def test_post_fails_on_garbled_file(tmp_path):
     path = tmp_path / "decide.dat"
     path.write_text("time v(strobe)\n0 0\n1e-9 zz\n")
     result = subprocess.run([sys.executable, "-m", "ankora.post", "decide", "--data", str(path),
-                             "--tight", str(path), "--skip-strobes", "1", "--bisect", "7",
-                             "--bisect-strobes", "8", "--case", "7:trip:0.05"],
+                             "--tight", str(path), "--steps", str(path), "--skip-strobes", "1",
+                             "--bisect", "7", "--case", "7:trip:0.05"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "not numeric" in result.stderr
