@@ -111,11 +111,15 @@ The power bench first found its window in the deck's control language. It now wr
 Trip points in flash_decide
 ---------------------------
 
-flash_decide finds the trip points of comparators 7 and 14 in its own run. After one warm-up strobe it bisects the two in turn, eight strobes each from the nominal threshold plus and minus 1 LSB, which leaves each trip point within 1/256 LSB. The control block stops the transient late in each strobe to read the decision, and again in the next phi1 to alter the two DC input sources, so that the new input reaches the adder while it samples, as any input would. The sixteen cases follow in the same transient, alternating between the two comparators as the bisection does, and a second transient after ``reset`` repeats them at the tight options on the same mismatch sample.
+flash_decide finds the trip points of comparators 7 and 14 before it judges the cases. It bisects both over eight short transients in the same ngspice run, each from its own operating point and each of three strobes: a warm-up strobe at 7.5 LSB, then comparator 7's midpoint and comparator 14's. The brackets start at the nominal threshold plus and minus 1 LSB, so eight steps leave each trip point within 1/256 LSB. The control block reads each decision late in its strobe and narrows that comparator's bracket before the next run. The sixteen cases then run as one transient after a warm-up strobe, alternating between the two comparators, and a last transient repeats them at the tight options on the same mismatch sample.
 
-``reset`` restores the deck's own options, so ``option trtol=0.1`` must come after it. The earlier deck set the option first, so its second run kept trtol=1 and only cut the maximum step to 10 ns.
+The input sources are PWL sources, and the control block sets both point lists with ``alter @vup[pwl]`` and ``alter @vun[pwl]`` before each run. Each input changes over 1 ns a quarter period before its strobe, in phi1, so that it reaches the adder while it samples, as any input would. An earlier deck ran everything as one transient, stopped it late in each strobe and again in the next phi1 to alter two DC sources, and resumed it. That transient stopped with "timestep too small" (node vdd) at a CLK falling edge at ff, 1.32 V, 0 C after nine strobes, while a plain deck with the same input sequence as one PWL ran through, so no run resumes a stopped transient any more.
 
-The post replays the bisection from the waveforms. It stops when an input lies more than 0.002 LSB from the midpoint that the decisions before it call for, or from its case, so a deck and a post that disagree give no figure. A bisection strobe left undecided counts as above in both, because its input can only lie at the trip point within the latch's resolution.
+``reset`` restores the deck's own options and sources, so ``option trtol=0.1`` and both PWL lists must come after it. The earlier deck set the option first, so its second run kept trtol=1 and only cut the maximum step to 10 ns.
+
+A run that ends early prints an error and writes no file, and the runs after it are not made, so the post gives no figure. The post replays the bisection from the waveforms of the eight step runs, one file each. It stops when an input lies more than 0.002 LSB from the midpoint that the decisions before it call for, or from its case, so a deck and a post that disagree give no figure. A bisection strobe left undecided counts as above in both, because its input can only lie at the trip point within the latch's resolution.
+
+Both outputs of a comparator rest high while the strobe is low, and the losing one falls (sp<k> for an input above the threshold, comp<k> for one below). The moment of decision, at which the common-mode difference is read, is therefore the last falling crossing of half the supply by the output that falls, and the decision time is the later of the two outputs settling within 10 % of its final rail.
 
 Whole-macro runs in CI
 ----------------------
@@ -154,4 +158,4 @@ Comparator reset kick and the ladder
 
 With the PMOS latches, each comparator's reset pulls its tail node and both drains to 0 V as the strobe falls, and the input gates follow through their gate capacitance. The floating adder outputs and the taps fell from about +0.2 V to -0.6 V, well past the reset switches' junctions, and stayed there until phi1 reset them. The taps' bottom plates, which then moved from VCM to the ladder, dragged every ladder node to about 0 V, and the ladder, at 237 kohm, took several hundred nanoseconds to recover, so its nodes were still 2 to 6 mV short when the next phi2 began. The top plates of the adder and of the taps are now reset by the clock buffer's output, which rises with the strobe's fall and falls on CLK falling, ahead of phi1 and the adder's delayed bottom-plate phase, so the kick goes to ground. Each tap's bottom plate sits on VCM except through phi1, so it never reaches the ladder while its top plate moves, and the ladder sees only its own share of the switch charge.
 
-flash_decide, with the clock generator, the adder and the flash, stopped with "timestep too small" (node vdd) at a CLK falling edge within five to seven cycles at every corner, each time right after a step of about 95 ns through the quiet end of phi1. The same deck ran through with a 20 ns maximum step, with 1 fF on every slow clock-generator stage output, or on a 10 mOhm supply, but not with 0.5 fF. The cause is not found. The bench now holds the maximum step to 20 ns, and the stop stays with the other stops of the whole-macro runs (Stops with timestep too small).
+flash_decide, with the clock generator, the adder and the flash, stopped with "timestep too small" (node vdd) at a CLK falling edge within five to seven cycles at every corner, each time right after a step of about 95 ns through the quiet end of phi1. The same deck ran through with a 20 ns maximum step, with 1 fF on every slow clock-generator stage output, or on a 10 mOhm supply, but not with 0.5 fF. The cause is not found. The bench now holds the maximum step to 20 ns, and the stop stays with the other stops of the whole-macro runs (Stops with timestep too small). With the bisection split into separate runs, the transient of the sixteen cases at the bench options still stops at ff, 1.32 V, 0 C with "timestep too small" (node vdd) at 14.305 us, the CLK falling edge that starts its fifteenth strobe (comparator 14 at +1 LSB about its nominal threshold), after all eight bisection runs have ended. The same bench runs through at tt, 1.2 V, 27 C.
