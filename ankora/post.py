@@ -223,18 +223,29 @@ def run_decide(tables, args):
     cases = [decide.parse_case(text) for text in args.case]
     if args.skip_strobes < 0:
         raise ValueError("--skip-strobes must not be negative")
+    if len(args.bench) != len(args.tight):
+        raise ValueError(f"{len(args.bench)} bench runs of cases against {len(args.tight)} tight ones")
+    if len(cases) % len(args.bench):
+        raise ValueError(f"{len(cases)} cases do not split evenly over {len(args.bench)} runs")
     comparators = sorted({case[0] for case in cases} | set(args.bisect))
-    bench, tight, *steps = tables
+    bench = tables[:len(args.bench)]
+    tight = tables[len(args.bench):2 * len(args.bench)]
+    steps = tables[2 * len(args.bench):]
 
     # Replay the bisection, then read the same cases at the bench and tight options
     progress(f"decide: bisection over {len(steps)} runs")
     trips = decide.read_bisection([decide_columns(table, comparators) for table in steps], args.bisect,
                                   args.skip_strobes, report=progress)
+    share = len(cases) // len(bench)
     settings = []
-    for table in (bench, tight):
-        progress(f"decide: cases in {table.path}")
-        settings.append(decide.read_cases(decide_columns(table, comparators), cases, args.skip_strobes,
-                                          trips, label=table.path, report=progress))
+    for runs in (bench, tight):
+        records = []
+        for number, table in enumerate(runs):
+            progress(f"decide: cases in {table.path}")
+            records += decide.read_cases(decide_columns(table, comparators),
+                                         cases[number * share:(number + 1) * share], args.skip_strobes,
+                                         trips, label=table.path, report=progress)
+        settings.append(records)
     return list(decide.summarise(settings, trips).items())
 
 
@@ -299,8 +310,11 @@ def parser():
                         metavar=("START", "END", "FINAL"), help="seconds; the worst window is printed")
     settle.set_defaults(run=run_settle)
 
-    flash = kinds.add_parser("decide", parents=[common])
-    flash.add_argument("--tight", required=True, help="wrdata file of the same cases at the tight options")
+    flash = kinds.add_parser("decide")
+    flash.add_argument("--bench", required=True, nargs="+",
+                       help="wrdata file of each run of cases at the bench options, in case order")
+    flash.add_argument("--tight", required=True, nargs="+",
+                       help="wrdata file of each run of the same cases at the tight options")
     flash.add_argument("--steps", required=True, nargs="+",
                        help="wrdata file of each bisection run, in step order")
     flash.add_argument("--bisect", required=True, type=int, action="append",
@@ -320,7 +334,10 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
-        paths = [args.data] + ([args.tight, *args.steps] if args.kind == "decide" else [])
+        if args.kind == "decide":
+            paths = [*args.bench, *args.tight, *args.steps]
+        else:
+            paths = [args.data]
         tables = [Table(path) for path in paths]
         for table in tables:
             progress(f"{args.kind}: read {table.data.shape[0]} rows of {len(table.names)} columns "

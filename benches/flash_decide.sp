@@ -59,7 +59,9 @@ let tedge = 1e-9
 let lsb = 0.08
 let vcmv = 0.6
 let bisections = 8
-let levels = 17
+let levels = 3
+let pairs = 8
+let pair = 0
 let kk = vector(2)
 let kk[0] = 7
 let kk[1] = 14
@@ -70,11 +72,12 @@ let offset = 0
 let caseref = vector(8)
 let caseod = vector(8)
 let ucase = vector(16)
-let level = vector(17)
-let pwlup = vector(66)
-let pwlun = vector(66)
+let level = vector(3)
+let pwlup = vector(10)
+let pwlun = vector(10)
 let uwarm = 7.5*lsb
 let run = 0
+let number = 0
 let step = 0
 let count = 0
 let tstop = 0
@@ -127,11 +130,12 @@ end
 save v(strobe) v(capture) v(vdd) v(inp) v(inn) v(yp) v(yn) v(c7) v(c14) v(xflash.sp7) v(xflash.sp14) v(xflash.th0) v(xflash.th7) v(xflash.th14)
 
 * Run the bisection steps, then the cases at the bench options and at the tight ones
-* Every run is a fresh transient from its own operating point. Resuming a stopped
-* transient after altering the input stopped with "timestep too small" at a CLK
-* falling edge, where the same input as one PWL ran through.
-echo "flash_decide: bisection of comparators 7 and 14 in $&bisections runs, then the cases"
-while (run < bisections + 2) & (ok = 1)
+* Every run is a fresh transient of three strobes from its own operating point, and
+* the cases go two to a run. Resuming a stopped transient after altering the input,
+* and one transient of all 16 cases at ff_1v32_0c, each stopped with "timestep too
+* small" at a CLK falling edge after 9 to 14 strobes.
+echo "flash_decide: bisection of comparators 7 and 14 in $&bisections runs, then the cases in pairs"
+while (run < bisections + 2*pairs) & (ok = 1)
 
   * Set the input of each strobe
   * Strobe n + 1 rises just after CLK falls at (n + 1) tper and takes level n. The
@@ -172,11 +176,9 @@ while (run < bisections + 2) & (ok = 1)
       end
     end
     let count = levels
-    let n = 1
-    while n < levels
-      let level[n] = ucase[n - 1]
-      let n = n + 1
-    end
+    let pair = run - bisections - pairs*floor((run - bisections)/pairs)
+    let level[1] = ucase[2*pair]
+    let level[2] = ucase[2*pair + 1]
   end
 
   * Change the input in phi1, a quarter period before each strobe
@@ -206,7 +208,7 @@ while (run < bisections + 2) & (ok = 1)
   * seven cycles at every corner.
   reset
   let tmax = 20e-9
-  if run = bisections + 1
+  if run >= bisections + pairs
     option trtol=0.1
     let tmax = 2e-9
   end
@@ -214,13 +216,14 @@ while (run < bisections + 2) & (ok = 1)
   alter @vun[pwl] = pwlun
   let tstop = (count + 0.6)*tper
   let step = run + 1
+  let number = pair + 1
   if run < bisections
     echo "flash_decide: bisection step $&step of $&bisections at the bench options"
   else
-    if run = bisections
-      echo "flash_decide: the cases at the bench options"
+    if run < bisections + pairs
+      echo "flash_decide: case pair $&number of $&pairs at the bench options"
     else
-      echo "flash_decide: the cases at trtol 0.1 and a 2 ns maximum step"
+      echo "flash_decide: case pair $&number of $&pairs at trtol 0.1 and a 2 ns maximum step"
     end
   end
   tran 1n $&tstop 0 $&tmax
@@ -266,9 +269,9 @@ while (run < bisections + 2) & (ok = 1)
     if run < bisections
       set name = "step$&step"
     else
-      set name = "bench"
-      if run = bisections + 1
-        set name = "tight"
+      set name = "bench$&number"
+      if run >= bisections + pairs
+        set name = "tight$&number"
       end
     end
     wrdata decide_{$name}.dat v(strobe) v(capture) v(vdd) v(inp) v(inn) v(yp) v(yn) v(c7) v(c14) v(xflash.sp7) v(xflash.sp14) v(xflash.th0) v(xflash.th7) v(xflash.th14)

@@ -399,7 +399,7 @@ def write_wrdata(path, columns):
     np.savetxt(path, table, header=" ".join(header), comments="", fmt="%.9e")
 
 
-def post(tmp_path, steps, bench, tight, leave_out=None):
+def post(tmp_path, steps, bench, tight, leave_out=None, tight_runs=1):
     paths = []
     for number, columns in enumerate(steps, start=1):
         paths.append(str(tmp_path / f"step{number}.dat"))
@@ -407,9 +407,10 @@ def post(tmp_path, steps, bench, tight, leave_out=None):
             write_wrdata(paths[-1], columns)
     write_wrdata(tmp_path / "bench.dat", bench)
     write_wrdata(tmp_path / "tight.dat", tight)
+    tight_paths = [str(tmp_path / "tight.dat")] * tight_runs
     cases = [argument for case in CASES for argument in ("--case", ":".join(map(str, case)))]
-    return subprocess.run([sys.executable, "-m", "ankora.post", "decide", "--data", str(tmp_path / "bench.dat"),
-                           "--tight", str(tmp_path / "tight.dat"), "--steps", *paths, "--skip-strobes", "1",
+    return subprocess.run([sys.executable, "-m", "ankora.post", "decide", "--bench", str(tmp_path / "bench.dat"),
+                           "--tight", *tight_paths, "--steps", *paths, "--skip-strobes", "1",
                            "--bisect", "7", "--bisect", "14", *cases],
                           cwd=ROOT, capture_output=True, text=True)
 
@@ -444,10 +445,17 @@ def test_post_fails_on_missing_step_file(tmp_path):
 def test_post_fails_on_garbled_file(tmp_path):
     path = tmp_path / "decide.dat"
     path.write_text("time v(strobe)\n0 0\n1e-9 zz\n")
-    result = subprocess.run([sys.executable, "-m", "ankora.post", "decide", "--data", str(path),
+    result = subprocess.run([sys.executable, "-m", "ankora.post", "decide", "--bench", str(path),
                              "--tight", str(path), "--steps", str(path), "--skip-strobes", "1",
                              "--bisect", "7", "--case", "7:trip:0.05"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "not numeric" in result.stderr
     assert " = " not in result.stdout
+
+
+def test_post_fails_on_unequal_runs_of_cases(tmp_path):
+    steps, bench, tight, _ = runs(TRIPS)
+    result = post(tmp_path, steps, bench, tight, tight_runs=2)
+    assert result.returncode != 0
+    assert "bench runs of cases against 2 tight ones" in result.stderr + result.stdout
