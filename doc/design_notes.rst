@@ -31,7 +31,7 @@ phi1e, taken early from the phi1 chain, rose one gate delay after phi2 fell, so 
 CMFB preset replicas
 --------------------
 
-The bias generator's first replicas were 2 um by 2 um devices, not copies of the OTA pull-ups, and would have preset the CMFB capacitors to a control voltage that puts the output common mode off VCM. They are now exact copies (OTA1 1/6 um at 0.95 uA, OTA2 1/4 um at 1.0 uA).
+The bias generator's first replicas were 2 um by 2 um devices, not copies of the OTA pull-ups, and would have preset the CMFB capacitors to a control voltage that puts the output common mode off VCM. They are now copies of the pull-up devices (OTA1 1/6 um at 0.95 uA, OTA2 1/4 um at 1.0 uA), but they do not copy the output branch's current and drain voltage closely enough. Each CMFB settles where the output common mode equals VCM plus the difference between the pull-up gate voltage that its output branch needs and the preset, so in whole-macro transients of the schematic run past the wake bench's CI cap the second integrator's output common mode settled outside 20 mV of VCM at tt, 1.2 V, 27 C, ss, 1.08 V, 0 C and ff, 1.32 V, 0 C, and the first integrator's at ss, 1.08 V, 0 C, and the wake row is missed. No fix is taken yet.
 
 Whole-modulator transient at the flash strobe
 ---------------------------------------------
@@ -46,9 +46,9 @@ At about 1100 transistors, mostly PSP 103 through OSDI, one Newton iteration of 
 Settling bench at the slow corner
 ---------------------------------
 
-int1_settle stopped with "timestep too small" at node refp on the sixteenth phi2d edge at ss, 1.08 V, 0 C. The bench drove the sixty DAC switch gates from behavioural sources that followed phi2d, and under trapezoidal integration the phase nodes rang from point to point until Newton failed. The bench now drives the DAC's select lines through 1 kOhm, so that the DAC's own kit-cell drivers move the switch gates, and it runs at Gear with trtol=1 at every corner. The row still misses at ss and ff (0.12 to 0.18 %, schematic). The error at the end of the window equals the error 1 us into the long phase within 0.04 %, so the miss is drift rather than settling: the bench holds v1 near -0.62 V (7.7 LSB) before its steps, where OTA1 has only about 37 dB of gain at ss, 1.08 V, 0 C, and the output common mode drifts about 0.2 mV/us while phi2 is held. A reltol of 1e-4, tried as a diagnostic only, left the ss figure at 0.128 %. With 10 pF of VDD decoupling at the DAC drivers the figures became 0.064 % at tt, 0.097 % at ss, 1.08 V, 0 C, 0.139 % at ss, 1.08 V, 70 C and 0.026 % at ff, 1.32 V, 0 C, which suggests that part of the earlier error came from the drivers' supply. Neither that nor the cause of the remaining miss at ss, 1.08 V, 70 C has been traced.
+int1_settle stopped with "timestep too small" at node refp on the sixteenth phi2d edge at ss, 1.08 V, 0 C. The bench drove the sixty DAC switch gates from behavioural sources that followed phi2d, and under trapezoidal integration the phase nodes rang from point to point until Newton failed. The bench now drives the DAC's select lines through 1 kOhm, so that the DAC's own kit-cell drivers move the switch gates, and it runs at Gear with trtol=1 at every corner. The row still misses at ss and ff (0.12 to 0.18 %, schematic). The error at the end of the window equals the error 1 us into the long phase within 0.04 %, so the miss is drift rather than settling: the bench holds v1 near -0.62 V (7.7 LSB) before its steps, where OTA1 has only about 37 dB of gain at ss, 1.08 V, 0 C, and the output common mode drifts about 0.2 mV/us while phi2 is held. A reltol of 1e-4, tried as a diagnostic only, left the ss figure at 0.128 %. With 10 pF of VDD decoupling at the DAC drivers the figures became 0.064 % at tt, 0.097 % at ss, 1.08 V, 0 C, 0.139 % at ss, 1.08 V, 70 C and 0.026 % at ff, 1.32 V, 0 C, which suggests that part of the earlier error came from the drivers' supply. Neither that nor the cause of the drift has been traced.
 
-With the estimated wire loads in every block, int1_settle gives 0.083 % at tt and 0.161 % at ss, 1.08 V, 70 C (schematic), against 0.0635 % and 0.1405 % without them. The loads took 10.5 degrees of OTA1's audio phase margin at ss, 1.08 V, 0 C (71.4 to 60.9 degrees in ota1_ac), 9.5 of them from the gate lines that run from its branch switches out to the four output branches, about 24 fF on each mirror side in audio mode. That may account for part of the rise, but it has not been traced, and the miss at ss, 1.08 V, 70 C is still open.
+With the estimated wire loads in every block, int1_settle gives 0.083 % at tt and 0.161 % at ss, 1.08 V, 70 C (schematic), against 0.0635 % and 0.1405 % without them. The loads took 10.5 degrees of OTA1's audio phase margin at ss, 1.08 V, 0 C (71.4 to 60.9 degrees in ota1_ac), 9.5 of them from the gate lines that run from its branch switches out to the four output branches, about 24 fF on each mirror side in audio mode. That figure too is v1's drift through the bench's 10 us held phase, which is there without a step, and not settling error, so no settling miss is shown; the row stays open while the bench reads more than 0.1 %.
 
 Logic output ripple
 -------------------

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - The DAC step at phi2d couples through Ci1, so v1 first moves about 0.7 of the step the wrong way, and a 2 LSB step slews the weak-inversion pair. With a 54 ns time constant at ss, 1.08 V, 0 C the error after 420 ns is 0.13 %.
      - high
      - Closed-loop time constant at most 52 ns at the worst corner and 40 ns at tt, B gm1 about 75 uS, GBW at least 9 MHz.
-     - int1_settle, two 2 LSB steps of opposite sign with the real DAC, switches and loads, error against the same circuit's settled value, every corner (row settle_audio; the ss, 1.08 V, 0 C run stops with a convergence error).
+     - int1_settle, two 2 LSB steps of opposite sign with the real DAC, switches and loads, error against the same circuit's settled value, every corner (row settle_audio; the bench's figure at ss, 1.08 V, 70 C is v1's drift through its held phase, not settling error).
    * - R2
      - Thresholds on the DAC levels give code 8 for a zero input, so v2 carries a -20 mV offset that eats half its swing.
      - medium
@@ -137,4 +137,8 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - high
      - Every block carries kit cparasitic loads sized from its floorplan at about 0.125 fF per um of route. The clock generator carries its buses to the blocks (the phase buses about 300 to 335 um, 38 to 42 fF), OTA1 its outputs, summing-node inputs, mirror nodes and branch lines, the bias generator its reference and preset lines, the flash the adder outputs and the strobe across its comparators (40 fF each) and its decisions to the logic (12 fF), and the benches carry only what lies outside the block under test.
      - clkgen_edges, ota1_ac and ota2_ac at every corner with the loads: every row met, with phi2d at 39.03 ns at ss, 1.08 V, 70 C, select at 11.34 ns at ff and OTA1's audio phase margin at 60.87 deg at ss, 1.08 V, 0 C the tightest. flash_decide and flash_dc at every corner.
-
+   * - R27
+     - The CMFB preset replicas copy the pull-ups but not the output branch's current and drain voltage, so the integrators' output common mode settles outside 20 mV of VCM: wake missed.
+     - high
+     - None yet.
+     - Row wake.

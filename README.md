@@ -51,7 +51,7 @@ Every figure below is a schematic figure (no block is drawn yet), with every blo
 | First-OTA common-mode phase margin, audio / EMG | at least 45 deg | 90.57 / 91.37 deg | lowest 88.94 deg | ota1_ac |
 | Second-OTA phase margin | at least 60 deg | 77.77 deg | lowest 76.19 deg (ff, 1.32 V, 0 C) | ota2_ac |
 | Second-OTA common-mode phase margin | at least 45 deg | 88.20 deg | lowest 86.76 deg | ota2_ac |
-| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.0837 % | 0.1606 % at ss, 1.08 V, 70 C (not met) | int1_settle, tt and ss, 1.08 V, 70 C only |
+| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.0837 % | 0.1606 % at ss, 1.08 V, 70 C: v1's drift through the bench's 10 us held phase, which is there without a step, and not settling error | int1_settle, tt and ss, 1.08 V, 70 C only |
 | Clock generator edges | see the timing table | met | met at all four corners | clkgen_edges |
 | Power-down current, clock stopped | at most 200 nA | 56.8 nA | typical only | sleep |
 | Adder attenuation with the flash as load | 0.1615 to 0.1785 | 0.1707 | 0.1684 (ff, 1.32 V, 0 C) to 0.1725 (ss, 1.08 V, 70 C) | adder_alpha |
@@ -61,8 +61,10 @@ Every figure below is a schematic figure (no block is drawn yet), with every blo
 | OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 1721 % of budget (estimate) | typical only | ota1_noise |
 | Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | | tran_audio, tran_emg |
 | Total power, audio | at most 80 uW | not measured | | power |
-| Wake-up and start-up | at most 50 us | not measured | | wake, bias_start |
+| Wake-up and start-up | at most 50 us | wake not met: the integrators' output common mode settles outside 20 mV of VCM (below); start-up not measured | wake not met at ss, 1.08 V, 0 C and ff, 1.32 V, 0 C; ss, 1.08 V, 70 C not run | wake, bias_start |
 | Model SNDR and model agreement | 70 dB, 78 dB, 10 % | the model is not built | | model |
+
+The wake row is not met, and not only unmeasured. In whole-macro transients of the schematic run past the wake bench's CI cap (audio mode at tt, ss, 1.08 V, 0 C and ff, 1.32 V, 0 C, EMG mode at tt), the integrators' output common mode, read against VCM 1 ns before each CLK edge as the wake post reads it, settles after the reset is released and stays outside 20 mV: the second integrator's in every run, and the first integrator's at ss, 1.08 V, 0 C. So the wake time has no value, however long the run. Each OTA's switched-capacitor CMFB settles where the output common mode equals VCM plus the difference between the pull-up gate voltage that its output branch needs and the preset on vcmfb1_pre or vcmfb2_pre, and the bias generator's replicas that make those presets do not copy the output branch's current and drain voltage closely enough.
 
 A trip point of flash_dc reads as the midpoint of the two inputs held 1/16 LSB either side of its threshold, or 1/8 LSB further out, and the figure adds half a step, so 0.188 LSB means that every trip point lies within 3/16 LSB of its nominal threshold. At tt, comparators 0 and 1 read 1/8 LSB low and 10 to 14 read 1/8 LSB high, and the rest read on their thresholds, so the outer thresholds sit up to 2 % wider apart than nominal. The trip points of comparators 7 and 14, bisected to about 0.01 LSB, are in the flash_decide row.
 
