@@ -111,13 +111,13 @@ The power bench first found its window in the deck's control language. It now wr
 Trip points in flash_decide
 ---------------------------
 
-flash_decide finds the trip points of comparators 7 and 14 before it judges the cases. It bisects both over eight short transients in the same ngspice run, each from its own operating point and each of three strobes: a warm-up strobe at 7.5 LSB, then comparator 7's midpoint and comparator 14's. The brackets start at the nominal threshold plus and minus 1 LSB, so eight steps leave each trip point within 1/256 LSB. The control block reads each decision late in its strobe and narrows that comparator's bracket before the next run. The sixteen cases then run as one transient after a warm-up strobe, alternating between the two comparators, and a last transient repeats them at the tight options on the same mismatch sample.
+flash_decide finds the trip points of comparators 7 and 14 before it judges the cases. It bisects both over eight short transients in the same ngspice run, each from its own operating point and each of three strobes: a warm-up strobe at 7.5 LSB, then comparator 7's midpoint and comparator 14's. The brackets start at the nominal threshold plus and minus 1 LSB, so eight steps leave each trip point within 1/256 LSB. The control block reads each decision late in its strobe and narrows that comparator's bracket before the next run. The sixteen cases then run two to a transient, comparator 7's and comparator 14's after a warm-up strobe, and eight more transients repeat them at the tight options on the same mismatch sample.
 
-The input sources are PWL sources, and the control block sets both point lists with ``alter @vup[pwl]`` and ``alter @vun[pwl]`` before each run. Each input changes over 1 ns a quarter period before its strobe, in phi1, so that it reaches the adder while it samples, as any input would. An earlier deck ran everything as one transient, stopped it late in each strobe and again in the next phi1 to alter two DC sources, and resumed it. That transient stopped with "timestep too small" (node vdd) at a CLK falling edge at ff, 1.32 V, 0 C after nine strobes, while a plain deck with the same input sequence as one PWL ran through, so no run resumes a stopped transient any more.
+The input sources are PWL sources, and the control block sets both point lists with ``alter @vup[pwl]`` and ``alter @vun[pwl]`` before each run. Each input changes over 1 ns a quarter period before its strobe, in phi1, so that it reaches the adder while it samples, as any input would. An earlier deck ran everything as one transient, stopped it late in each strobe and again in the next phi1 to alter two DC sources, and resumed it. That transient stopped with "timestep too small" (node vdd) at a CLK falling edge at ff, 1.32 V, 0 C after nine strobes, while a plain deck with the same input sequence as one PWL ran through, so no run resumes a stopped transient any more. The sixteen cases as one transient then stopped in the same way at the CLK falling edge before the fifteenth strobe, also at ff, 1.32 V, 0 C, after eight three-strobe bisection runs had run through, so the cases now go two to a run as well.
 
 ``reset`` restores the deck's own options and sources, so ``option trtol=0.1`` and both PWL lists must come after it. The earlier deck set the option first, so its second run kept trtol=1 and only cut the maximum step to 10 ns.
 
-A run that ends early prints an error and writes no file, and the runs after it are not made, so the post gives no figure. The post replays the bisection from the waveforms of the eight step runs, one file each. It stops when an input lies more than 0.002 LSB from the midpoint that the decisions before it call for, or from its case, so a deck and a post that disagree give no figure. A bisection strobe left undecided counts as above in both, because its input can only lie at the trip point within the latch's resolution.
+A run that ends early prints an error and writes no file, and the runs after it are not made, so the post gives no figure. The post replays the bisection from the waveforms of the eight step runs, one file each, and reads the cases from the sixteen case runs. It stops when an input lies more than 0.002 LSB from the midpoint that the decisions before it call for, or from its case, so a deck and a post that disagree give no figure. A bisection strobe left undecided counts as above in both, because its input can only lie at the trip point within the latch's resolution.
 
 Both outputs of a comparator rest high while the strobe is low, and the losing one falls (sp<k> for an input above the threshold, comp<k> for one below). The moment of decision, at which the common-mode difference is read, is therefore the last falling crossing of half the supply by the output that falls, and the decision time is the later of the two outputs settling within 10 % of its final rail.
 

@@ -56,7 +56,7 @@ Every figure below is a schematic figure (no block is drawn yet), with every blo
 | Power-down current, clock stopped | at most 200 nA | 56.8 nA | typical only | sleep |
 | Adder attenuation with the flash as load | 0.1615 to 0.1785 | 0.1707 | 0.1684 (ff, 1.32 V, 0 C) to 0.1725 (ss, 1.08 V, 70 C) | adder_alpha |
 | Flash trip points, swept up and down at 8 strobes per LSB | at most 0.25 LSB with half a step, 30 trips | 0.188 LSB, 30 trips | 0.188 LSB, 30 trips at every corner | flash_dc |
-| Comparator decisions about the bisected trip points | no wrong decision, at most 3 ns at 0.05 LSB | FIG_DEC_TT | FIG_DEC_CORNERS | flash_decide |
+| Comparator decisions about the bisected trip points | no wrong decision, at most 3 ns at 0.05 LSB | no figure of the current deck (cases two to a transient) is recorded here | | flash_decide |
 | OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 133 % of budget (estimate) | typical only | ota1_noise |
 | OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 1721 % of budget (estimate) | typical only | ota1_noise |
 | Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | | tran_audio, tran_emg |
@@ -66,7 +66,7 @@ Every figure below is a schematic figure (no block is drawn yet), with every blo
 
 The wake row is not met, and not only unmeasured. In whole-macro transients of the schematic run past the wake bench's CI cap (audio mode at tt, ss, 1.08 V, 0 C and ff, 1.32 V, 0 C, EMG mode at tt), the integrators' output common mode, read against VCM 1 ns before each CLK edge as the wake post reads it, settles after the reset is released and stays outside 20 mV: the second integrator's in every run, and the first integrator's at ss, 1.08 V, 0 C. So the wake time has no value, however long the run. Each OTA's switched-capacitor CMFB settles where the output common mode equals VCM plus the difference between the pull-up gate voltage that its output branch needs and the preset on vcmfb1_pre or vcmfb2_pre, and the bias generator's replicas that make those presets do not copy the output branch's current and drain voltage closely enough.
 
-A trip point of flash_dc reads as the midpoint of the two inputs held 1/16 LSB either side of its threshold, or 1/8 LSB further out, and the figure adds half a step, so 0.188 LSB means that every trip point lies within 3/16 LSB of its nominal threshold. At tt, comparators 0 and 1 read 1/8 LSB low and 10 to 14 read 1/8 LSB high, and the rest read on their thresholds, so the outer thresholds sit up to 2 % wider apart than nominal. The trip points of comparators 7 and 14, bisected to about 0.01 LSB, are in the flash_decide row.
+A trip point of flash_dc reads as the midpoint of the two inputs held 1/16 LSB either side of its threshold, or 1/8 LSB further out, and the figure adds half a step, so 0.188 LSB means that every trip point lies within 3/16 LSB of its nominal threshold. At tt, comparators 0 and 1 read 1/8 LSB low and 10 to 14 read 1/8 LSB high, and the rest read on their thresholds, so the outer thresholds sit up to 2 % wider apart than nominal. flash_decide bisects the trip points of comparators 7 and 14 to about 0.01 LSB before it judges its cases about them.
 
 The clock generator's edges over the corners (clkgen_edges, with every block's estimated wire loads, the flip-flops' clock pins and the bench's 1 Ohm supply, schematic) are:
 
