@@ -113,7 +113,7 @@ Trip points in flash_decide
 
 flash_decide finds the trip points of comparators 7 and 14 before it judges the cases. It bisects both over eight short transients in the same ngspice run, each from its own operating point and each of three strobes: a warm-up strobe at 7.5 LSB, then comparator 7's midpoint and comparator 14's. The brackets start at the nominal threshold plus and minus 1 LSB, so eight steps leave each trip point within 1/256 LSB. The control block reads each decision late in its strobe and narrows that comparator's bracket before the next run. The sixteen cases then run two to a transient, comparator 7's and comparator 14's after a warm-up strobe, and eight more transients repeat them at the tight options on the same mismatch sample.
 
-The input sources are PWL sources, and the control block sets both point lists with ``alter @vup[pwl]`` and ``alter @vun[pwl]`` before each run. Each input changes over 1 ns a quarter period before its strobe, in phi1, so that it reaches the adder while it samples, as any input would. An earlier deck ran everything as one transient, stopped it late in each strobe and again in the next phi1 to alter two DC sources, and resumed it. That transient stopped with "timestep too small" (node vdd) at a CLK falling edge at ff, 1.32 V, 0 C after nine strobes, while a plain deck with the same input sequence as one PWL ran through, so no run resumes a stopped transient any more. The sixteen cases as one transient then stopped in the same way at the CLK falling edge before the fifteenth strobe, also at ff, 1.32 V, 0 C, after eight three-strobe bisection runs had run through, so the cases now go two to a run as well.
+The input sources are PWL sources, and the control block sets both point lists with ``alter @vup[pwl]`` and ``alter @vun[pwl]`` before each run. Each input changes over 1 ns a quarter period before its strobe, in phi1, so that it reaches the adder while it samples, as any input would. An earlier deck ran everything as one transient, stopped it late in each strobe and again in the next phi1 to alter two DC sources, and resumed it. That transient stopped with "timestep too small" (node vdd) at a CLK falling edge at ff, 1.32 V, 0 C after nine strobes, while a plain deck with the same input sequence as one PWL ran through, so no run resumes a stopped transient any more. The sixteen cases as one transient then stopped in the same way at the CLK falling edge before the fifteenth strobe, also at ff, 1.32 V, 0 C, after eight three-strobe bisection runs had run through, so the cases now go two to a run as well. The paired deck runs through at ss, 1.08 V, 0 C, ss, 1.08 V, 70 C and ff, 1.32 V, 0 C (signoff sim, schematic), but at tt, 1.2 V, 27 C it stops in its first bisection run at 0.963 us, 9 ns after the first CLK fall, as the warm-up strobe rises ("timestep too small", node vdd). That is the same stop at a strobe as in the long whole-macro runs (Stops with timestep too small); its cause is not found and no fix is taken yet.
 
 ``reset`` restores the deck's own options and sources, so ``option trtol=0.1`` and both PWL lists must come after it. The earlier deck set the option first, so its second run kept trtol=1 and only cut the maximum step to 10 ns.
 

@@ -81,12 +81,12 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - One first-cut comparator given 1 mV, strobed from a source with a 10 ns maximum step at the truncation tolerance of 7 that the whole-macro benches set, held both latch outputs near 0.46 V for 390 ns under Gear and decided at random under trapezoidal integration. At trtol=1 it decided within nanoseconds, so every flash decision in the first whole-macro runs was numerically meaningless.
      - high
      - The comparator must reach a full-rail decision within 3 ns of the strobe at ss, 1.08 V, 0 C for 0.05 LSB. Every bench in which a latch decides includes one set of options (Gear, trtol=1, the default sparse solver), and a decision counts only where it also holds at a tenfold tighter tolerance and a tenth of the maximum step.
-     - flash_decide at every corner, at the bench options and at the tighter ones (rows flash_wrong_decisions and flash_decide_time). No figure of the current flash_decide deck, which runs its cases two to a transient, is recorded here.
+     - flash_decide at every corner, at the bench options and at the tighter ones (rows flash_wrong_decisions and flash_decide_time): no wrong decision and 0.69 to 2.11 ns at ss, 1.08 V, 0 C, ss, 1.08 V, 70 C and ff, 1.32 V, 0 C; the run stops at tt, 1.2 V, 27 C with "timestep too small" (node vdd) at 0.963 us, 9 ns after the first CLK fall, as the warm-up strobe of its first bisection run rises.
    * - R12
      - At the first strobe the floating adder output fell 65 mV in common mode and ladder tap lad7 fell 32 mV, against an LSB of about 11 mV at the comparators.
      - medium
      - The threshold error at the moment of decision, kickback included, counts in the 0.25 LSB budget and is measured with the real comparators strobed.
-     - flash_dc strobes the real comparators over a slow ramp at every corner (rows flash_trip_error and flash_trips: every trip point within 3/16 LSB of its threshold at all four corners), and flash_decide prints kickback_mv and the common-mode difference at the moment of decision. The mismatch samples that feed the model are not run yet.
+     - flash_dc strobes the real comparators over a slow ramp at every corner (rows flash_trip_error and flash_trips: every trip point within 3/16 LSB of its threshold at all four corners), and flash_decide prints kickback_mv and the common-mode difference at the moment of decision (234 to 394 mV and 16.3 to 18.8 mV at the three corners where it runs). The mismatch samples that feed the model are not run yet.
    * - R13
      - Registering SEL on a CLK edge feeds the previous cycle's code back, the loop polynomial gains poles of magnitude 1.52 and the quantizer overloads within about five cycles. The default XSPICE gate delay of 1 ns would also stretch the COMP to SEL path past phi2d.
      - high
@@ -121,12 +121,12 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - The rebuilt comparator was not a StrongARM latch: each input device had its source at VDD and a drain switch of its own, with no shared tail. At ss, 1.08 V its inputs sat in weak inversion, where a common-mode difference between the adder output and a tap pair turned into about 1.7 times as much differential error, and the strobe kicked the adder output about 20 mV further than the taps. Comparator 14 read 2 to 6 of its 12 flash_decide cases wrong at the ss corners and at ff, and the outer trip points missed by 0.75 to 1.58 LSB.
      - high
      - Fifteen PMOS StrongARM latches (clocked tail, differential-difference input, cross-coupled pair, resets to ground). Each comparator's taps are scaled copies of an adder output node, reset with it and switched from a ladder node to VCM as the adder's bottom plates are switched, so they follow the adder's attenuation, common mode and kick. The adder outputs and the taps rest at 0 V, which gives the PMOS inputs the whole supply of gate drive.
-     - flash_decide (rows flash_wrong_decisions and flash_decide_time) and flash_dc (rows flash_trip_error and flash_trips) at every corner. flash_dc puts every trip point within 3/16 LSB of its threshold at all four corners; no figure of the current flash_decide deck is recorded here.
+     - flash_decide (rows flash_wrong_decisions and flash_decide_time) and flash_dc (rows flash_trip_error and flash_trips) at every corner. flash_dc puts every trip point within 3/16 LSB of its threshold at all four corners; flash_decide reads no case wrong at ss, 1.08 V, 0 C, ss, 1.08 V, 70 C and ff, 1.32 V, 0 C, and stops at tt, 1.2 V, 27 C with "timestep too small" (node vdd) at 0.963 us, 9 ns after the first CLK fall, as the warm-up strobe of its first bisection run rises.
    * - R23
      - A shared tail does not make the threshold independent of the common-mode difference dV between the adder output and a tap pair. With inputs near weak inversion, comparator 14, whose taps are 78 mV apart, moves about 1.7 mV for every millivolt of dV at ss, 1.08 V, 0 C, so the 20 mV kick difference of the first rebuild moved it by more than an LSB.
      - high
      - dV is held small by construction, because each tap copies an adder output node, and its effect small, because the inputs have the whole supply as gate drive (a millivolt of dV moves comparator 14 by about 0.1 mV). A ladder of 74 equal units puts its middle tap on VCM. A first version with NMOS inputs at the 0.6 V common mode still tripped up to 0.95 LSB off from 4 to 7 mV of dV (design notes, StrongARM flash and its threshold taps).
-     - flash_decide prints dV at the moment of each decision (cm_difference_mv) at every corner; no figure of the current deck is recorded here. flash_dc's trip error at every corner.
+     - flash_decide prints dV at the moment of each decision (cm_difference_mv) at every corner: 16.3 to 18.8 mV at ss, 1.08 V, 0 C, ss, 1.08 V, 70 C and ff, 1.32 V, 0 C, while the tt run stops at its first strobe. flash_dc's trip error at every corner.
    * - R24
      - flash_decide judged its small cases about the nominal threshold, while the trip budget is 0.25 LSB, so a comparator within budget could read the +0.05 LSB case wrong, and one further off was never timed near its own trip point.
      - medium

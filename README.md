@@ -56,7 +56,7 @@ Every figure below is a schematic figure (no block is drawn yet), with every blo
 | Power-down current, clock stopped | at most 200 nA | 56.8 nA | typical only | sleep |
 | Adder attenuation with the flash as load | 0.1615 to 0.1785 | 0.1707 | 0.1684 (ff, 1.32 V, 0 C) to 0.1725 (ss, 1.08 V, 70 C) | adder_alpha |
 | Flash trip points, swept up and down at 8 strobes per LSB | at most 0.25 LSB with half a step, 30 trips | 0.188 LSB, 30 trips | 0.188 LSB, 30 trips at every corner | flash_dc |
-| Comparator decisions about the bisected trip points | no wrong decision, at most 3 ns at 0.05 LSB | no figure of the current deck (cases two to a transient) is recorded here | | flash_decide |
+| Comparator decisions about the bisected trip points | no wrong decision, at most 3 ns at 0.05 LSB | not measured: the run stops with "timestep too small" (node vdd) at 0.963 us, as the first strobe rises | no wrong decision at ss, 1.08 V, 0 C, ss, 1.08 V, 70 C and ff, 1.32 V, 0 C; 2.11 ns (ss, 1.08 V, 0 C), 1.90 ns (ss, 1.08 V, 70 C), 0.69 ns (ff, 1.32 V, 0 C) | flash_decide |
 | OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 133 % of budget (estimate) | typical only | ota1_noise |
 | OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 1721 % of budget (estimate) | typical only | ota1_noise |
 | Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | | tran_audio, tran_emg |
@@ -98,7 +98,7 @@ Nearly every time point falls in the bursts that follow the clock, phase, strobe
 
 The long runs still stop with "timestep too small" about 1 ns before a strobe, after 30 to 200 cycles (doc/design_notes.rst, Stops with timestep too small). The tt run above also showed the loop losing its feedback after ten cycles of conversion through a fault in the logic model, which is mended (doc/design_notes.rst, DWA select in the logic model). No transistor-level SNDR has been measured yet.
 
-A whole `.ci/run` on a clean clone, with an empty HOME, took 47 minutes of wall time on 8 cores (the sign-off's spec group 2,783 s, ending in SIGNOFF OPEN with 12 of 33 rows met), most of it in the 10-minute caps of the whole-macro benches, in clkgen_edges and in flash_dc. The specification aims at 30 minutes.
+The last whole `.ci/run`, on a clean clone of commit 49a707c with an empty HOME, took 60 minutes of wall time on 8 cores (the sign-off's spec group 3,288 s, ending in SIGNOFF OPEN with 13 of 33 rows met); no whole-macro bench gave a value in it, and each run that its log names had reached its 10-minute cap. The specification aims at 30 minutes.
 
 A record of 256 (audio) or 512 (EMG) cycles holds only four in-band bins, so its SNDR reading of an ideal loop spreads from about 7 dB below to 6 dB above the long-record value. The transistor rows show that the loop works, and the datasheet's SNDR will come from the model's long records.
 
