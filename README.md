@@ -51,14 +51,14 @@ Every figure below is a schematic figure (no block is drawn yet), with every blo
 | First-OTA common-mode phase margin, audio / EMG | at least 45 deg | 90.57 / 91.37 deg | lowest 88.94 deg | ota1_ac |
 | Second-OTA phase margin | at least 60 deg | 77.77 deg | lowest 76.19 deg (ff, 1.32 V, 0 C) | ota2_ac |
 | Second-OTA common-mode phase margin | at least 45 deg | 88.20 deg | lowest 86.76 deg | ota2_ac |
-| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.0837 % | 0.1606 % at ss, 1.08 V, 70 C: v1's drift through the bench's 10 us held phase, which is there without a step, and not settling error | int1_settle, tt and ss, 1.08 V, 70 C only |
+| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.0837 % | 0.0295 % (ff, 1.32 V, 0 C) to 0.1606 % (ss, 1.08 V, 70 C), last CI run; the 0.1606 % is v1's drift through the bench's 10 us held phase, which is there without a step, and not settling error | int1_settle |
 | Clock generator edges | see the timing table | met | met at all four corners | clkgen_edges |
 | Power-down current, clock stopped | at most 200 nA | 56.8 nA | typical only | sleep |
 | Adder attenuation with the flash as load | 0.1615 to 0.1785 | 0.1707 | 0.1684 (ff, 1.32 V, 0 C) to 0.1725 (ss, 1.08 V, 70 C) | adder_alpha |
 | Flash trip points, swept up and down at 8 strobes per LSB | at most 0.25 LSB with half a step, 30 trips | 0.188 LSB, 30 trips | 0.188 LSB, 30 trips at every corner | flash_dc |
 | Comparator decisions about the bisected trip points | no wrong decision, at most 3 ns at 0.05 LSB | not measured: the run stops with "timestep too small" (node vdd) at 0.963 us, as the first strobe rises | no wrong decision at ss, 1.08 V, 0 C, ss, 1.08 V, 70 C and ff, 1.32 V, 0 C; 2.11 ns (ss, 1.08 V, 0 C), 1.90 ns (ss, 1.08 V, 70 C), 0.69 ns (ff, 1.32 V, 0 C) | flash_decide |
-| OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 133 % of budget (estimate) | typical only | ota1_noise |
-| OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 1721 % of budget (estimate) | typical only | ota1_noise |
+| OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 133 % of budget (estimate) | up to 139 % (ff, 1.32 V, 0 C; last CI run) | ota1_noise |
+| OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 1721 % of budget (estimate) | up to 2260 % (ff, 1.32 V, 0 C; last CI run) | ota1_noise |
 | Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | | tran_audio, tran_emg |
 | Total power, audio | at most 80 uW | not measured | | power |
 | Wake-up and start-up | at most 50 us | wake not met: the integrators' output common mode settles outside 20 mV of VCM (below); start-up not measured | wake not met at ss, 1.08 V, 0 C and ff, 1.32 V, 0 C; ss, 1.08 V, 70 C not run | wake, bias_start |
@@ -98,7 +98,7 @@ Nearly every time point falls in the bursts that follow the clock, phase, strobe
 
 The long runs still stop with "timestep too small" about 1 ns before a strobe, after 30 to 200 cycles (doc/design_notes.rst, Stops with timestep too small). The tt run above also showed the loop losing its feedback after ten cycles of conversion through a fault in the logic model, which is mended (doc/design_notes.rst, DWA select in the logic model). No transistor-level SNDR has been measured yet.
 
-The last whole `.ci/run`, on a clean clone of commit 49a707c with an empty HOME, took 60 minutes of wall time on 8 cores (the sign-off's spec group 3,288 s, ending in SIGNOFF OPEN with 13 of 33 rows met); no whole-macro bench gave a value in it, and each run that its log names had reached its 10-minute cap. The specification aims at 30 minutes.
+The last whole `.ci/run`, on a clean clone of commit ac74cbb with an empty HOME, took 41 minutes of wall time on 8 cores (the sign-off's spec group 2,412 s, ending in SIGNOFF OPEN with 13 of 33 rows met); no whole-macro bench gave a value in it, and each run that its log names had reached its 10-minute cap. The specification aims at 30 minutes.
 
 A record of 256 (audio) or 512 (EMG) cycles holds only four in-band bins, so its SNDR reading of an ideal loop spreads from about 7 dB below to 6 dB above the long-record value. The transistor rows show that the loop works, and the datasheet's SNDR will come from the model's long records.
 
