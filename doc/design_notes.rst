@@ -31,7 +31,11 @@ phi1e, taken early from the phi1 chain, rose one gate delay after phi2 fell, so 
 CMFB preset replicas
 --------------------
 
-The bias generator's first replicas were 2 um by 2 um devices, not copies of the OTA pull-ups, and would have preset the CMFB capacitors to a control voltage that puts the output common mode off VCM. They are now copies of the pull-up devices (OTA1 1/6 um at 0.95 uA, OTA2 1/4 um at 1.0 uA), but they do not copy the output branch's current and drain voltage closely enough. Each CMFB settles where the output common mode equals VCM plus the difference between the pull-up gate voltage that its output branch needs and the preset, so in whole-macro transients of the schematic run past the wake bench's CI cap the second integrator's output common mode settled outside 20 mV of VCM at tt, 1.2 V, 27 C, ss, 1.08 V, 0 C and ff, 1.32 V, 0 C, and the first integrator's at ss, 1.08 V, 0 C, and the wake row is missed. No fix is taken yet.
+The bias generator's first replicas were 2 um by 2 um devices, not copies of the OTA pull-ups, and would have preset the CMFB capacitors to a control voltage that puts the output common mode off VCM. The second version copied only the pull-up device, diode-connected and fed from the core's sink (OTA1 1/6 um at 0.95 uA, OTA2 1/4 um at 1.0 uA). A switched-capacitor CMFB has no gain on its preset, so each integrator's output common mode settles at VCM plus the difference between the control voltage that its output branches need and the preset. cmfb_preset (below) read that difference as 7.7 to 21.7 mV for OTA1 and 17.8 to 25.8 mV for OTA2 over the four corners, all of one sign, and whole-macro transients run past the wake bench's CI cap showed the second integrator's output common mode outside 20 mV of VCM at tt, 1.2 V, 27 C, ss, 1.08 V, 0 C and ff, 1.32 V, 0 C, and the first integrator's at ss, 1.08 V, 0 C.
+
+Each preset now comes from a replica of one output branch, built device for device from the OTA's own bias. Two copies of the tail device in series take their gate from the OTA's bias diode on ib_ota1 or ib_ota2 and carry half the tail current, because one half-width copy carried up to 6 % more than half. A copy of one input device with its gate on VCMI, the mirror diode copy with its degeneration, the branch device copy with its resistor and the pull-up copy follow. A small amplifier holds the pull-up copy's drain at VCM and drives the preset line. Its output must reach 0.33 V at ss, 1.08 V, 70 C, below a five-transistor stage's range, so both currents of its pair are mirrored to the output. A 0.38 pF Miller capacitor gives it at least 63 degrees of phase margin (runs by hand, not a bench). The two replicas add 1.1 to 2.1 uA over the corners (1.75 uA at tt) and are off in sleep.
+
+cmfb_preset holds each OTA's inputs at VCMI and its outputs at VCM in the integration phase, sweeps the control node through the hierarchy, and reads the needed control voltage where the current holding the outputs crosses zero. With the branch replicas the difference is at most 1.40 mV at every corner (ff, 1.32 V, 0 C; 0.53 mV at tt) for OTA2 and for OTA1 with one and with four branches (row cmfb_preset_error, limit 5 mV). The planted fault that gives the OTA1 replica the whole tail current moves the figure to 152 mV at tt. The wake row itself is not measured again yet, because the wake bench still reaches its CI cap.
 
 Whole-modulator transient at the flash strobe
 ---------------------------------------------
@@ -87,7 +91,23 @@ Stops with timestep too small
 
 The whole-macro runs, clkgen_edges and power stop with "timestep too small" in some runs and not in others, and nearly every stop comes just as one of the clock generator's RC-ramp receivers leaves its rail: the phi2d ramp (about 25 ns after CLK falls at tt, 33 ns at ss, 1.08 V, 0 C) or the strobe and capture ramps (10 to 13 ns). By then the simulator has grown its step to 2 to 2.6 ns along the smooth ramp. In a tt run that stopped at 16.7151 us, all 16 earlier phi2d crossings had taken the same 2.5 ns step and passed. Once the first step over the crossing fails, every shorter step fails too. Allowing 5 or 40 Newton iterations per step gave the same stop with the same iteration counts, so in those runs the steps were cut by the truncation error, not by a Newton failure. A tenfold tighter reltol, or a stop and resume every 0.1 us, ran the same decks through (diagnostics only).
 
-The stop depends on the bench's 1 Ohm supply. clkgen_edges at ss, 1.08 V, 0 C stopped at the phi2d edge in four runs out of four with 1 Ohm (the landed circuit, a sharpened phi2d buffer, the flash's decoupling as an ideal capacitor, and no flash decoupling), and ran all its 20 cycles with 1 mOhm. With the ramp receivers alone on an ideal separate supply, five runs showed no stop at a ramp. VDD decoupling in the clock generator (20 pF), the DAC drivers (10 pF) and the flash (97 pF), an RC-filtered supply for the receivers and 50 fF on the receiver outputs did not cure it. The cause is not found. The clock generator now takes its delays from inverter chains (see Clock generator delays). The first chain version still stopped clkgen_edges at ss, 1.08 V, 70 C (14.79 us, node vdd), 11 ns after CLK fell, as the strobe chain's second stage output fell through the 0.5 um sharpening stage. That output had been kicked 0.15 V above vdd by the gate-drain capacitance of its 2.2 um long driver, and the simulator crossed its fall in steps of 0.5 to 0.6 ns. A node of a few femtofarads holds less charge than ngspice's default chgtol (1e-14 C), so the truncation error does not limit the step on such nodes. In the failing steps the kit's resistors reported voltages beyond their model's vmax, so Newton diverged rather than converging slowly. The version that landed (longer non-overlap stages, a two-stage capture chain) ran clkgen_edges through its 20 cycles at all four corners, and 8 us of tran_audio at both ss corners without a stop. The long runs still stop, less often and now at one place. The 256-cycle tran_audio runs by hand stopped at 196.9 us at tt, 106.3 us at ss, 1.08 V, 0 C and 56.76 us at ss, 1.08 V, 70 C, and wake at tt at 55.80 us (audio) and 127.8 us (EMG). Every one came within 1.5 ns before the strobe would rise, with the flash still in reset, and in the case examined (below) the strobe chain's last slow stage was falling through the 0.5 um sharpening stage. The same tran_audio with the three VDD decaps as ideal capacitors stops at 8.118 us, after about 4 minutes of CPU, which makes a short case to study. In that case the step shrinks to ngspice's minimum (1e-18 s) and its last cut is the one taken for a Newton failure, and 100 Newton iterations per step in place of 10 stop it at the same instant, so Newton fails even where every capacitor holds its node. That points to a part of the circuit with no capacitance, or a model current that jumps, rather than to a step that is too long. The same deck on a 1 mOhm supply ran through. The cause is still to be found.
+The stop depends on the bench's 1 Ohm supply. clkgen_edges at ss, 1.08 V, 0 C stopped at the phi2d edge in four runs out of four with 1 Ohm (the landed circuit, a sharpened phi2d buffer, the flash's decoupling as an ideal capacitor, and no flash decoupling), and ran all its 20 cycles with 1 mOhm. With the ramp receivers alone on an ideal separate supply, five runs showed no stop at a ramp. VDD decoupling in the clock generator (20 pF), the DAC drivers (10 pF) and the flash (97 pF), an RC-filtered supply for the receivers and 50 fF on the receiver outputs did not cure it (the cause is given under Cause of the stops). The clock generator now takes its delays from inverter chains (see Clock generator delays). The first chain version still stopped clkgen_edges at ss, 1.08 V, 70 C (14.79 us, node vdd), 11 ns after CLK fell, as the strobe chain's second stage output fell through the 0.5 um sharpening stage. That output had been kicked 0.15 V above vdd by the gate-drain capacitance of its 2.2 um long driver, and the simulator crossed its fall in steps of 0.5 to 0.6 ns. A node of a few femtofarads holds less charge than ngspice's default chgtol (1e-14 C), so the truncation error does not limit the step on such nodes. In the failing steps the kit's resistors reported voltages beyond their model's vmax, so Newton diverged rather than converging slowly. The version that landed (longer non-overlap stages, a two-stage capture chain) ran clkgen_edges through its 20 cycles at all four corners, and 8 us of tran_audio at both ss corners without a stop. The long runs still stop, less often and now at one place. The 256-cycle tran_audio runs by hand stopped at 196.9 us at tt, 106.3 us at ss, 1.08 V, 0 C and 56.76 us at ss, 1.08 V, 70 C, and wake at tt at 55.80 us (audio) and 127.8 us (EMG). Every one came within 1.5 ns before the strobe would rise, with the flash still in reset, and in the case examined (below) the strobe chain's last slow stage was falling through the 0.5 um sharpening stage. The same tran_audio with the three VDD decaps as ideal capacitors stops at 8.118 us, after about 4 minutes of CPU, which makes a short case to study. In that case the step shrinks to ngspice's minimum (1e-18 s) and its last cut is the one taken for a Newton failure, and 100 Newton iterations per step in place of 10 stop it at the same instant, so Newton fails even where every capacitor holds its node. The same deck on a 1 mOhm supply ran through.
+
+Cause of the stops
+------------------
+
+A stop begins with one time step that holds a whole switching cascade, and it becomes fatal because the simulator retries from a solution that is no longer a number. This was found by running ngspice under gdb with a breakpoint on the entry of the kit's compiled PSP model (``eval_0`` in psp103.osdi), which logged the solution vector that each Newton iteration starts from, together with the time of the step being tried.
+
+Two stops were traced, both at tt, 1.2 V, 27 C on the schematic:
+
+- flash_decide's first bisection run, which stops at 0.9625 us. Along the strobe chain's ramp the step had grown to 0.41 ns. Within that one step the Newton iterations carry the sharpening stage, the strobe, the flash's strobe buffer and the comparator tails through their edges (iterations 1 to 8), and at iteration 9 the fifteen latches start to regenerate with a step about ten times their time constant. A latch output jumps to 952 V, another node reaches 1e12 V, and at iteration 20 most unknowns are no longer finite.
+- The flash_decide circuit run as one 33-cycle transient with a 100 ns maximum step, which stops at the CLK falling edge at 4.768 us. After landing on the edge's breakpoint the simulator tried a 10 ns step, a tenth of the step before it, across the whole 1 ns edge. The iterations wandered between 2 and 200 V for 80 iterations, reached 3 kV at a latch output, and then overflowed to non-finite values at iteration 84.
+
+In both cases every later attempt, each one eighth of the step before, starts from those non-finite values and fails after 101 iterations, down to the minimum step. The logged start of each retry is the last iterate of the failed attempt, not the last accepted solution, so a single Newton failure that overflows can never be recovered. The OSDI load routine of a public ngspice source (read, not necessarily the build installed here) evaluates every OSDI device at the last iterate and has no predictor, which agrees with the trace. The kit's PSP 103.6 source has no ``$limit`` on any junction or gate voltage, so nothing keeps an iterate within the rails. "Trouble with node vdd" names only the first unknown that is not finite, and the 1 mOhm supply and the ideal decoupling helped because they take the supply out of the unknowns that the overflow spreads through.
+
+The outcome of the fatal step is decided by rounding. Twelve copies of flash_decide's deck that differed only in the clock source resistance, by steps of 1e-9 of its value, were run. Six stopped at the same instant and six ran on, and one of each, compared point by point, agreed within 5 nV on every unknown up to that instant. That is why the same deck stops on one machine and runs on another.
+
+The circuit is not at fault in the sense of a wrong node or an abrupt model current, and no option makes the iterations safe. What the circuit and the benches decide is whether a step ever spans a cascade that ends in the latches' regeneration. Steps grow along the slow ramps of the strobe, capture and phi2d chains and through the quiet part of a cycle, and the sharpening stages then switch within one step. No fix is taken yet. The candidates are a strobe path whose last edge is slow enough for the truncation error to shorten the step before the latches regenerate, and benches that hold the step short through the window in which the strobe can rise. Either must be shown on a stress run of many strobes, because a single run only shows one draw of the rounding. A stress deck of the flash_decide circuit with a sine input at tt stopped in 2 of 12 runs of 33 cycles (20 ns maximum step), and in 4 of 6 with a 100 ns maximum step.
 
 During the supply ramp of clkgen_edges, with EN rising with the supply, the strobe followed vdd and the comparators, whose inputs are exactly balanced there, stayed undecided until the run stopped. The bench now raises EN once the supply is up, and the start with EN held high is left to bias_start.
 
@@ -113,7 +133,7 @@ Trip points in flash_decide
 
 flash_decide finds the trip points of comparators 7 and 14 before it judges the cases. It bisects both over eight short transients in the same ngspice run, each from its own operating point and each of three strobes: a warm-up strobe at 7.5 LSB, then comparator 7's midpoint and comparator 14's. The brackets start at the nominal threshold plus and minus 1 LSB, so eight steps leave each trip point within 1/256 LSB. The control block reads each decision late in its strobe and narrows that comparator's bracket before the next run. The sixteen cases then run two to a transient, comparator 7's and comparator 14's after a warm-up strobe, and eight more transients repeat them at the tight options on the same mismatch sample.
 
-The input sources are PWL sources, and the control block sets both point lists with ``alter @vup[pwl]`` and ``alter @vun[pwl]`` before each run. Each input changes over 1 ns a quarter period before its strobe, in phi1, so that it reaches the adder while it samples, as any input would. An earlier deck ran everything as one transient, stopped it late in each strobe and again in the next phi1 to alter two DC sources, and resumed it. That transient stopped with "timestep too small" (node vdd) at a CLK falling edge at ff, 1.32 V, 0 C after nine strobes, while a plain deck with the same input sequence as one PWL ran through, so no run resumes a stopped transient any more. The sixteen cases as one transient then stopped in the same way at the CLK falling edge before the fifteenth strobe, also at ff, 1.32 V, 0 C, after eight three-strobe bisection runs had run through, so the cases now go two to a run as well. The paired deck runs through at ss, 1.08 V, 0 C, ss, 1.08 V, 70 C and ff, 1.32 V, 0 C (signoff sim, schematic), but at tt, 1.2 V, 27 C it stops in its first bisection run at 0.963 us, 9 ns after the first CLK fall, as the warm-up strobe rises ("timestep too small", node vdd). That is the same stop at a strobe as in the long whole-macro runs (Stops with timestep too small); its cause is not found and no fix is taken yet.
+The input sources are PWL sources, and the control block sets both point lists with ``alter @vup[pwl]`` and ``alter @vun[pwl]`` before each run. Each input changes over 1 ns a quarter period before its strobe, in phi1, so that it reaches the adder while it samples, as any input would. An earlier deck ran everything as one transient, stopped it late in each strobe and again in the next phi1 to alter two DC sources, and resumed it. That transient stopped with "timestep too small" (node vdd) at a CLK falling edge at ff, 1.32 V, 0 C after nine strobes, while a plain deck with the same input sequence as one PWL ran through, so no run resumes a stopped transient any more. The sixteen cases as one transient then stopped in the same way at the CLK falling edge before the fifteenth strobe, also at ff, 1.32 V, 0 C, after eight three-strobe bisection runs had run through, so the cases now go two to a run as well. The paired deck runs through at ss, 1.08 V, 0 C, ss, 1.08 V, 70 C and ff, 1.32 V, 0 C (signoff sim, schematic), but at tt, 1.2 V, 27 C it stops in its first bisection run at 0.963 us, 9 ns after the first CLK fall, as the warm-up strobe rises ("timestep too small", node vdd). That is the same stop at a strobe as in the long whole-macro runs, and its cause is traced under Cause of the stops. No fix is taken yet.
 
 ``reset`` restores the deck's own options and sources, so ``option trtol=0.1`` and both PWL lists must come after it. The earlier deck set the option first, so its second run kept trtol=1 and only cut the maximum step to 10 ns.
 
@@ -158,4 +178,4 @@ Comparator reset kick and the ladder
 
 With the PMOS latches, each comparator's reset pulls its tail node and both drains to 0 V as the strobe falls, and the input gates follow through their gate capacitance. The floating adder outputs and the taps fell from about +0.2 V to -0.6 V, well past the reset switches' junctions, and stayed there until phi1 reset them. The taps' bottom plates, which then moved from VCM to the ladder, dragged every ladder node to about 0 V, and the ladder, at 237 kohm, took several hundred nanoseconds to recover, so its nodes were still 2 to 6 mV short when the next phi2 began. The top plates of the adder and of the taps are now reset by the clock buffer's output, which rises with the strobe's fall and falls on CLK falling, ahead of phi1 and the adder's delayed bottom-plate phase, so the kick goes to ground. Each tap's bottom plate sits on VCM except through phi1, so it never reaches the ladder while its top plate moves, and the ladder sees only its own share of the switch charge.
 
-flash_decide, with the clock generator, the adder and the flash, stopped with "timestep too small" (node vdd) at a CLK falling edge within five to seven cycles at every corner, each time right after a step of about 95 ns through the quiet end of phi1. The same deck ran through with a 20 ns maximum step, with 1 fF on every slow clock-generator stage output, or on a 10 mOhm supply, but not with 0.5 fF. The cause is not found. The bench now holds the maximum step to 20 ns, and the stop stays with the other stops of the whole-macro runs (Stops with timestep too small). With the bisection split into separate runs, the transient of the sixteen cases at the bench options still stops at ff, 1.32 V, 0 C with "timestep too small" (node vdd) at 14.305 us, the CLK falling edge that starts its fifteenth strobe (comparator 14 at +1 LSB about its nominal threshold), after all eight bisection runs have ended. The same bench runs through at tt, 1.2 V, 27 C.
+flash_decide, with the clock generator, the adder and the flash, stopped with "timestep too small" (node vdd) at a CLK falling edge within five to seven cycles at every corner, each time right after a step of about 95 ns through the quiet end of phi1. The same deck ran through with a 20 ns maximum step, with 1 fF on every slow clock-generator stage output, or on a 10 mOhm supply, but not with 0.5 fF (see Cause of the stops). The bench now holds the maximum step to 20 ns, and the stop stays with the other stops of the whole-macro runs (Stops with timestep too small). With the bisection split into separate runs, the transient of the sixteen cases at the bench options still stops at ff, 1.32 V, 0 C with "timestep too small" (node vdd) at 14.305 us, the CLK falling edge that starts its fifteenth strobe (comparator 14 at +1 LSB about its nominal threshold), after all eight bisection runs have ended. The same bench runs through at tt, 1.2 V, 27 C.

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by reading and hand calculation. Each finding below gives the failing case, its severity, the fix taken into the plan (or the reason for none) and the test or run that covers it. A second review of the plan added C1 to C3. After the first build, in which no whole-modulator transient ran, the changed parts of the plan were reviewed again, partly from runs of the first cut at tt, which added R11 to R18. After the rebuild a third round, from the rebuilt netlists and runs of it, added R19 to R26. R20, R23, R24 and R26 are covered below. R19, R21, R22 and R25 (the long records' cost and their stops, the cost budget and the wake replay) are not built yet.
+The plan was reviewed before design work by reading and hand calculation. Each finding below gives the failing case, its severity, the fix taken into the plan (or the reason for none) and the test or run that covers it. A second review of the plan added C1 to C3. After the first build, in which no whole-modulator transient ran, the changed parts of the plan were reviewed again, partly from runs of the first cut at tt, which added R11 to R18. After the rebuild a third round, from the rebuilt netlists and runs of it, added R19 to R26. R20, R21, R23, R24 and R26 are covered below, R21 by its traced cause only. R19, R22 and R25 (the long records' cost, the cost budget and the wake replay) are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -116,12 +116,17 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - With Gear and trtol=1 the first whole macro still stopped with "timestep too small" at a strobe. The clock generator and the flash together on the bench's 1 Ohm supply stopped at the fourteenth strobe, while each ran alone. The strobe was the AND of phi2 and an RC-delayed copy, so its slow edge held the flash's large strobe buffer in its linear region while that current through the supply moved the thresholds that shape the edge. The ramps also cost the clock generator 322 time points per cycle.
      - high
      - The plan asks for inverter-chain delays, no RC ramp into a logic input and VDD decoupling in the flash. Every delay in the clock generator is now a chain of long-channel inverters ending in a 0.5 um stage and a kit inverter, and every phase gate also takes CLK, so the phases drop at once on the opposite edge and EN low holds them all. The flash (97 pF), the clock generator (20 pF) and the DAC drivers (10 pF) carry their own VDD decoupling. The bias generator's ready output goes through a Schmitt stage.
-     - clkgen_edges prints its edge times and time points per cycle at every corner (rows clkgen_nonoverlap, clkgen_capture, clkgen_select, clkgen_phi2d and clkgen_window), and with the chains it ran through at all four corners. Every whole-macro bench must give a figure at every corner. That stays open, because the long runs cost about 25 s of CPU per audio cycle and reach their caps, and the cause of the earlier stops on the 1 Ohm supply is not found (design notes, Stops with timestep too small).
+     - clkgen_edges prints its edge times and time points per cycle at every corner (rows clkgen_nonoverlap, clkgen_capture, clkgen_select, clkgen_phi2d and clkgen_window), and with the chains it ran through at all four corners. Every whole-macro bench must give a figure at every corner. That stays open, because the long runs cost about 25 s of CPU per audio cycle and reach their caps, and the stops are traced but not fixed (R21).
    * - R20
      - The rebuilt comparator was not a StrongARM latch: each input device had its source at VDD and a drain switch of its own, with no shared tail. At ss, 1.08 V its inputs sat in weak inversion, where a common-mode difference between the adder output and a tap pair turned into about 1.7 times as much differential error, and the strobe kicked the adder output about 20 mV further than the taps. Comparator 14 read 2 to 6 of its 12 flash_decide cases wrong at the ss corners and at ff, and the outer trip points missed by 0.75 to 1.58 LSB.
      - high
      - Fifteen PMOS StrongARM latches (clocked tail, differential-difference input, cross-coupled pair, resets to ground). Each comparator's taps are scaled copies of an adder output node, reset with it and switched from a ladder node to VCM as the adder's bottom plates are switched, so they follow the adder's attenuation, common mode and kick. The adder outputs and the taps rest at 0 V, which gives the PMOS inputs the whole supply of gate drive.
      - flash_decide (rows flash_wrong_decisions and flash_decide_time) and flash_dc (rows flash_trip_error and flash_trips) at every corner. flash_dc puts every trip point within 3/16 LSB of its threshold at all four corners; flash_decide reads no case wrong at ss, 1.08 V, 0 C, ss, 1.08 V, 70 C and ff, 1.32 V, 0 C, and stops at tt, 1.2 V, 27 C with "timestep too small" (node vdd) at 0.963 us, 9 ns after the first CLK fall, as the warm-up strobe of its first bisection run rises.
+   * - R21
+     - The long runs stop with "timestep too small" about 1 ns before a strobe after 30 to 200 cycles, and flash_decide stops at tt, 1.2 V, 27 C as its first strobe rises.
+     - high
+     - Traced with the solution vector logged at every Newton iteration. A step that has grown along a slow ramp, or after a long step before a CLK edge, spans the whole cascade from the sharpening stage to the latches' regeneration. PSP through OSDI has no voltage limiting, so the iterates run to hundreds of volts and overflow, and ngspice retries every shorter step from the non-finite iterate. No fix is taken yet. The candidates are a strobe edge slow enough for the truncation error to act before the latches regenerate, or benches that hold the step short where the strobe can rise, shown on a stress run of many strobes (design notes, Cause of the stops).
+     - The full sign-off completing its long records, the wake runs at every corner and flash_decide at tt, 1.2 V, 27 C. All are open.
    * - R23
      - A shared tail does not make the threshold independent of the common-mode difference dV between the adder output and a tap pair. With inputs near weak inversion, comparator 14, whose taps are 78 mV apart, moves about 1.7 mV for every millivolt of dV at ss, 1.08 V, 0 C, so the 20 mV kick difference of the first rebuild moved it by more than an LSB.
      - high
@@ -140,5 +145,5 @@ The plan was reviewed before design work by reading and hand calculation. Each f
    * - R27
      - The CMFB preset replicas copy the pull-ups but not the output branch's current and drain voltage, so the integrators' output common mode settles outside 20 mV of VCM: wake missed.
      - high
-     - None yet.
-     - Row wake.
+     - Each preset comes from a replica of one output branch built from the OTA's own bias (half-tail copy, input, mirror diode and branch copies with their resistors, pull-up copy) with a small loop that holds the pull-up copy's drain at VCM.
+     - cmfb_preset at every corner (row cmfb_preset_error, at most 5 mV; 0.53 mV at tt and at most 1.40 mV over the corners), with a planted fault on the replica's tail. Row wake, which stays open while the wake bench reaches its cap.
