@@ -35,7 +35,7 @@ The bias generator's first replicas were 2 um by 2 um devices, not copies of the
 
 Each preset now comes from a replica of one output branch, built device for device from the OTA's own bias. Two copies of the tail device in series take their gate from the OTA's bias diode on ib_ota1 or ib_ota2 and carry half the tail current, because one half-width copy carried up to 6 % more than half. A copy of one input device with its gate on VCMI, the mirror diode copy with its degeneration, the branch device copy with its resistor and the pull-up copy follow. A small amplifier holds the pull-up copy's drain at VCM and drives the preset line. Its output must reach 0.33 V at ss, 1.08 V, 70 C, below a five-transistor stage's range, so both currents of its pair are mirrored to the output. A 0.38 pF Miller capacitor gives it at least 63 degrees of phase margin (runs by hand, not a bench). The two replicas add 1.1 to 2.1 uA over the corners (1.75 uA at tt) and are off in sleep.
 
-cmfb_preset holds each OTA's inputs at VCMI and its outputs at VCM in the integration phase, sweeps the control node through the hierarchy, and reads the needed control voltage where the current holding the outputs crosses zero. With the branch replicas the difference is at most 1.40 mV at every corner (ff, 1.32 V, 0 C; 0.53 mV at tt) for OTA2 and for OTA1 with one and with four branches (row cmfb_preset_error, limit 5 mV). The planted fault that gives the OTA1 replica the whole tail current moves the figure to 152 mV at tt. The wake row itself is not measured again yet, because the wake bench still reaches its CI cap.
+cmfb_preset holds each OTA's inputs at VCMI and its outputs at VCM in the integration phase, sweeps the control node through the hierarchy, and reads the needed control voltage where the current holding the outputs crosses zero. With the branch replicas the difference is at most 1.40 mV at every corner (ff, 1.32 V, 0 C; 0.53 mV at tt) for OTA2 and for OTA1 with one and with four branches (row cmfb_preset_error, limit 5 mV). The planted fault that gives the OTA1 replica the whole tail current moves the figure to 152 mV at tt. The wake bench still reaches its CI cap. Its deck as signoff writes it for tt, 1.2 V, 27 C in audio mode was run by hand without the cap (schematic, 80 us, about 36 minutes of CPU, no stop): the reset was released 22.43 us after EN, and at every one of the 99 CLK edges after that the integrators' output common mode, read 1 ns before the edge, lay within 1.3 mV (first integrator) and 3.6 mV (second) of VCM. The other corners and EMG mode were not run.
 
 Whole-modulator transient at the flash strobe
 ---------------------------------------------
@@ -52,7 +52,7 @@ Settling bench at the slow corner
 
 int1_settle stopped with "timestep too small" at node refp on the sixteenth phi2d edge at ss, 1.08 V, 0 C. The bench drove the sixty DAC switch gates from behavioural sources that followed phi2d, and under trapezoidal integration the phase nodes rang from point to point until Newton failed. The bench now drives the DAC's select lines through 1 kOhm, so that the DAC's own kit-cell drivers move the switch gates, and it runs at Gear with trtol=1 at every corner. The row still misses at ss and ff (0.12 to 0.18 %, schematic). The error at the end of the window equals the error 1 us into the long phase within 0.04 %, so the miss is drift rather than settling: the bench holds v1 near -0.62 V (7.7 LSB) before its steps, where OTA1 has only about 37 dB of gain at ss, 1.08 V, 0 C, and the output common mode drifts about 0.2 mV/us while phi2 is held. A reltol of 1e-4, tried as a diagnostic only, left the ss figure at 0.128 %. With 10 pF of VDD decoupling at the DAC drivers the figures became 0.064 % at tt, 0.097 % at ss, 1.08 V, 0 C, 0.139 % at ss, 1.08 V, 70 C and 0.026 % at ff, 1.32 V, 0 C, which suggests that part of the earlier error came from the drivers' supply. Neither that nor the cause of the drift has been traced.
 
-With the estimated wire loads in every block, int1_settle gives 0.083 % at tt and 0.161 % at ss, 1.08 V, 70 C (schematic), against 0.0635 % and 0.1405 % without them. The loads took 10.5 degrees of OTA1's audio phase margin at ss, 1.08 V, 0 C (71.4 to 60.9 degrees in ota1_ac), 9.5 of them from the gate lines that run from its branch switches out to the four output branches, about 24 fF on each mirror side in audio mode. That figure too is v1's drift through the bench's 10 us held phase, which is there without a step, and not settling error, so no settling miss is shown; the row stays open while the bench reads more than 0.1 %.
+With the estimated wire loads in every block, int1_settle gives 0.083 % at tt and 0.161 % at ss, 1.08 V, 70 C (schematic), against 0.0635 % and 0.1405 % without them. The loads took 10.5 degrees of OTA1's audio phase margin at ss, 1.08 V, 0 C (71.4 to 60.9 degrees in ota1_ac), 9.5 of them from the gate lines that run from its branch switches out to the four output branches, about 24 fF on each mirror side in audio mode. That figure too is v1's drift through the bench's 10 us held phase, which is there without a step, and not settling error, so no settling miss is shown; the row stays open while the bench reads more than 0.1 %. With the branch-replica CMFB presets the last CI run gives 0.064 % at tt and 0.150 % at ss, 1.08 V, 70 C, and that figure has not been split into drift and settling again.
 
 Logic output ripple
 -------------------
@@ -100,14 +100,14 @@ A stop begins with one time step that holds a whole switching cascade, and it be
 
 Two stops were traced, both at tt, 1.2 V, 27 C on the schematic:
 
-- flash_decide's first bisection run, which stops at 0.9625 us. Along the strobe chain's ramp the step had grown to 0.41 ns. Within that one step the Newton iterations carry the sharpening stage, the strobe, the flash's strobe buffer and the comparator tails through their edges (iterations 1 to 8), and at iteration 9 the fifteen latches start to regenerate with a step about ten times their time constant. A latch output jumps to 952 V, another node reaches 1e12 V, and at iteration 20 most unknowns are no longer finite.
+- flash_decide's first bisection run, which stops at 0.9625 us. Along the strobe chain's ramp the step had grown to 0.41 ns. Within that one step the Newton iterations carry the sharpening stage, the strobe, the flash's strobe buffer and the comparator tails through their edges (iterations 1 to 8), and at iteration 9 the fifteen latches start to regenerate inside the same step. A latch output jumps to 952 V, another node reaches 1e12 V, and at iteration 20 most unknowns are no longer finite.
 - The flash_decide circuit run as one 33-cycle transient with a 100 ns maximum step, which stops at the CLK falling edge at 4.768 us. After landing on the edge's breakpoint the simulator tried a 10 ns step, a tenth of the step before it, across the whole 1 ns edge. The iterations wandered between 2 and 200 V for 80 iterations, reached 3 kV at a latch output, and then overflowed to non-finite values at iteration 84.
 
-In both cases every later attempt, each one eighth of the step before, starts from those non-finite values and fails after 101 iterations, down to the minimum step. The logged start of each retry is the last iterate of the failed attempt, not the last accepted solution, so a single Newton failure that overflows can never be recovered. The OSDI load routine of a public ngspice source (read, not necessarily the build installed here) evaluates every OSDI device at the last iterate and has no predictor, which agrees with the trace. The kit's PSP 103.6 source has no ``$limit`` on any junction or gate voltage, so nothing keeps an iterate within the rails. "Trouble with node vdd" names only the first unknown that is not finite, and the 1 mOhm supply and the ideal decoupling helped because they take the supply out of the unknowns that the overflow spreads through.
+In both cases every later attempt, each one eighth of the step before, starts from those non-finite values and fails after 101 iterations, down to the minimum step. The logged start of each retry is the last iterate of the failed attempt, not the last accepted solution, so a single Newton failure that overflows can never be recovered. The OSDI load routine of a public ngspice source (read, not necessarily the build installed here) evaluates every OSDI device at the last iterate and has no predictor, which agrees with the trace. The kit's PSP 103.6 source has no ``$limit`` on any junction or gate voltage, so nothing keeps an iterate within the rails. "Trouble with node vdd" names only the first unknown that is not finite.
 
 The outcome of the fatal step is decided by rounding. Twelve copies of flash_decide's deck that differed only in the clock source resistance, by steps of 1e-9 of its value, were run. Six stopped at the same instant and six ran on, and one of each, compared point by point, agreed within 5 nV on every unknown up to that instant. That is why the same deck stops on one machine and runs on another.
 
-The circuit is not at fault in the sense of a wrong node or an abrupt model current, and no option makes the iterations safe. What the circuit and the benches decide is whether a step ever spans a cascade that ends in the latches' regeneration. Steps grow along the slow ramps of the strobe, capture and phi2d chains and through the quiet part of a cycle, and the sharpening stages then switch within one step. No fix is taken yet. The candidates are a strobe path whose last edge is slow enough for the truncation error to shorten the step before the latches regenerate, and benches that hold the step short through the window in which the strobe can rise. Either must be shown on a stress run of many strobes, because a single run only shows one draw of the rounding. A stress deck of the flash_decide circuit with a sine input at tt stopped in 2 of 12 runs of 33 cycles (20 ns maximum step), and in 4 of 6 with a 100 ns maximum step.
+The traces show no node without capacitance and no model current that jumps. The iterations diverge because one step holds several edges and a regeneration. None of the options tried removed the stops: 200 Newton iterations per step and gmin 1e-15 on flash_decide's deck, reltol 1e-4 and chgtol 1e-16 on the stress deck with the 100 ns step, and rshunt 1e12 on twelve copies of flash_decide's deck, one of which stopped. What the circuit and the benches decide is whether a step ever spans a cascade that ends in the latches' regeneration. Steps grow along the slow ramps of the strobe, capture and phi2d chains and through the quiet part of a cycle, and the sharpening stages then switch within one step. No fix is taken yet. The candidates are a strobe path whose last edge is slow enough for the truncation error to shorten the step before the latches regenerate, and benches that hold the step short through the window in which the strobe can rise. Either must be shown on a stress run of many strobes, because a single run only shows one draw of the rounding. A stress deck of the flash_decide circuit with a sine input at tt stopped in 2 of 12 runs of 33 cycles (20 ns maximum step), and in 4 of 6 with a 100 ns maximum step.
 
 During the supply ramp of clkgen_edges, with EN rising with the supply, the strobe followed vdd and the comparators, whose inputs are exactly balanced there, stayed undecided until the run stopped. The bench now raises EN once the supply is up, and the start with EN held high is left to bias_start.
 

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - The DAC step at phi2d couples through Ci1, so v1 first moves about 0.7 of the step the wrong way, and a 2 LSB step slews the weak-inversion pair. With a 54 ns time constant at ss, 1.08 V, 0 C the error after 420 ns is 0.13 %.
      - high
      - Closed-loop time constant at most 52 ns at the worst corner and 40 ns at tt, B gm1 about 75 uS, GBW at least 9 MHz.
-     - int1_settle, two 2 LSB steps of opposite sign with the real DAC, switches and loads, error against the same circuit's settled value, every corner (row settle_audio; the bench's figure at ss, 1.08 V, 70 C is v1's drift through its held phase, not settling error).
+     - int1_settle, two 2 LSB steps of opposite sign with the real DAC, switches and loads, error against the same circuit's settled value, every corner (row settle_audio; the bench's 0.161 % at ss, 1.08 V, 70 C with the earlier CMFB presets was v1's drift through its held phase, not settling error, and its 0.150 % with the present ones is not split yet).
    * - R2
      - Thresholds on the DAC levels give code 8 for a zero input, so v2 carries a -20 mV offset that eats half its swing.
      - medium
@@ -146,4 +146,4 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - The CMFB preset replicas copy the pull-ups but not the output branch's current and drain voltage, so the integrators' output common mode settles outside 20 mV of VCM: wake missed.
      - high
      - Each preset comes from a replica of one output branch built from the OTA's own bias (half-tail copy, input, mirror diode and branch copies with their resistors, pull-up copy) with a small loop that holds the pull-up copy's drain at VCM.
-     - cmfb_preset at every corner (row cmfb_preset_error, at most 5 mV; 0.53 mV at tt and at most 1.40 mV over the corners), with a planted fault on the replica's tail. Row wake, which stays open while the wake bench reaches its cap.
+     - cmfb_preset at every corner (row cmfb_preset_error, at most 5 mV; 0.53 mV at tt and at most 1.40 mV over the corners), with a planted fault on the replica's tail. Row wake, which stays open while the wake bench reaches its cap; its deck at tt in audio mode, run by hand past the cap, gave 22.43 us with both common modes within 3.6 mV of VCM.

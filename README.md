@@ -51,7 +51,7 @@ Every figure below is a schematic figure (no block is drawn yet), with every blo
 | First-OTA common-mode phase margin, audio / EMG | at least 45 deg | 90.57 / 91.37 deg | lowest 88.94 deg | ota1_ac |
 | Second-OTA phase margin | at least 60 deg | 77.77 deg | lowest 76.19 deg (ff, 1.32 V, 0 C) | ota2_ac |
 | Second-OTA common-mode phase margin | at least 45 deg | 88.20 deg | lowest 86.76 deg | ota2_ac |
-| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.0837 % | 0.0295 % (ff, 1.32 V, 0 C) to 0.1606 % (ss, 1.08 V, 70 C), last CI run; the 0.1606 % is v1's drift through the bench's 10 us held phase, which is there without a step, and not settling error | int1_settle |
+| First-integrator settling error, 2 LSB steps | at most 0.1 % | 0.0636 % | 0.0363 % (ff, 1.32 V, 0 C) to 0.1500 % (ss, 1.08 V, 70 C), last CI run with the branch-replica presets; the earlier 0.1606 % there was v1's drift through the bench's 10 us held phase, which is there without a step, and the 0.1500 % has not been split into drift and settling again | int1_settle |
 | Clock generator edges | see the timing table | met | met at all four corners | clkgen_edges |
 | Power-down current, clock stopped | at most 200 nA | 55.8 nA | typical only | sleep |
 | CMFB preset against the control voltage each OTA needs | at most 5 mV | 0.53 mV | at most 1.40 mV (ff, 1.32 V, 0 C) | cmfb_preset |
@@ -62,10 +62,10 @@ Every figure below is a schematic figure (no block is drawn yet), with every blo
 | OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 1721 % of budget (estimate) | up to 2260 % (ff, 1.32 V, 0 C; last CI run) | ota1_noise |
 | Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | | tran_audio, tran_emg |
 | Total power, audio | at most 80 uW | not measured | | power |
-| Wake-up and start-up | at most 50 us | not measured: the wake bench reaches its CI cap; with the earlier presets the wake was not met (below); start-up not measured | not measured | wake, bias_start |
+| Wake-up and start-up | at most 50 us | wake 22.43 us in audio mode, by hand past the CI cap (below); start-up not measured | not measured | wake, bias_start |
 | Model SNDR and model agreement | 70 dB, 78 dB, 10 % | the model is not built | | model |
 
-The wake row was not met with the earlier CMFB presets. In whole-macro transients of the schematic run past the wake bench's CI cap (audio mode at tt, ss, 1.08 V, 0 C and ff, 1.32 V, 0 C, EMG mode at tt), the integrators' output common mode, read against VCM 1 ns before each CLK edge as the wake post reads it, settled after the reset and stayed outside 20 mV: the second integrator's in every run, and the first integrator's at ss, 1.08 V, 0 C. A switched-capacitor CMFB settles where the output common mode equals VCM plus the difference between the control voltage that the output branches need and the preset, and the old replicas left that difference at 7.7 to 25.8 mV. The presets now come from replicas of one output branch of each OTA, and cmfb_preset puts the difference at no more than 1.40 mV at every corner. The wake has not been run again with them, so the row stays open.
+The wake row was not met with the earlier CMFB presets. In whole-macro transients of the schematic run past the wake bench's CI cap (audio mode at tt, ss, 1.08 V, 0 C and ff, 1.32 V, 0 C, EMG mode at tt), the integrators' output common mode, read against VCM 1 ns before each CLK edge as the wake post reads it, settled after the reset and stayed outside 20 mV: the second integrator's in every run, and the first integrator's at ss, 1.08 V, 0 C. A switched-capacitor CMFB settles where the output common mode equals VCM plus the difference between the control voltage that the output branches need and the preset, and the old replicas left that difference at 7.7 to 25.8 mV. The presets now come from replicas of one output branch of each OTA, and cmfb_preset puts the difference at no more than 1.40 mV at every corner. The wake bench's deck for tt in audio mode, run by hand without the cap, then gave a wake time of 22.43 us with both integrators' common mode within 3.6 mV of VCM at every CLK edge after the reset. The other corners and EMG mode were not run, so the row stays open.
 
 A trip point of flash_dc reads as the midpoint of the two inputs held 1/16 LSB either side of its threshold, or 1/8 LSB further out, and the figure adds half a step, so 0.188 LSB means that every trip point lies within 3/16 LSB of its nominal threshold. At tt, comparators 0 and 1 read 1/8 LSB low and 10 to 14 read 1/8 LSB high, and the rest read on their thresholds, so the outer thresholds sit up to 2 % wider apart than nominal. flash_decide bisects the trip points of comparators 7 and 14 to about 0.01 LSB before it judges its cases about them.
 
@@ -99,7 +99,7 @@ Nearly every time point falls in the bursts that follow the clock, phase, strobe
 
 The long runs still stop with "timestep too small" about 1 ns before a strobe, after 30 to 200 cycles. Two stops of flash_decide's circuit at tt were traced iteration by iteration. In each, a single step spans a switching cascade that ends in the latches' regeneration, the Newton iterates of the PSP devices (which have no voltage limiting) overflow, and ngspice retries every shorter step from the non-finite iterate. The fix is not taken yet (Design notes, Cause of the stops). The tt run above also showed the loop losing its feedback after ten cycles of conversion through a fault in the logic model, which is mended (Design notes, DWA select in the logic model). No transistor-level SNDR has been measured yet.
 
-The last whole `.ci/run`, on a clean clone of commit ac74cbb with an empty HOME, took 41 minutes of wall time on 8 cores (the sign-off's spec group 2,412 s, ending in SIGNOFF OPEN with 13 of 33 rows met); no whole-macro bench gave a value in it, and each run that its log names had reached its 10-minute cap. The specification aims at 30 minutes.
+The last whole `.ci/run`, on a clean clone of commit 144c716 with an empty HOME, took 46 minutes of wall time on 8 cores (the sign-off's spec group 2,704 s, ending in SIGNOFF OPEN with 14 of 34 rows met and both planted faults caught); no whole-macro bench gave a value in it, and each run that its log names had reached its 10-minute cap. One wake run of the schematic at tt ran on another core beside it. The specification aims at 30 minutes.
 
 A record of 256 (audio) or 512 (EMG) cycles holds only four in-band bins, so its SNDR reading of an ideal loop spreads from about 7 dB below to 6 dB above the long-record value. The transistor rows show that the loop works, and the datasheet's SNDR will come from the model's long records.
 
