@@ -146,4 +146,4 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - The CMFB preset replicas copy the pull-ups but not the output branch's current and drain voltage, so the integrators' output common mode settles outside 20 mV of VCM: wake missed.
      - high
      - Each preset comes from a replica of one output branch built from the OTA's own bias (half-tail copy, input, mirror diode and branch copies with their resistors, pull-up copy) with a small loop that holds the pull-up copy's drain at VCM.
-     - cmfb_preset at every corner (row cmfb_preset_error, at most 5 mV; 0.53 mV at tt and at most 1.40 mV over the corners), with a planted fault on the replica's tail. Row wake, which stays open while the wake bench reaches its cap; its deck at tt in audio mode, run by hand past the cap, gave 22.43 us with both common modes within 3.6 mV of VCM.
+     - cmfb_preset at every corner (row cmfb_preset_error, at most 5 mV; 0.53 mV at tt and at most 1.40 mV over the corners), with a planted fault on the replica's tail. Row wake, which stays open while the wake bench reaches its cap; its deck at tt, run by hand past the cap, gave 22.43 us (audio) and 28.15 us (EMG) with both common modes within 3.6 mV of VCM, and it stops at both ss corners (R21).
