@@ -99,7 +99,7 @@ Nearly every time point falls in the bursts that follow the clock, phase, strobe
 
 The long runs still stop with "timestep too small" about 1 ns before a strobe, after 30 to 200 cycles. Two stops of flash_decide's circuit at tt were traced iteration by iteration. In each, a single step spans a switching cascade that ends in the latches' regeneration, the Newton iterates of the PSP devices (which have no voltage limiting) overflow, and ngspice retries every shorter step from the non-finite iterate. The fix is not taken yet (Design notes, Cause of the stops). The tt run above also showed the loop losing its feedback after ten cycles of conversion through a fault in the logic model, which is mended (Design notes, DWA select in the logic model). No transistor-level SNDR has been measured yet.
 
-The last whole `.ci/run`, on a clean clone of commit 144c716 with an empty HOME, took 46 minutes of wall time on 8 cores (the sign-off's spec group 2,704 s, ending in SIGNOFF OPEN with 14 of 34 rows met and both planted faults caught); no whole-macro bench gave a value in it, and each run that its log names had reached its 10-minute cap. One wake run of the schematic at tt ran on another core beside it. The specification aims at 30 minutes.
+The whole `.ci/run` on a clean clone of commit 144c716 with an empty HOME took 46 minutes of wall time on 8 cores (the sign-off's spec group 2,704 s, ending in SIGNOFF OPEN with 14 of 34 rows met and both planted faults caught), with one wake run of the schematic at tt on another core beside it. The run on commit fff4c4a, which changed only documents, took 46 minutes as well (spec group 2,718 s) with the same rows met. In both, no whole-macro bench gave a value, and each run that the log names had reached its 10-minute cap. The specification aims at 30 minutes.
 
 A record of 256 (audio) or 512 (EMG) cycles holds only four in-band bins, so its SNDR reading of an ideal loop spreads from about 7 dB below to 6 dB above the long-record value. The transistor rows show that the loop works, and the datasheet's SNDR will come from the model's long records.
 
