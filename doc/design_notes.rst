@@ -35,7 +35,7 @@ The bias generator's first replicas were 2 um by 2 um devices, not copies of the
 
 Each preset now comes from a replica of one output branch, built device for device from the OTA's own bias. Two copies of the tail device in series take their gate from the OTA's bias diode on ib_ota1 or ib_ota2 and carry half the tail current, because one half-width copy carried up to 6 % more than half. A copy of one input device with its gate on VCMI, the mirror diode copy with its degeneration, the branch device copy with its resistor and the pull-up copy follow. A small amplifier holds the pull-up copy's drain at VCM and drives the preset line. Its output must reach 0.33 V at ss, 1.08 V, 70 C, below a five-transistor stage's range, so both currents of its pair are mirrored to the output. A 0.38 pF Miller capacitor gives it at least 63 degrees of phase margin (runs by hand, not a bench). The two replicas add 1.1 to 2.1 uA over the corners (1.75 uA at tt) and are off in sleep.
 
-cmfb_preset holds each OTA's inputs at VCMI and its outputs at VCM in the integration phase, sweeps the control node through the hierarchy, and reads the needed control voltage where the current holding the outputs crosses zero. With the branch replicas the difference is at most 1.40 mV at every corner (ff, 1.32 V, 0 C; 0.53 mV at tt) for OTA2 and for OTA1 with one and with four branches (row cmfb_preset_error, limit 5 mV). The planted fault that gives the OTA1 replica the whole tail current moves the figure to 152 mV at tt. The wake bench still reaches its CI cap. Its deck as signoff writes it for tt, 1.2 V, 27 C in audio mode was run by hand without the cap (schematic, 80 us, about 36 minutes of CPU, no stop): the reset was released 22.43 us after EN, and at every one of the 99 CLK edges after that the integrators' output common mode, read 1 ns before the edge, lay within 1.3 mV (first integrator) and 3.6 mV (second) of VCM. In EMG mode at tt the same kind of run (200 us, no stop) gave a wake time of 28.15 us, with both common modes within 2.9 mV of VCM at the 84 CLK edges after the reset. At ff, 1.32 V, 0 C in audio mode (80 us, no stop) it gave 20.52 us. There the second integrator's common mode read 18.3 mV below VCM at the first edge after the reset and settled within 5.1 mV in about eight edges, so that corner keeps less than 2 mV of margin at the release. The same deck at ss, 1.08 V, 0 C and ss, 1.08 V, 70 C stopped with "timestep too small" at 15.75 and 14.79 us, about 5 us after EN and still in the reset, so the wake at the slow corners has no figure. At ss, 1.08 V, 70 C the strobe chain's second stage was falling through the sharpening stage with steps of about 0.7 ns, the stop described under Cause of the stops. The ss, 1.08 V, 0 C stop came 10.5 ns after a CLK fall (12.2 ns at 70 C), in the same window, and was not examined further. As a first trial of the candidates, the ss, 1.08 V, 70 C deck was run to 40 us, about 26 cycles after EN, with 10 fF on the inner node of every sharpening stage, and again with 2 fF on every slow stage output. Both ran to the end, where the unchanged deck had stopped after five cycles. That is one draw of the rounding each, neither change is taken, and both would move the clock generator's edges, whose phi2d row has 1 ns of margin at that corner.
+cmfb_preset holds each OTA's inputs at VCMI and its outputs at VCM in the integration phase, sweeps the control node through the hierarchy, and reads the needed control voltage where the current holding the outputs crosses zero. With the branch replicas the difference is at most 1.40 mV at every corner (ff, 1.32 V, 0 C; 0.53 mV at tt) for OTA2 and for OTA1 with one and with four branches (row cmfb_preset_error, limit 5 mV). The planted fault that gives the OTA1 replica the whole tail current moves the figure to 152 mV at tt. The bench's first version closed a high-gain loop from the output common mode to the control node instead of sweeping it, and that loop did not converge at ss, 1.08 V, 0 C and settled on false solutions at ff, 1.32 V, 0 C, because the OTA's own gain from the control node to its outputs sits inside it. Holding the outputs and sweeping the control node has one solution at every point. The wake bench still reaches its CI cap. Its deck as signoff writes it for tt, 1.2 V, 27 C in audio mode was run by hand without the cap (schematic, 80 us, about 36 minutes of CPU, no stop): the reset was released 22.43 us after EN, and at every one of the 99 CLK edges after that the integrators' output common mode, read 1 ns before the edge, lay within 1.3 mV (first integrator) and 3.6 mV (second) of VCM. In EMG mode at tt the same kind of run (200 us, no stop) gave a wake time of 28.15 us, with both common modes within 2.9 mV of VCM at the 84 CLK edges after the reset. At ff, 1.32 V, 0 C in audio mode (80 us, no stop) it gave 20.52 us. There the second integrator's common mode read 18.3 mV below VCM at the first edge after the reset and settled within 5.1 mV in about eight edges, so that corner keeps less than 2 mV of margin at the release. The same deck at ss, 1.08 V, 0 C and ss, 1.08 V, 70 C stopped with "timestep too small" at 15.75 and 14.79 us, about 5 us after EN and still in the reset, so the wake at the slow corners has no figure. At ss, 1.08 V, 70 C the strobe chain's second stage was falling through the sharpening stage with steps of about 0.7 ns, the stop described under Cause of the stops. The ss, 1.08 V, 0 C stop came 10.5 ns after a CLK fall (12.2 ns at 70 C), in the same window, and was not examined further. As a first trial of the candidates, the ss, 1.08 V, 70 C deck was run to 40 us, about 26 cycles after EN, with 10 fF on the inner node of every sharpening stage, and again with 2 fF on every slow stage output. Both ran to the end, where the unchanged deck had stopped after five cycles. That is one draw of the rounding each, neither change is taken, and both would move the clock generator's edges, whose phi2d row has 1 ns of margin at that corner.
 
 Whole-modulator transient at the flash strobe
 ---------------------------------------------

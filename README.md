@@ -65,7 +65,7 @@ Every figure below is a schematic figure (no block is drawn yet), with every blo
 | Wake-up and start-up | at most 50 us | wake 22.43 us (audio) and 28.15 us (EMG), by hand past the CI cap (below); start-up not measured | wake 20.52 us at ff, 1.32 V, 0 C (audio, by hand); stops at both ss corners | wake, bias_start |
 | Model SNDR and model agreement | 70 dB, 78 dB, 10 % | the model is not built | | model |
 
-The wake row was not met with the earlier CMFB presets. In whole-macro transients of the schematic run past the wake bench's CI cap (audio mode at tt, ss, 1.08 V, 0 C and ff, 1.32 V, 0 C, EMG mode at tt), the integrators' output common mode, read against VCM 1 ns before each CLK edge as the wake post reads it, settled after the reset and stayed outside 20 mV: the second integrator's in every run, and the first integrator's at ss, 1.08 V, 0 C. A switched-capacitor CMFB settles where the output common mode equals VCM plus the difference between the control voltage that the output branches need and the preset, and the old replicas left that difference at 7.7 to 25.8 mV. The presets now come from replicas of one output branch of each OTA, and cmfb_preset puts the difference at no more than 1.40 mV at every corner. The wake bench's deck for tt in audio mode, run by hand without the cap, then gave a wake time of 22.43 us with both integrators' common mode within 3.6 mV of VCM at every CLK edge after the reset, and in EMG mode 28.15 us within 2.9 mV. At ff, 1.32 V, 0 C in audio mode it gave 20.52 us, with the second integrator's common mode 18.3 mV below VCM at the first edge after the reset. The same deck at both ss corners stopped with "timestep too small" about 5 us after EN, at the strobe chain (Design notes, Cause of the stops), so the row stays open.
+The wake row was not met with the earlier CMFB presets. In whole-macro transients of the schematic run past the wake bench's CI cap (audio mode at tt, ss, 1.08 V, 0 C and ff, 1.32 V, 0 C, EMG mode at tt), the integrators' output common mode, read against VCM 1 ns before each CLK edge as the wake post reads it, settled after the reset and stayed outside 20 mV: the second integrator's in every run, and the first integrator's at ss, 1.08 V, 0 C. A switched-capacitor CMFB settles where the output common mode equals VCM plus the difference between the control voltage that the output branches need and the preset, and the old replicas left that difference at 7.7 to 25.8 mV. The presets now come from replicas of one output branch of each OTA, and cmfb_preset puts the difference at no more than 1.40 mV at every corner. The wake bench's deck for tt in audio mode, as signoff writes it and run with ngspice directly without the cap (schematic), then gave a wake time of 22.43 us with both integrators' common mode within 3.6 mV of VCM at every CLK edge after the reset, and in EMG mode 28.15 us within 2.9 mV. At ff, 1.32 V, 0 C in audio mode it gave 20.52 us, with the second integrator's common mode 18.3 mV below VCM at the first edge after the reset. The same deck at both ss corners stopped with "timestep too small" about 5 us after EN, at the strobe chain (Design notes, Cause of the stops), so the row stays open.
 
 A trip point of flash_dc reads as the midpoint of the two inputs held 1/16 LSB either side of its threshold, or 1/8 LSB further out, and the figure adds half a step, so 0.188 LSB means that every trip point lies within 3/16 LSB of its nominal threshold. At tt, comparators 0 and 1 read 1/8 LSB low and 10 to 14 read 1/8 LSB high, and the rest read on their thresholds, so the outer thresholds sit up to 2 % wider apart than nominal. flash_decide bisects the trip points of comparators 7 and 14 to about 0.01 LSB before it judges its cases about them.
 
