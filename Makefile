@@ -5,7 +5,7 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 PYTHON ?= python3
 CORNER ?= tt_1v20_27c
 
-.PHONY: all rtl gates gmid test audio signoff check clean
+.PHONY: all rtl gates gmid test audio signoff full check clean
 
 all: rtl gates
 
@@ -49,10 +49,22 @@ test:
 
 # Main job: the typical audio transient and its SNDR
 audio: all
-	signoff sim signoff/ankora.toml tran_audio --corner $(CORNER)
+	signoff sim full/ankora.toml tran_audio --corner $(CORNER)
 
 signoff: all
 	signoff run signoff/ankora.toml
+
+# Full sign-off: every CI bench and the long whole-modulator records at every corner.
+# It takes many hours; start it in the background (nohup make full &). Its results, failures
+# too, go to full/results.md, which is committed.
+FULL_REPORT := build/signoff/ankora-full
+full: all
+	mkdir -p build
+	status=0; signoff run full/ankora.toml > build/full.log 2>&1 || status=$$?; \
+	$(PYTHON) tools/full_results.py --report $(FULL_REPORT) --log build/full.log \
+	    --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits benches rtl ankora tools signoff full/ankora.toml || echo ' with uncommitted changes')" \
+	    --date "$$(date -u +%Y-%m-%dT%H:%MZ)" --out full/results.md || status=1; \
+	tail -n 1 build/full.log; exit $$status
 
 clean:
 	rm -rf build

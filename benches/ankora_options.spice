@@ -6,3 +6,20 @@
 * point against the default solver, and its runs stopped with "timestep too small"
 * where the same deck with the default solver ran on.
 .options method=gear trtol=1
+
+* Strobe guard
+* A step that starts on the strobe chain's last slow ramp can hold the sharpening stage, the
+* strobe, the flash's strobe buffer and the fifteen latches' regeneration at once. Newton then
+* diverges, and since the kit's PSP devices have no voltage limiting and ngspice retries every
+* shorter step from the last iterate, the run stops with "timestep too small" (Design notes,
+* Cause of the stops). The guard reads the chain's last slow node, s2, and drives 1 pF with a
+* Gaussian of s2 about 0.4 of the supply (width 0.1 of it), gated off while CLK is high, so the
+* truncation error holds the step to tens of picoseconds in the nanosecond in which s2 falls
+* through the sharpening stage's threshold (about 0.3 of the supply at tt) and the strobe fires.
+* It loads no node of the circuit: the B source only reads.
+* Instantiate it in every bench that holds the clock generator and the flash, with s2 and CLK
+* by their hierarchical names, and vsup the nominal supply.
+.subckt ankora_strobe_guard s2 clk vsup=1.2
+bguard guard 0 v={vsup}*0.5*(1-tanh((v(clk)-0.5*{vsup})/0.05))*exp(-((v(s2)-0.4*{vsup})/(0.1*{vsup}))^2)
+cguard guard 0 1p
+.ends ankora_strobe_guard

@@ -10,7 +10,7 @@ Ankora start-up from a supply ramp with EN tied high
 .param audio=1 fs=1.048576e6 cycles=512 tone_bin=2
 .param fin={tone_bin*fs/cycles} amplitude=0.15
 * Run to 32 cycles past the latest reset release after the ramp
-.tran 5n {ramp + 30u + 42/fs} 0 100n uic
+.tran 5n {ramp + 30u + 42/fs} 0 20n uic
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ Ankora power in audio mode, logic as kit cells
 .param vdd=1.2 vdd_start={vdd} ramp=1n en_start=0 t_en=0.5u en_ramp=1n clock_start=0
 .param audio=1 fs=1.048576e6 cycles=512 tone_bin=2
 .param fin={tone_bin*fs/cycles} amplitude=0.15
-.tran 5n {t_en + 20u + 20/fs} 0 100n uic
+.tran 5n {t_en + 20u + 20/fs} 0 20n uic
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ Ankora whole modulator, audio mode, -6 dBFS tone after a wake
 .param audio=1 fs=1.048576e6 cycles=256 tone_bin=1
 .param fin={tone_bin*fs/cycles} amplitude=0.15
 .param tstop={t_en + 30u + (cycles + 20)/fs}
-.tran 5n {tstop} 0 100n uic
+.tran 5n {tstop} 0 20n uic
 
 .control
 set num_threads=1

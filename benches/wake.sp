@@ -9,7 +9,7 @@ Ankora wake from a transient sleep
 .param audio=1 fs={audio > 0.5 ? 1.048576e6 : 262.144e3} cycles=512 tone_bin=2
 .param fin={tone_bin*fs/cycles} amplitude=0.15
 * Run to 32 cycles past the latest reset release (ready within 20 us, 2 synchroniser and 8 wake cycles)
-.tran 5n {t_en + 30u + 42/fs} 0 100n uic
+.tran 5n {t_en + 30u + 42/fs} 0 20n uic
 
 .control
 set num_threads=1

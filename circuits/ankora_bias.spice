@@ -1,5 +1,23 @@
 * Ankora bias generator
 
+* Replica loop amplifier
+* Holds a pull-up copy's drain (sense) at VCM by moving its gate (pre). The preset falls to
+* 0.33 V at ss, 1.08 V, 70 C, below the output range of a five-transistor stage, so the
+* amplifier mirrors both currents of its pair to the output.
+.subckt ankora_bias_loop pre sense vcm nb vdd vss
+xmt tail nb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1/4 of the bias core's unit, about 0.1 uA
+xma sense_m sense tail vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; low gm/ID keeps the crossover below the pull-up copy's pole
+xmb ref_m vcm tail vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches xma
+xmm sense_m sense_m vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long L for mirror accuracy
+xmn ref_m ref_m vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xmm
+xmp pre sense_m vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1:1 with xmm
+xmq fold ref_m vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1:1 with xmn
+xmd fold fold vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long L for mirror accuracy
+xmo pre fold vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1:1 with xmd
+xcc sense pre cap_cmim w=16u l=16u ; 0.38 pF Miller capacitor, phase margin over 60 deg
+xcr pre vdd cap_cmim w=18u l=18u ; 0.5 pF holds the preset against the CMFB charge
+.ends ankora_bias_loop
+
 .subckt ankora_bias en vcm ib_ota1 ib_ota2 vcmfb1_pre vcmfb2_pre vcmi ready vdd vss
 
 * Enable and its complement
@@ -45,21 +63,8 @@ xmr1n rep1_drain rep1_mirror rep1_branch_s vss sg13_lv_nmos w=2.1u l=0.5u ng=7 a
 xrr1n rep1_branch_s vss vss rhigh w=0.5u l=28u b=0 ; copy of the branch resistor
 xmr1p rep1_drain vcmfb1_pre vdd vdd sg13_lv_pmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of one OTA1 pull-up
 
-* OTA1 replica loop
-* The loop holds the pull-up copy's drain at VCM. The preset falls to 0.33 V at ss, 1.08 V,
-* 70 C, below the output range of a five-transistor stage, so the amplifier mirrors both
-* currents of its pair to the output.
-xml1t loop1_tail nb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1/4 of xmnb, about 0.1 uA
-xml1a loop1_sense rep1_drain loop1_tail vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; low gm/ID keeps the crossover below the pull-up copy's pole
-xml1b loop1_ref vcm loop1_tail vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches xml1a
-xml1m loop1_sense loop1_sense vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long L for mirror accuracy
-xml1n loop1_ref loop1_ref vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xml1m
-xml1p vcmfb1_pre loop1_sense vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1:1 with xml1m
-xml1q loop1_fold loop1_ref vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1:1 with xml1n
-xml1d loop1_fold loop1_fold vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long L for mirror accuracy
-xml1o vcmfb1_pre loop1_fold vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1:1 with xml1d
-xcc1 rep1_drain vcmfb1_pre cap_cmim w=16u l=16u ; 0.38 pF Miller capacitor, phase margin over 60 deg
-xcr1 vcmfb1_pre vdd cap_cmim w=18u l=18u ; 0.5 pF holds the preset against the CMFB charge
+* OTA1 replica loop, holds the pull-up copy's drain at VCM
+xloop1 vcmfb1_pre rep1_drain vcm nb vdd vss ankora_bias_loop
 
 * OTA2 output branch replica
 * Built as the OTA1 replica, from OTA2's bias diode on ib_ota2.
@@ -73,17 +78,7 @@ xrr2n rep2_branch_s vss vss rhigh w=0.5u l=10u b=0 ; copy of the output resistor
 xmr2p rep2_drain vcmfb2_pre vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of one OTA2 pull-up
 
 * OTA2 replica loop
-xml2t loop2_tail nb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1/4 of xmnb, about 0.1 uA
-xml2a loop2_sense rep2_drain loop2_tail vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; low gm/ID keeps the crossover below the pull-up copy's pole
-xml2b loop2_ref vcm loop2_tail vss sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; matches xml2a
-xml2m loop2_sense loop2_sense vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long L for mirror accuracy
-xml2n loop2_ref loop2_ref vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches xml2m
-xml2p vcmfb2_pre loop2_sense vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1:1 with xml2m
-xml2q loop2_fold loop2_ref vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1:1 with xml2n
-xml2d loop2_fold loop2_fold vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long L for mirror accuracy
-xml2o vcmfb2_pre loop2_fold vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1:1 with xml2d
-xcc2 rep2_drain vcmfb2_pre cap_cmim w=16u l=16u ; 0.38 pF Miller capacitor, phase margin over 60 deg
-xcr2 vcmfb2_pre vdd cap_cmim w=18u l=18u ; 0.5 pF holds the preset against the CMFB charge
+xloop2 vcmfb2_pre rep2_drain vcm nb vdd vss ankora_bias_loop
 
 * VCMI divider from VCM, cut in sleep
 xrv1 vcm vcmi vss rhigh w=0.5u l=22u b=5 ; 6 x 22 um, about 400 kohm, 0.75 uA from VCM

@@ -111,6 +111,20 @@ The traces show no node without capacitance and no model current that jumps. The
 
 During the supply ramp of clkgen_edges, with EN rising with the supply, the strobe followed vdd and the comparators, whose inputs are exactly balanced there, stayed undecided until the run stopped. The bench now raises EN once the supply is up, and the start with EN held high is left to bias_start.
 
+Trials against the stops, and the strobe guard
+----------------------------------------------
+
+The candidates were tried on a stress deck: flash_decide's circuit (clock generator, adder, flash and its capture loads, on the bench's 1 Ohm supply) with a sine input that walks the adder output across the comparators, 33 audio cycles, at the bench options. Copies differ only by 1e-9 in the clock source resistance, so each is another draw of the rounding. All runs are schematic, by hand with ngspice.
+
+- With the 100 ns maximum step of the whole-macro benches, at tt, 1.2 V, 27 C, 7 of 7 copies stopped at the same CLK falling edge (11.444 us). Landing on a clock-edge breakpoint, ngspice takes a tenth of the step before it as its next step, so a 100 ns step is followed by a 10 ns one across the clock generator's whole cascade. With a 20 ns maximum step, 0 of 8 stopped at tt.
+- At ss, 1.08 V, 0 C and 20 ns, 3 of 8 copies stopped, each 10.5 ns after a CLK fall, as the strobe chain fired.
+- 10 fF on the inner node of every sharpening stage (a node of a few femtofarads, below ngspice's charge tolerance): 2 of 7 stopped at 100 ns. clkgen_edges then stopped at ff, 1.32 V, 0 C at a CLK fall (3.338 us, and 4.292 us with a 50 ns step), and phi2d moved to 41.11 ns at ss, 1.08 V, 70 C, over its 40 ns limit. Not taken.
+- Junction diodes of the kit (dantenna, dpantenna) from each latch node to the rails, as clamps with the limiting that built-in diodes have: three cycles took more than ten minutes, against under a minute for six without them. The kit's diode models carry about 0.2 MOhm of series resistance and a 0.7 us transit time. Not taken.
+- The flash's last strobe buffer stage at a quarter of its width, for a slower strobe edge: 1 of 8 stopped at ss, 1.08 V, 0 C. Not taken.
+- A guard in the bench, which shortens the step only while the strobe chain fires: a B source reads the chain's last slow node (s2) and drives 1 pF with a Gaussian of s2, gated off while CLK is high. It draws no current from the circuit. Centred at half the supply (width 0.06 of it), 0 of 8 stopped at ss, 1.08 V, 0 C, at 6.7 % more Newton iterations. At tt that guard peaked 0.6 ns before the strobe, because the sharpening stage's threshold lies near 0.3 of the supply, so it was moved to 0.4 of the supply (width 0.1 of it): 0 of 4 stopped at each of the four corners (16 copies), at 5 % more iterations than the unguarded deck at ss, 1.08 V, 0 C.
+
+The benches now carry the second guard (ankora_options.spice), instantiated in every bench that holds the clock generator and the flash, and the whole-macro benches and clkgen_edges step at most 20 ns. adder_alpha and flash_dc drive the strobe from a source, hold no clock generator and keep their 50 ns step. This is a measure in the benches against a numerical failure, not a change of the circuit: anyone who simulates the macro with ngspice and the kit's OSDI models needs the same guard and maximum step. The circuit's own fix would be a strobe path whose edges sharpen gradually, so that the truncation error of each stage shortens the step before the next one switches, and it is not built. With the guard and the 20 ns step, the landing's benches ran through where they had stopped (signoff sim, schematic): flash_decide at tt, 1.2 V, 27 C (no wrong decision, 1.09 ns) and at the other three corners, clkgen_edges at all four corners with every edge time unchanged to 0.01 ns and 589 to 632 time points per cycle (527 to 583 before), and the wake bench at ss, 1.08 V, 0 C (25.29 us audio, 31.97 us EMG) and ss, 1.08 V, 70 C (23.38 us, 28.15 us), which had stopped about 5 us after EN. The guard removes the stops seen at the strobe in these draws; it cannot prove that no other step will ever diverge, so every long run still reports a stop as a failure.
+
 Solver and logic input bridges
 ------------------------------
 

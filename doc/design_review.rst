@@ -125,8 +125,8 @@ The plan was reviewed before design work by reading and hand calculation. Each f
    * - R21
      - The long runs stop with "timestep too small" about 1 ns before a strobe after 30 to 200 cycles, and flash_decide stops at tt, 1.2 V, 27 C as its first strobe rises.
      - high
-     - Traced with the solution vector logged at every Newton iteration. A step that has grown along a slow ramp, or after a long step before a CLK edge, spans the whole cascade from the sharpening stage to the latches' regeneration. PSP through OSDI has no voltage limiting, so the iterates run to hundreds of volts and overflow, and ngspice retries every shorter step from the non-finite iterate. No fix is taken yet. The candidates are a strobe edge slow enough for the truncation error to act before the latches regenerate, or benches that hold the step short where the strobe can rise, shown on a stress run of many strobes (design notes, Cause of the stops).
-     - The full sign-off completing its long records, the wake runs at every corner and flash_decide at tt, 1.2 V, 27 C. All are open.
+     - Traced with the solution vector logged at every Newton iteration. A step that has grown along a slow ramp, or after a long step before a CLK edge, spans the whole cascade from the sharpening stage to the latches' regeneration. PSP through OSDI has no voltage limiting, so the iterates run to hundreds of volts and overflow, and ngspice retries every shorter step from the non-finite iterate. The benches now hold the step short while the strobe chain fires (a guard that reads the chain's last slow node and loads none) and step at most 20 ns; on a stress deck of 33 strobes the guard took the stops from 3 of 8 copies to 0 of 16 over the four corners. The circuit's own fix, a strobe path whose edges sharpen gradually, is not built (design notes, Trials against the stops, and the strobe guard).
+     - flash_decide at every corner (met with the guard); the wake runs at both ss corners (run through with the guard, outside CI); the full sign-off completing its long records (open).
    * - R23
      - A shared tail does not make the threshold independent of the common-mode difference dV between the adder output and a tap pair. With inputs near weak inversion, comparator 14, whose taps are 78 mV apart, moves about 1.7 mV for every millivolt of dV at ss, 1.08 V, 0 C, so the 20 mV kick difference of the first rebuild moved it by more than an LSB.
      - high

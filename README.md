@@ -57,12 +57,12 @@ Every figure below is a schematic figure (no block is drawn yet), with every blo
 | CMFB preset against the control voltage each OTA needs | at most 5 mV | 0.53 mV | at most 1.40 mV (ff, 1.32 V, 0 C) | cmfb_preset |
 | Adder attenuation with the flash as load | 0.1615 to 0.1785 | 0.1707 | 0.1684 (ff, 1.32 V, 0 C) to 0.1725 (ss, 1.08 V, 70 C) | adder_alpha |
 | Flash trip points, swept up and down at 8 strobes per LSB | at most 0.25 LSB with half a step, 30 trips | 0.188 LSB, 30 trips | 0.188 LSB, 30 trips at every corner | flash_dc |
-| Comparator decisions about the bisected trip points | no wrong decision, at most 3 ns at 0.05 LSB | not measured: the run stops with "timestep too small" (node vdd) at 0.963 us, as the first strobe rises | no wrong decision at ss, 1.08 V, 0 C, ss, 1.08 V, 70 C and ff, 1.32 V, 0 C; 2.11 ns (ss, 1.08 V, 0 C), 1.90 ns (ss, 1.08 V, 70 C), 0.69 ns (ff, 1.32 V, 0 C) | flash_decide |
+| Comparator decisions about the bisected trip points | no wrong decision, at most 3 ns at 0.05 LSB | no wrong decision, 1.09 ns | no wrong decision at any corner; 2.08 ns (ss, 1.08 V, 0 C), 1.90 ns (ss, 1.08 V, 70 C), 0.69 ns (ff, 1.32 V, 0 C); with the strobe guard, signoff sim on this landing | flash_decide |
 | OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 133 % of budget (estimate) | up to 139 % (ff, 1.32 V, 0 C; last CI run) | ota1_noise |
 | OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 1721 % of budget (estimate) | up to 2260 % (ff, 1.32 V, 0 C; last CI run) | ota1_noise |
 | Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | | tran_audio, tran_emg |
 | Total power, audio | at most 80 uW | not measured | | power |
-| Wake-up and start-up | at most 50 us | wake 22.43 us (audio) and 28.15 us (EMG), by hand past the CI cap (below); start-up not measured | wake 20.52 us at ff, 1.32 V, 0 C (audio, by hand); stops at both ss corners | wake, bias_start |
+| Wake-up and start-up | at most 50 us | wake 22.43 us (audio) and 28.15 us (EMG), by hand past the CI cap without the strobe guard; start-up not measured | with the guard (signoff sim, full configuration): 25.29 / 31.97 us at ss, 1.08 V, 0 C and 23.38 / 28.15 us at ss, 1.08 V, 70 C (audio / EMG); 20.52 us at ff, 1.32 V, 0 C (audio, by hand, without the guard) | wake, bias_start |
 | Model SNDR and model agreement | 70 dB, 78 dB, 10 % | the model is not built | | model |
 
 The wake row was not met with the earlier CMFB presets. In whole-macro transients of the schematic run past the wake bench's CI cap (audio mode at tt, ss, 1.08 V, 0 C and ff, 1.32 V, 0 C, EMG mode at tt), the integrators' output common mode, read against VCM 1 ns before each CLK edge as the wake post reads it, settled after the reset and stayed outside 20 mV: the second integrator's in every run, and the first integrator's at ss, 1.08 V, 0 C. A switched-capacitor CMFB settles where the output common mode equals VCM plus the difference between the control voltage that the output branches need and the preset, and the old replicas left that difference at 7.7 to 25.8 mV. The presets now come from replicas of one output branch of each OTA, and cmfb_preset puts the difference at no more than 1.40 mV at every corner. The wake bench's deck for tt in audio mode, as signoff writes it and run with ngspice directly without the cap (schematic), then gave a wake time of 22.43 us with both integrators' common mode within 3.6 mV of VCM at every CLK edge after the reset, and in EMG mode 28.15 us within 2.9 mV. At ff, 1.32 V, 0 C in audio mode it gave 20.52 us, with the second integrator's common mode 18.3 mV below VCM at the first edge after the reset. The same deck at both ss corners stopped with "timestep too small" about 5 us after EN, at the strobe chain (Design notes, Cause of the stops), so the row stays open.
@@ -95,9 +95,9 @@ The deck-printed cpu_s_per_cycle needs a whole record, which no run has reached 
 | tran_audio, ss, 1.08 V, 70 C | 56.8 us, then "timestep too small" | 28 s | 505 / 201 | 5.6 |
 | tran_emg, tt, 1.2 V, 27 C, EN at 0.5 us | 32 us | 34 s | 580 / 231 | 5.4 |
 
-Nearly every time point falls in the bursts that follow the clock, phase, strobe, capture and phi2d edges (Design notes, Simulation cost of the whole macro). At this cost a 256-cycle audio record with its wake needs about 2.5 hours and a 512-cycle EMG record about 5 hours, so the whole-macro benches are capped in CI and their rows stay open.
+Nearly every time point falls in the bursts that follow the clock, phase, strobe, capture and phi2d edges (Design notes, Simulation cost of the whole macro). At this cost a 256-cycle audio record with its wake needs about 2.5 hours and a 512-cycle EMG record about 5 hours. These two records therefore run only in the full sign-off (`make full`), and the shorter whole-macro benches (wake, bias_start, power) are capped at 10 minutes in CI, so their rows stay open.
 
-The long runs still stop with "timestep too small" about 1 ns before a strobe, after 30 to 200 cycles. Two stops of flash_decide's circuit at tt were traced iteration by iteration. In each, a single step spans a switching cascade that ends in the latches' regeneration, the Newton iterates of the PSP devices (which have no voltage limiting) overflow, and ngspice retries every shorter step from the non-finite iterate. The fix is not taken yet (Design notes, Cause of the stops). The tt run above also showed the loop losing its feedback after ten cycles of conversion through a fault in the logic model, which is mended (Design notes, DWA select in the logic model). No transistor-level SNDR has been measured yet.
+The long runs still stop with "timestep too small" about 1 ns before a strobe, after 30 to 200 cycles. Two stops of flash_decide's circuit at tt were traced iteration by iteration. In each, a single step spans a switching cascade that ends in the latches' regeneration, the Newton iterates of the PSP devices (which have no voltage limiting) overflow, and ngspice retries every shorter step from the non-finite iterate. The benches now carry a strobe guard and step at most 20 ns (Design notes, Trials against the stops, and the strobe guard); with them flash_decide and the wake bench run through at the corners where they stopped, and no long record has been run with them yet. The tt run above also showed the loop losing its feedback after ten cycles of conversion through a fault in the logic model, which is mended (Design notes, DWA select in the logic model). No transistor-level SNDR has been measured yet.
 
 The whole `.ci/run` on a clean clone of commit 144c716 with an empty HOME took 46 minutes of wall time on 8 cores (the sign-off's spec group 2,704 s, ending in SIGNOFF OPEN with 14 of 34 rows met and both planted faults caught), with one wake run of the schematic at tt on another core beside it. The run on commit fff4c4a, which changed only documents, took 46 minutes as well (spec group 2,718 s) with the same rows met. In both, no whole-macro bench gave a value, and each run that the log names had reached its 10-minute cap. The specification aims at 30 minutes.
 
@@ -111,11 +111,17 @@ Run the main job, the typical audio transient, which prints its SNDR:
 
     make audio
 
-At the present simulation cost this run stops at its 10-minute cap before the record is complete and prints no SNDR, and the transient can also stop with "timestep too small" just before a strobe (see Simulation cost).
+It runs the tran_audio bench of the full sign-off configuration at tt. At the present simulation cost the 256-cycle record with its wake needs about 2.5 hours of CPU, within the bench's 300-minute cap, and the transient can stop with "timestep too small" just before a strobe (see Simulation cost).
 
 Run the tests: the measurement tests, then `signoff run` on every configuration in `signoff/`, then the list of open items:
 
     make check
+
+Run the full sign-off, every bench of CI and the long whole-modulator records (tran_audio and tran_emg) at every corner, in the background:
+
+    nohup make full &
+
+It runs `signoff run full/ankora.toml`, whose whole-modulator benches have minutes for their length, and then `tools/full_results.py` writes the commit, the date, the verdict and every figure at every corner into `full/results.md`, which is committed whatever the verdict. At the present cost a full run needs more than ten hours on 8 cores, and none has completed yet, so `full/results.md` does not exist. The full configuration shares the library, the block benches, the project's rows and the planted faults with CI's through `signoff/parts/ankora_common.toml`.
 
 Other targets: `make gmid` sweeps the gm/ID tables into `build/gmid/`, and `make all` builds the logic netlists into `build/`.
 
@@ -128,5 +134,6 @@ Other targets: `make gmid` sweeps the gm/ID tables into `build/gmid/`, and `make
 | benches | ngspice testbenches, one per figure of the specification |
 | ankora | Measurement code used by the benches (SNDR, settling, wake, sleep current) |
 | tools | gm/ID sweep, logic synthesis scripts and netlist writers |
-| signoff | Sign-off configuration, locked limits and the pending list |
+| signoff | CI's sign-off configuration, the part it shares with the full sign-off (parts/), the locked limits and the pending list |
+| full | The full sign-off configuration and, once a full run has completed, its results |
 | doc | Design review table, design notes |
