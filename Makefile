@@ -5,7 +5,7 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 PYTHON ?= python3
 CORNER ?= tt_1v20_27c
 
-.PHONY: all rtl gates gmid test audio signoff full check clean
+.PHONY: all rtl gates gmid test logic flow audio signoff full check clean
 
 all: rtl gates
 
@@ -46,6 +46,14 @@ gmid:
 # Measurement tests
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Self-checking logic bench and reset test
+logic:
+	$(PYTHON) benches/logic/run.py
+
+# Control logic through the OpenROAD flow, timed routed at the slow and fast corners
+flow:
+	$(PYTHON) tools/flow.py
 
 # Main job: the typical audio transient and its SNDR
 audio: all

@@ -318,3 +318,33 @@ def sleep_current_na(currents, t, t_from, t_to):
 def peak_abs(values):
     """Largest magnitude in values."""
     return float(np.max(np.abs(_array("values", values))))
+
+
+def replay_error_lsb(held_v1, sampled_u, codes, lsb=0.08):
+    """Held v1 less an ideal delaying first integrator replayed on the sampled input and codes.
+
+    held_v1 has one more value than sampled_u and codes: value k + 1 is held after the
+    integration of input k against the DAC level of code k, (code - 7.5) LSB. The replay
+    starts from the first held value, so quantization error cancels and what is left is the
+    loop's own error (settling, gain and charge errors), in LSB.
+    """
+    held = _array("held_v1", held_v1, min_length=2)
+    inputs = _array("sampled_u", sampled_u)
+    lsb = _scalar("lsb", lsb)
+    if lsb <= 0:
+        raise ValueError("lsb must be positive")
+    if isinstance(codes, (str, bytes)) or codes is None:
+        raise ValueError("codes are missing")
+    levels = np.asarray(codes)
+    if levels.ndim != 1 or not np.issubdtype(levels.dtype, np.integer):
+        raise ValueError("codes must be a one-dimensional array of integers")
+    if levels.size != inputs.size or held.size != inputs.size + 1:
+        raise ValueError(f"held_v1 needs one value more than sampled_u and codes, got "
+                         f"{held.size}, {inputs.size} and {levels.size}")
+    if levels.min() < 0 or levels.max() > 15:
+        raise ValueError("codes must lie in 0..15")
+
+    # Integrate the input less the DAC level of each cycle's code
+    steps = inputs - (levels - 7.5) * lsb
+    ideal = held[0] + np.concatenate(([0.0], np.cumsum(steps)))
+    return (held - ideal) / lsb

@@ -63,8 +63,9 @@ def read_wrdata(path):
 
 
 def read_rusage(path):
-    """Transient CPU seconds and accepted time points from ngspice's `rusage all` output."""
-    wanted = {"Transient analysis time": float, "Accepted timepoints": int}
+    """Transient CPU seconds, accepted time points and Newton iterations from `rusage all`."""
+    wanted = {"Transient analysis time": float, "Accepted timepoints": int,
+              "Transient iterations": int}
     found = {}
     with open(path) as handle:
         for line in handle:
@@ -78,9 +79,21 @@ def read_rusage(path):
     missing = [name for name in wanted if name not in found]
     if missing:
         raise ValueError(f"{path} has no {' or '.join(missing)} line")
-    if found["Transient analysis time"] <= 0 or found["Accepted timepoints"] <= 0:
+    if min(found.values()) <= 0:
         raise ValueError(f"{path} reports no transient analysis")
-    return found["Transient analysis time"], found["Accepted timepoints"]
+    return (found["Transient analysis time"], found["Accepted timepoints"],
+            found["Transient iterations"])
+
+
+def cost_figures(table, path):
+    """CPU, time points and Newton iterations per clock cycle, over every simulated cycle."""
+    time, clock = table.column("time"), table.column("clk")
+    cpu, points, iterations = read_rusage(path)
+    simulated = (time[-1] - time[0]) / measure.clock_period(time, clock)
+    progress(f"{cpu:.6g} s of CPU, {points} time points and {iterations} Newton iterations "
+             f"over {simulated:.1f} clock cycles")
+    return [("cpu_s_per_cycle", cpu / simulated), ("timepoints_per_cycle", points / simulated),
+            ("iterations_per_cycle", iterations / simulated)]
 
 
 def progress(text):
@@ -139,11 +152,7 @@ def run_tran(table, args):
                ("cycles", int(codes.size))]
 
     # Divide the run's cost by every clock cycle it simulated, sleep and wake included
-    cpu, points = read_rusage(args.rusage)
-    simulated = (time[-1] - time[0]) / measure.clock_period(time, clock)
-    progress(f"{cpu:.6g} s of CPU and {points} time points over {simulated:.1f} clock cycles")
-    return figures + [("cpu_s_per_cycle", cpu / simulated),
-                      ("timepoints_per_cycle", points / simulated)]
+    return figures + cost_figures(table, args.rusage)
 
 
 def wake_terms(table, args, enable):
@@ -156,6 +165,40 @@ def wake_terms(table, args, enable):
         phase_ends, after=after)
 
 
+def loop_figures(table, args):
+    """Replay error and held peaks of v1 and v2 over the cycles checked after the reset release."""
+    time, clock, reset = table.column("time"), table.column("clk"), table.column("rst")
+    cycles = args.after_cycles
+    release = measure.clock_edges(time, reset, "falling", "rst")[0]
+
+    # Take the end of phi1 in each cycle after the release, and the code sampled after it
+    ends = measure.clock_edges(time, clock, "falling")
+    ends = ends[ends > release][:cycles + 1]
+    if ends.size < cycles + 1:
+        raise ValueError(f"record holds {ends.size} ends of phi1 after the reset release, "
+                         f"fewer than {cycles + 1}")
+    rises = measure.clock_edges(time, clock, "rising")
+    following = np.searchsorted(rises, ends[:-1])
+    if np.any(following >= rises.size) or np.any(rises[np.minimum(following, rises.size - 1)] >= ends[1:]):
+        raise ValueError("clk edges do not alternate after the reset release")
+    again = measure.clock_edges(time, reset, "both", "rst")
+    if np.any((again > release) & (again <= ends[-1])):
+        raise ValueError("rst is asserted again inside the checked cycles")
+    codes = measure.codes_from_bits(time, [table.column(f"dout{index}") for index in range(4)],
+                                    clock, edges=rises[following])
+    held = ends - HOLD_BEFORE
+    first = measure.sample_at(time, table.column("v1"), held, "v1")
+    second = measure.sample_at(time, table.column("v2"), held, "v2")
+    sampled = measure.sample_at(time, table.column("u"), held[:-1], "u")
+
+    # Compare v1 with the ideal integrator replayed on the run's own input and codes
+    error = measure.replay_error_lsb(first, sampled, codes, args.lsb)
+    progress(f"{cycles} cycles checked from {ends[0]:.6g} s, codes {codes.min()} to {codes.max()}")
+    return [("replay_error_lsb", measure.peak_abs(error)),
+            ("v1_peak_lsb", measure.peak_abs(first) / args.lsb),
+            ("v2_peak_lsb", measure.peak_abs(second) / args.lsb)]
+
+
 def run_wake(table, args):
     terms = wake_terms(table, args, "en")
     figures = [(name, terms[name]) for name in ("wake_us", "bias_us", "release_us")]
@@ -163,7 +206,7 @@ def run_wake(table, args):
         progress("no common-mode excursion after the reset release")
     else:
         figures.append(("cm_us", terms["cm_us"]))
-    return figures
+    return figures + loop_figures(table, args) + cost_figures(table, args.rusage)
 
 
 def run_sleep(table, args):
@@ -188,7 +231,8 @@ def run_power(table, args):
         raise ValueError("rst is asserted again inside the window")
     progress(f"window {start:.6g} to {stop:.6g} s, reset released at {release:.6g} s")
     powers = {pin: table.column(pin) for pin in ("p_vdd", "p_refp", "p_refn", "p_vcm")}
-    return [("power_uw", measure.pin_mean_sum(powers, time, start, stop, "power") * 1e6)]
+    return ([("power_uw", measure.pin_mean_sum(powers, time, start, stop, "power") * 1e6)]
+            + cost_figures(table, args.rusage))
 
 
 def run_start(table, args):
@@ -197,8 +241,9 @@ def run_start(table, args):
 
     # Count from the start of the ramp, not from its midpoint
     midpoint = measure.clock_edges(time, supply, "rising", "vdd")[0]
-    return [("settle_us", terms["wake_us"] + (midpoint - time[0]) * 1e6),
-            ("ramp_midpoint_us", (midpoint - time[0]) * 1e6)]
+    return ([("settle_us", terms["wake_us"] + (midpoint - time[0]) * 1e6),
+             ("ramp_midpoint_us", (midpoint - time[0]) * 1e6)]
+            + loop_figures(table, args) + cost_figures(table, args.rusage))
 
 
 def run_settle(table, args):
@@ -293,11 +338,15 @@ def parser():
         wake.add_argument("--vcm", required=True, type=float)
         wake.add_argument("--after-cycles", required=True, type=int,
                           help="clock cycles after the reset release in which the common mode is checked")
+        wake.add_argument("--lsb", required=True, type=float,
+                          help="DAC LSB in volts, differential at the input")
+        wake.add_argument("--rusage", required=True, help="ngspice `rusage all` output of the same run")
         wake.set_defaults(run=run)
 
     power = kinds.add_parser("power", parents=[common])
     power.add_argument("--skip-cycles", required=True, type=int, help="cycles after the reset release")
     power.add_argument("--cycles", required=True, type=int, help="cycles averaged")
+    power.add_argument("--rusage", required=True, help="ngspice `rusage all` output of the same run")
     power.set_defaults(run=run_power)
 
     sleep = kinds.add_parser("sleep", parents=[common])

@@ -11,10 +11,10 @@ rrefn refn_source refn 100
 vcm vcm_source 0 0.6
 rvcm vcm_source vcm 100
 
-* Input tone through 1 kOhm per side
-vinp inp_source 0 sin(0.6 {amplitude} {fin})
+* Input tone through 1 kOhm per side, tone_phase in degrees
+vinp inp_source 0 sin(0.6 {amplitude} {fin} 0 0 {tone_phase})
 rinp inp_source inp 1k
-vinn inn_source 0 sin(0.6 {-amplitude} {fin})
+vinn inn_source 0 sin(0.6 {-amplitude} {fin} 0 0 {tone_phase})
 rinn inn_source inn 1k
 
 * Clock with 1 ns edges through 50 Ohm, enable and mode through 1 kOhm

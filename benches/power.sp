@@ -10,13 +10,14 @@ Ankora power in audio mode, logic as kit cells
 * after the release seen.
 .param vdd=1.2 vdd_start={vdd} ramp=1n en_start=0 t_en=0.5u en_ramp=1n clock_start=0
 .param audio=1 fs=1.048576e6 cycles=512 tone_bin=2
-.param fin={tone_bin*fs/cycles} amplitude=0.15
+.param fin={tone_bin*fs/cycles} amplitude=0.15 tone_phase=0
 .tran 5n {t_en + 20u + 20/fs} 0 20n uic
 
 .control
 set num_threads=1
 save v(clk) v(xdut.rst) vdd_source refp_source refn_source vcm_source i(vdd) i(vrefp) i(vrefn) i(vcm)
 run
+rusage all > rusage.txt
 
 * Power delivered by each source, averaged in the post after the reset release
 let clk = v(clk)

@@ -8,7 +8,7 @@ Ankora sleep current, clock stopped, logic as kit cells
 * EN stays low and the clock never starts
 .param vdd=1.2 vdd_start={vdd} ramp=1n en_start=0 t_en=1 en_ramp=1n clock_start=1
 .param audio=1 fs=1.048576e6 cycles=512 tone_bin=2
-.param fin={tone_bin*fs/cycles} amplitude=0
+.param fin={tone_bin*fs/cycles} amplitude=0 tone_phase=0
 .tran 10n 40u 0 200n uic
 
 .control

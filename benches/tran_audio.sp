@@ -7,7 +7,7 @@ Ankora whole modulator, audio mode, -6 dBFS tone after a wake
 
 .param vdd=1.2 vdd_start={vdd} ramp=1n en_start=0 t_en=2u en_ramp=1n clock_start=0
 .param audio=1 fs=1.048576e6 cycles=256 tone_bin=1
-.param fin={tone_bin*fs/cycles} amplitude=0.15
+.param fin={tone_bin*fs/cycles} amplitude=0.15 tone_phase=0
 .param tstop={t_en + 30u + (cycles + 20)/fs}
 .tran 5n {tstop} 0 20n uic
 

@@ -554,11 +554,12 @@ def test_post_tran(tmp_path):
                                "--skip-cycles", 2, "--rusage", rusage, "--data", data)
     assert result.returncode == 0, result.stderr
     assert set(figures) == {"sndr_db", "v1_peak_mv", "v2_mean_mv", "cycles", "cpu_s_per_cycle",
-                            "timepoints_per_cycle"}
+                            "timepoints_per_cycle", "iterations_per_cycle"}
 
     # The record spans 72 clock cycles of 1 us
     assert figures["cpu_s_per_cycle"] == pytest.approx(36 / 72, rel=1e-3)
     assert figures["timepoints_per_cycle"] == pytest.approx(100, rel=1e-3)
+    assert figures["iterations_per_cycle"] == pytest.approx(40120 / 72, rel=1e-3)
     assert figures["sndr_db"] == pytest.approx(measure.sndr_db(record, 1, 1), abs=1e-3)
     assert figures["v1_peak_mv"] == pytest.approx(83, abs=1e-3)
     assert figures["v2_mean_mv"] == pytest.approx(1e3 * np.mean(held_second), abs=1e-4)
@@ -570,7 +571,7 @@ def test_post_tran(tmp_path):
     assert result.returncode == 0 and figures["v1_peak_mv"] > 300
 
 
-@pytest.mark.parametrize("fault", ["missing", "no_time", "no_points", "garbled", "zero"])
+@pytest.mark.parametrize("fault", ["missing", "no_time", "no_points", "no_iterations", "garbled", "zero"])
 def test_post_tran_rejects_bad_rusage(tmp_path, fault):
     print(f"post tran: {fault} rusage fails")
     columns, record, held_second = tran_columns()
@@ -578,6 +579,7 @@ def test_post_tran_rejects_bad_rusage(tmp_path, fault):
     text = {"missing": None,
             "no_time": RUSAGE.replace("Transient analysis time", "Transient analysis"),
             "no_points": RUSAGE.replace("Accepted timepoints = 7200\n", ""),
+            "no_iterations": RUSAGE.replace("Transient iterations = 40120\n", ""),
             "garbled": RUSAGE.replace("= 36", "= 3x6"),
             "zero": RUSAGE.replace("= 36", "= 0")}[fault]
     rusage = tmp_path / "rusage.txt"
@@ -645,6 +647,47 @@ def test_post_missing_file_fails(tmp_path):
     assert result.returncode != 0 and result.stderr and not figures
 
 
+LSB = 0.08
+
+
+def loop_columns(grid, release, inputs, codes=None, gain=1.0, periods=130, period=1 * US,
+                 fall_at=0.75 * US, start=0.01, second=0.02):
+    """Ideal first-integrator waveforms on a clock that falls at fall_at in each period.
+
+    v1 is held from the end of phi2 to CLK falling, the input is sampled at CLK falling, and
+    DOUT changes a tenth of a period after CLK falls, and every change lies far from the
+    sampling instants, so a coarse grid holds them exactly. Without codes, a first-order
+    quantizer of u + v1 picks them, which keeps v1 bounded. Returns the columns and held v1.
+    """
+    falls = np.arange(periods) * period + fall_at
+    active = falls[falls > release]
+    held, chosen = [start], []
+    for index in range(active.size):
+        level = inputs[index] if np.ndim(inputs) else inputs
+        code = (codes[index % len(codes)] if codes is not None
+                else int(np.clip(np.floor((level + held[-1]) / LSB + 8), 0, 15)))
+        chosen.append(code)
+        held.append(held[-1] + gain * (level - (code - 7.5) * LSB))
+    edge = 0.5 * NS
+    v1_points, u_points, bit_points = [(0.0, start)], [(0.0, 0.0)], [[(0.0, (8 >> bit) & 1)] for bit in range(4)]
+    for index, moment in enumerate(active):
+        change = moment + 0.25 * period
+        level = inputs[index] if np.ndim(inputs) else inputs
+        u_points += [(moment - 0.5 * period, u_points[-1][1]), (moment - 0.5 * period + 2 * edge, level)]
+        v1_points += [(change - edge, held[index]), (change + edge, held[index + 1])]
+        for bit in range(4):
+            value = (chosen[index] >> bit) & 1
+            bit_points[bit] += [(moment + 0.1 * period - edge, bit_points[bit][-1][1]),
+                                (moment + 0.1 * period + edge, value)]
+    stop = periods * period
+    waves = [pwl(v1_points + [(stop, held[-1])]), pwl(u_points + [(stop, u_points[-1][1])])]
+    waves += [pwl(points + [(stop, points[-1][1])]) for points in bit_points]
+    values = on_grid(grid, *waves)
+    columns = {"u": values[1], "v1": values[0], "v2": np.full(grid.size, second)}
+    columns.update({f"dout{bit}": 1.2 * values[2 + bit] for bit in range(4)})
+    return columns, np.array(held)
+
+
 def test_post_wake(tmp_path):
     print("post wake: late excursion")
     clock = pwl(clock_points(130, 1 * US, 0.25 * US, 0.75 * US))
@@ -656,34 +699,115 @@ def test_post_wake(tmp_path):
     en = np.interp(grid, [5 * US - 0.5 * NS, 5 * US + 0.5 * NS], [0, 1.2])
     rst = np.interp(grid, [25 * US - 0.5 * NS, 25 * US + 0.5 * NS], [1.2, 0])
     ibias = 1e-6 * (1 - np.exp(-np.clip(grid - 5 * US, 0, None) / (2 * US)))
+    loop, held = loop_columns(grid, 25 * US, 0.1)
     columns = {"time": grid, "en": en, "ibias": ibias, "v1cm": v1cm, "v2cm": np.full(grid.size, 0.6),
-               "clk": clk, "rst": rst}
+               "clk": clk, "rst": rst, **loop}
     data = write_wrdata(tmp_path / "wake.txt", columns)
-    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 100, "--data", data)
+    rusage = write_rusage(tmp_path / "rusage.txt")
+    tail = ["--lsb", LSB, "--rusage", rusage, "--data", data]
+    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 100, *tail)
     assert result.returncode == 0, result.stderr
     assert figures["wake_us"] == pytest.approx(40.248, abs=1e-4)
     assert figures["cm_us"] == pytest.approx(40.248, abs=1e-4)
     assert figures["release_us"] == pytest.approx(20, abs=1e-4)
     assert figures["bias_us"] == pytest.approx(2 * np.log(100), abs=0.01)
+    assert figures["replay_error_lsb"] < 1e-6
+    assert figures["v1_peak_lsb"] == pytest.approx(np.max(np.abs(held[:101])) / LSB, rel=1e-6)
+    assert 0.2 < figures["v1_peak_lsb"] < 2
+    assert figures["v2_peak_lsb"] == pytest.approx(0.25, rel=1e-6)
+    assert figures["cpu_s_per_cycle"] == pytest.approx(36 / 130, rel=1e-3)
+    assert figures["iterations_per_cycle"] == pytest.approx(40120 / 130, rel=1e-3)
 
     # The excursion ends 20.6 cycles after the release, so a 32-cycle window
     # sees it and a 16-cycle window does not.
-    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 32, "--data", data)
+    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 32, *tail)
     assert result.returncode == 0 and figures["cm_us"] == pytest.approx(40.248, abs=1e-4)
-    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 16, "--data", data)
+    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 16, *tail)
     assert result.returncode == 0 and "cm_us" not in figures
     assert figures["wake_us"] == pytest.approx(20, abs=1e-4)
-    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 0, "--data", data)
+    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 0, *tail)
     assert result.returncode != 0 and not figures
 
     columns["v1cm"] = np.full(grid.size, 0.6)
     write_wrdata(data, columns)
-    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 100, "--data", data)
+    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 100, *tail)
     assert result.returncode == 0 and "cm_us" not in figures
     assert figures["wake_us"] == pytest.approx(20, abs=1e-4)
 
-    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 110, "--data", data)
+    result, figures = run_post("wake", "--vcm", 0.6, "--after-cycles", 110, *tail)
     assert result.returncode != 0 and not figures
+
+
+def loop_wake_case(tmp_path, name, **loop):
+    clock = pwl(clock_points(130, 1 * US, 0.25 * US, 0.75 * US))
+    grid = np.union1d(clock[0], np.arange(0, 130 * US, 50 * NS))
+    (clk,) = on_grid(grid, clock)
+    en = np.interp(grid, [5 * US - 0.5 * NS, 5 * US + 0.5 * NS], [0, 1.2])
+    rst = np.interp(grid, [25 * US - 0.5 * NS, 25 * US + 0.5 * NS], [1.2, 0])
+    ibias = 1e-6 * (1 - np.exp(-np.clip(grid - 5 * US, 0, None) / (2 * US)))
+    columns = {"time": grid, "en": en, "ibias": ibias, "v1cm": np.full(grid.size, 0.6),
+               "v2cm": np.full(grid.size, 0.6), "clk": clk, "rst": rst,
+               **loop_columns(grid, 25 * US, **loop)[0]}
+    return columns, write_wrdata(tmp_path / f"{name}.txt", columns)
+
+
+def run_wake_post(tmp_path, data, lsb=LSB):
+    rusage = write_rusage(tmp_path / "rusage.txt")
+    return run_post("wake", "--vcm", 0.6, "--after-cycles", 32, "--lsb", lsb, "--rusage", rusage,
+                    "--data", data)
+
+
+def test_post_wake_replay_known_errors(tmp_path):
+    print("post wake: replay of a short integrator, a late code, a sign and a wrong LSB")
+
+    # A 0.9 integrator gain leaves 32 x 0.1 x (0.1 - 0.04) V, 2.4 LSB, after 32 cycles
+    columns, data = loop_wake_case(tmp_path, "gain", inputs=0.1, codes=[8], gain=0.9)
+    result, figures = run_wake_post(tmp_path, data)
+    assert result.returncode == 0, result.stderr
+    assert figures["replay_error_lsb"] == pytest.approx(2.4, rel=1e-4)
+
+    # Codes 7 and 8 in turn keep v1 between two levels, and a code read one cycle late
+    # would leave an error of 1 LSB
+    columns, data = loop_wake_case(tmp_path, "alternate", inputs=0.0, codes=[7, 8])
+    result, figures = run_wake_post(tmp_path, data)
+    assert result.returncode == 0, result.stderr
+    assert figures["replay_error_lsb"] < 1e-6
+    assert figures["v1_peak_lsb"] == pytest.approx((0.01 + 0.04) / LSB, rel=1e-6)
+
+    # An integrator of the wrong sign steps by -0.5 LSB where +0.5 is replayed, 1 LSB apart,
+    # and a doubled LSB is seen as well
+    columns["v1"] = -columns["v1"]
+    result, figures = run_wake_post(tmp_path, write_wrdata(tmp_path / "sign.txt", columns))
+    assert result.returncode == 0 and figures["replay_error_lsb"] == pytest.approx(1, rel=1e-4)
+    columns, data = loop_wake_case(tmp_path, "constant", inputs=0.1, codes=[8])
+    result, figures = run_wake_post(tmp_path, data)
+    assert result.returncode == 0 and figures["replay_error_lsb"] < 1e-6
+    result, figures = run_wake_post(tmp_path, data, lsb=2 * LSB)
+    assert result.returncode == 0 and figures["replay_error_lsb"] == pytest.approx(8, rel=1e-4)
+
+
+@pytest.mark.parametrize("column", ["u", "v1", "v2", "dout3"])
+def test_post_wake_missing_loop_column_fails(tmp_path, column):
+    print(f"post wake: no {column} column fails")
+    columns, data = loop_wake_case(tmp_path, "full", inputs=0.1)
+    del columns[column]
+    result, figures = run_wake_post(tmp_path, write_wrdata(tmp_path / "missing.txt", columns))
+    assert result.returncode != 0 and "error" in result.stderr and not figures
+
+
+def test_replay_error_lsb_checks_its_input():
+    print("replay: lengths, codes and LSB are checked")
+    held = [0.0, 0.06, 0.12]
+    assert measure.replay_error_lsb(held, [0.1, 0.1], np.array([8, 8])) == pytest.approx([0, 0, 0])
+    for args in (([0.0, 0.06], [0.1, 0.1], np.array([8, 8])),
+                 (held, [0.1, 0.1], np.array([8, 16])),
+                 (held, [0.1, 0.1], np.array([8.0, 8.0])),
+                 (held, [0.1, np.nan], np.array([8, 8])),
+                 (held, [0.1, 0.1], None)):
+        with pytest.raises(ValueError):
+            measure.replay_error_lsb(*args)
+    with pytest.raises(ValueError):
+        measure.replay_error_lsb(held, [0.1, 0.1], np.array([8, 8]), lsb=0)
 
 
 def test_post_sleep_and_settle(tmp_path):
@@ -721,25 +845,27 @@ def test_post_power(tmp_path):
                "p_vdd": np.where(t < 5 * US, 100e-6, 30e-6), "p_refp": np.full(t.size, -2e-6),
                "p_refn": np.full(t.size, 1e-6), "p_vcm": np.full(t.size, 0.5e-6)}
     data = write_wrdata(tmp_path / "power.txt", columns)
-    result, figures = run_post("power", "--skip-cycles", 2, "--cycles", 8, "--data", data)
+    rusage = write_rusage(tmp_path / "rusage.txt")
+    result, figures = run_post("power", "--skip-cycles", 2, "--cycles", 8, "--rusage", rusage, "--data", data)
     assert result.returncode == 0, result.stderr
-    assert figures == {"power_uw": pytest.approx(33.5, rel=1e-6)}
+    assert figures["power_uw"] == pytest.approx(33.5, rel=1e-6)
+    assert figures["cpu_s_per_cycle"] == pytest.approx(36 / 20, rel=1e-2)
 
     # Check that the skipped cycles keep the wake out of the window
-    result, figures = run_post("power", "--skip-cycles", 0, "--cycles", 8, "--data", data)
+    result, figures = run_post("power", "--skip-cycles", 0, "--cycles", 8, "--rusage", rusage, "--data", data)
     assert result.returncode == 0, result.stderr
     assert figures["power_uw"] > 35
 
     # Check a window past the record, a reset inside the window and a missing pin
-    result, figures = run_post("power", "--skip-cycles", 2, "--cycles", 20, "--data", data)
+    result, figures = run_post("power", "--skip-cycles", 2, "--cycles", 20, "--rusage", rusage, "--data", data)
     assert result.returncode != 0 and not figures
     again = dict(columns, rst=np.where((t <= 3.5 * US + 1e-12) | (t >= 9 * US), 1.2, 0.0))
     data = write_wrdata(tmp_path / "again.txt", again)
-    result, figures = run_post("power", "--skip-cycles", 2, "--cycles", 8, "--data", data)
+    result, figures = run_post("power", "--skip-cycles", 2, "--cycles", 8, "--rusage", rusage, "--data", data)
     assert result.returncode != 0 and not figures
     missing = {name: values for name, values in columns.items() if name != "p_vcm"}
     data = write_wrdata(tmp_path / "missing.txt", missing)
-    result, figures = run_post("power", "--skip-cycles", 2, "--cycles", 8, "--data", data)
+    result, figures = run_post("power", "--skip-cycles", 2, "--cycles", 8, "--rusage", rusage, "--data", data)
     assert result.returncode != 0 and not figures
 
 
@@ -752,14 +878,21 @@ def test_post_start(tmp_path):
     vdd = np.interp(grid, [0, 10 * US], [0, 1.2])
     rst = np.interp(grid, [25 * US - 0.5 * NS, 25 * US + 0.5 * NS], [1.2, 0])
     ibias = 1e-6 * (1 - np.exp(-np.clip(grid - 4 * US, 0, None) / (2 * US)))
+    loop, held = loop_columns(grid, 25 * US, 0.0, codes=[7, 8], gain=0.99)
     columns = {"time": grid, "vdd": vdd, "ibias": ibias, "v1cm": np.full(grid.size, 0.6),
-               "v2cm": np.full(grid.size, 0.6), "clk": clk, "rst": rst}
+               "v2cm": np.full(grid.size, 0.6), "clk": clk, "rst": rst, **loop}
     data = write_wrdata(tmp_path / "start.txt", columns)
-    result, figures = run_post("start", "--vcm", 0.6, "--after-cycles", 100, "--data", data)
+    rusage = write_rusage(tmp_path / "rusage.txt")
+    tail = ["--lsb", LSB, "--rusage", rusage, "--data", data]
+    result, figures = run_post("start", "--vcm", 0.6, "--after-cycles", 100, *tail)
     assert result.returncode == 0, result.stderr
     assert figures["ramp_midpoint_us"] == pytest.approx(5, abs=1e-3)
     assert figures["settle_us"] == pytest.approx(25, abs=1e-3)
+
+    # A 0.99 gain on steps of +0.5 and -0.5 LSB in turn leaves 0.005 LSB, reached at the
+    # first, third and every odd cycle
+    assert figures["replay_error_lsb"] == pytest.approx(0.005, rel=1e-3)
     del columns["vdd"]
     write_wrdata(data, columns)
-    result, figures = run_post("start", "--vcm", 0.6, "--after-cycles", 100, "--data", data)
+    result, figures = run_post("start", "--vcm", 0.6, "--after-cycles", 100, *tail)
     assert result.returncode != 0 and not figures
