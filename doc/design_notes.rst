@@ -193,3 +193,13 @@ Comparator reset kick and the ladder
 With the PMOS latches, each comparator's reset pulls its tail node and both drains to 0 V as the strobe falls, and the input gates follow through their gate capacitance. The floating adder outputs and the taps fell from about +0.2 V to -0.6 V, well past the reset switches' junctions, and stayed there until phi1 reset them. The taps' bottom plates, which then moved from VCM to the ladder, dragged every ladder node to about 0 V, and the ladder, at 237 kohm, took several hundred nanoseconds to recover, so its nodes were still 2 to 6 mV short when the next phi2 began. The top plates of the adder and of the taps are now reset by the clock buffer's output, which rises with the strobe's fall and falls on CLK falling, ahead of phi1 and the adder's delayed bottom-plate phase, so the kick goes to ground. Each tap's bottom plate sits on VCM except through phi1, so it never reaches the ladder while its top plate moves, and the ladder sees only its own share of the switch charge.
 
 flash_decide, with the clock generator, the adder and the flash, stopped with "timestep too small" (node vdd) at a CLK falling edge within five to seven cycles at every corner, each time right after a step of about 95 ns through the quiet end of phi1. The same deck ran through with a 20 ns maximum step, with 1 fF on every slow clock-generator stage output, or on a 10 mOhm supply, but not with 0.5 fF (see Cause of the stops). The bench now holds the maximum step to 20 ns, and the stop stays with the other stops of the whole-macro runs (Stops with timestep too small). With the bisection split into separate runs, the transient of the sixteen cases at the bench options still stops at ff, 1.32 V, 0 C with "timestep too small" (node vdd) at 14.305 us, the CLK falling edge that starts its fifteenth strobe (comparator 14 at +1 LSB about its nominal threshold), after all eight bisection runs have ended. The same bench runs through at tt, 1.2 V, 27 C.
+
+Unknown outputs in the logic testbench
+--------------------------------------
+
+The reset test counts any unknown or floating output of the control logic as a failure. In Icarus 13, ``if ($isunknown({a, b}))`` took its branch even when every bit was 0 or 1, so the first version of the check failed on a clean design. The testbench now reduces the outputs with XOR and compares the result with ``1'bx`` by case equality, which is unknown exactly when some bit is.
+
+Clock period of the logic synthesis
+-----------------------------------
+
+OpenROAD-flow-scripts read the clock period as 0 from the flow's constraints, whose two clocks are CLK and the capture edge, so ABC would have mapped without a delay target. The flow sets ABC's target to 15 ns, the COMP to SEL budget, which is the tightest path of the logic. The netlist came out the same either way, and the routed design is timed by OpenSTA against the constraints themselves at both Liberty corners.

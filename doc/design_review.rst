@@ -117,6 +117,11 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - high
      - The plan asks for inverter-chain delays, no RC ramp into a logic input and VDD decoupling in the flash. Every delay in the clock generator is now a chain of long-channel inverters ending in a 0.5 um stage and a kit inverter, and every phase gate also takes CLK, so the phases drop at once on the opposite edge and EN low holds them all. The flash (97 pF), the clock generator (20 pF) and the DAC drivers (10 pF) carry their own VDD decoupling. The bias generator's ready output goes through a Schmitt stage.
      - clkgen_edges prints its edge times and time points per cycle at every corner (rows clkgen_nonoverlap, clkgen_capture, clkgen_select, clkgen_phi2d and clkgen_window), and with the chains it ran through at all four corners. Every whole-macro bench must give a figure at every corner. That stays open, because the long runs cost about 25 s of CPU per audio cycle and reach their caps, and the stops are traced but not fixed (R21).
+   * - R19
+     - The kit's PSP model costs about 12 us per device evaluation, and a clean edge through three kit inverters costs about 180 Newton iterations at Gear and trtol=1. With at least six edge bursts a cycle the whole macro needs about 17 s per audio cycle, so a 512-cycle EMG record takes about 2.5 hours a corner, beyond a 120-minute CI, and function rows kept pending in CI would block every release.
+     - high
+     - Two configurations with the same locked limits: CI's (signoff/ankora.toml), which holds what a bounded run can measure, and the full sign-off (full/ankora.toml, run by ``make full``), which adds the 256- and 512-cycle records at every corner and writes its figures, verdict, commit and date into full/results.md. The cost budget is counted in Newton iterations per cycle (R22).
+     - ``make full`` and its committed results, with the writer's known-answer tests. No full run has completed yet: at about 3,000 Newton iterations per audio cycle it needs more than ten hours on 8 cores.
    * - R20
      - The rebuilt comparator was not a StrongARM latch: each input device had its source at VDD and a drain switch of its own, with no shared tail. At ss, 1.08 V its inputs sat in weak inversion, where a common-mode difference between the adder output and a tap pair turned into about 1.7 times as much differential error, and the strobe kicked the adder output about 20 mV further than the taps. Comparator 14 read 2 to 6 of its 12 flash_decide cases wrong at the ss corners and at ff, and the outer trip points missed by 0.75 to 1.58 LSB.
      - high
@@ -127,6 +132,11 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - high
      - Traced with the solution vector logged at every Newton iteration. A step that has grown along a slow ramp, or after a long step before a CLK edge, spans the whole cascade from the sharpening stage to the latches' regeneration. PSP through OSDI has no voltage limiting, so the iterates run to hundreds of volts and overflow, and ngspice retries every shorter step from the non-finite iterate. The benches now hold the step short while the strobe chain fires (a guard that reads the chain's last slow node and loads none) and step at most 20 ns; on a stress deck of 33 strobes the guard took the stops from 3 of 8 copies to 0 of 16 over the four corners. The circuit's own fix, a strobe path whose edges sharpen gradually, is not built (design notes, Trials against the stops, and the strobe guard).
      - flash_decide at every corner (met with the guard); the wake runs at both ss corners (run through with the guard, outside CI); the full sign-off completing its long records (open).
+   * - R22
+     - A cost budget in seconds per cycle passes or fails with the machine, because one Newton iteration of the same macro costs 10.8 ms on one machine and 16.5 ms on another.
+     - medium
+     - The budget is counted in Newton iterations per cycle (1,300 audio, 1,500 EMG at tt, over a whole record), and CPU is recorded beside it.
+     - tran_audio, tran_emg, wake, bias_start and power print iterations, time points and CPU per simulated cycle from ngspice's ``rusage all``. The wake at tt in audio mode (schematic) took 3,013 iterations and 16.7 s of CPU per audio cycle, so the budget is not met.
    * - R23
      - A shared tail does not make the threshold independent of the common-mode difference dV between the adder output and a tap pair. With inputs near weak inversion, comparator 14, whose taps are 78 mV apart, moves about 1.7 mV for every millivolt of dV at ss, 1.08 V, 0 C, so the 20 mV kick difference of the first rebuild moved it by more than an LSB.
      - high
@@ -137,6 +147,11 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - medium
      - flash_decide bisects the trip points of comparators 7 and 14 to about 0.01 LSB in the same ngspice run, judges plus and minus 0.05 and 0.25 LSB about each trip point at the bench options and at a tenfold tighter trtol with a tenth of the maximum step, judges plus and minus 0.3 and 1 LSB about the nominal threshold, and takes decide_ns at 0.05 LSB about the trip point. flash_dc bounds all 30 trip points, swept up and down at 8 strobes per LSB, at 0.25 LSB with half a step added.
      - flash_decide and flash_dc at every corner, with known-answer tests of both posts.
+   * - R25
+     - A 32-cycle record after the reset cannot tell a loop with -60 dBc of input error from the ideal loop by its decimated output, because at that length both give the same mean error within 0.03 LSB.
+     - medium
+     - The wake tone is phased so that its peak falls 16 cycles after the expected reset release, and the held v1 is compared cycle by cycle with an ideal first integrator replayed on the run's own sampled input and DOUT, so quantization error cancels. A working loop stays within about 0.1 LSB over 32 cycles and the -60 dBc loop leaves about 0.45 LSB; the held peaks of v1 and v2 catch gross faults.
+     - Rows wake_replay_error (at most 0.25 LSB), wake_v1_peak (1.2 LSB) and wake_v2_peak (0.75 LSB) in both modes at every corner, with known-answer tests of the replay (a short integrator, a code read a cycle late, a wrong sign and a doubled LSB). They stay open in CI with the wake row, whose runs reach their cap.
    * - R26
      - The schematics carried estimated wire loads only in the DAC, the adder and the integrators, so the clock generator's edges (1.25 and 2.3 ns of margin on its tightest rows), the flash's kick balance and OTA1's phase margin were all read without the buses that load them.
      - high

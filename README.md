@@ -64,6 +64,10 @@ Every figure below is a schematic figure (no block is drawn yet), with every blo
 | Total power, audio | at most 80 uW | not measured | | power |
 | Wake-up and start-up | at most 50 us | wake 22.43 us (audio) and 28.15 us (EMG), by hand past the CI cap without the strobe guard; start-up not measured | with the guard (signoff sim, full configuration): 25.29 / 31.97 us at ss, 1.08 V, 0 C and 23.38 / 28.15 us at ss, 1.08 V, 70 C (audio / EMG); 20.52 us at ff, 1.32 V, 0 C (audio, by hand, without the guard) | wake, bias_start |
 | Model SNDR and model agreement | 70 dB, 78 dB, 10 % | the model is not built | | model |
+| Control logic against its reference model, with the reset test | no failure, at least 1000 cycles | 0 failures in 3216 cycles | no corner (RTL in Icarus) | logic |
+| Control logic setup and hold slack, routed, 5 % derate | at least 0 ns | 8.29 ns setup, 0.12 ns hold | worst of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners | flow |
+| Control logic routing violations | none | 0 | | flow |
+| COMP to SEL, capture edge to SEL settled | at most 15 ns | 6.71 ns at the slow Liberty corner | 2.82 ns at the fast corner | flow |
 
 The wake row was not met with the earlier CMFB presets. In whole-macro transients of the schematic run past the wake bench's CI cap (audio mode at tt, ss, 1.08 V, 0 C and ff, 1.32 V, 0 C, EMG mode at tt), the integrators' output common mode, read against VCM 1 ns before each CLK edge as the wake post reads it, settled after the reset and stayed outside 20 mV: the second integrator's in every run, and the first integrator's at ss, 1.08 V, 0 C. A switched-capacitor CMFB settles where the output common mode equals VCM plus the difference between the control voltage that the output branches need and the preset, and the old replicas left that difference at 7.7 to 25.8 mV. The presets now come from replicas of one output branch of each OTA, and cmfb_preset puts the difference at no more than 1.40 mV at every corner. The wake bench's deck for tt in audio mode, as signoff writes it and run with ngspice directly without the cap (schematic), then gave a wake time of 22.43 us with both integrators' common mode within 3.6 mV of VCM at every CLK edge after the reset, and in EMG mode 28.15 us within 2.9 mV. At ff, 1.32 V, 0 C in audio mode it gave 20.52 us, with the second integrator's common mode 18.3 mV below VCM at the first edge after the reset. The same deck at both ss corners stopped with "timestep too small" about 5 us after EN, at the strobe chain (Design notes, Cause of the stops), so the row stays open.
 
@@ -105,7 +109,7 @@ A record of 256 (audio) or 512 (EMG) cycles holds only four in-band bins, so its
 
 ## Using the project
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Yosys with `read_slang`, Icarus Verilog, Python 3 with numpy and pytest, and the `signoff` command, which is the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Yosys with `read_slang`, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts, Python 3 with numpy and pytest, and the `signoff` command, which is the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the main job, the typical audio transient, which prints its SNDR:
 
@@ -123,7 +127,7 @@ Run the full sign-off, every bench of CI and the long whole-modulator records (t
 
 It runs `signoff run full/ankora.toml`, whose whole-modulator benches have minutes for their length, and then `tools/full_results.py` writes the commit, the date, the verdict and every figure at every corner into `full/results.md`, which is committed whatever the verdict. At the present cost a full run needs more than ten hours on 8 cores, and none has completed yet, so `full/results.md` does not exist. The full configuration shares the library, the block benches, the project's rows and the planted faults with CI's through `signoff/parts/ankora_common.toml`.
 
-Other targets: `make gmid` sweeps the gm/ID tables into `build/gmid/`, and `make all` builds the logic netlists into `build/`.
+Other targets: `make gmid` sweeps the gm/ID tables into `build/gmid/`, and `make all` builds the logic netlists into `build/`. `make logic` runs the self-checking logic bench, which compares every output of the control logic with a reference model in its testbench at each check point of every cycle, and counts an unknown output as a failure. `make flow` takes the control logic through the stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) in about three minutes. It runs the flow on flow/ankora_ctrl/config.mk and constraint.sdc in build/flow, then times the routed netlist with its extracted parasitics at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty files with a 5 % derate, and prints the worst setup and hold slack, the routing violations and the COMP to SEL delay at the slow corner. OpenROAD-flow-scripts is taken from `$FLOW_HOME` (default /opt/orfs/flow).
 
 ## Layout of the sources
 
@@ -131,9 +135,10 @@ Other targets: `make gmid` sweeps the gm/ID tables into `build/gmid/`, and `make
 |---|---|
 | circuits | One SPICE subcircuit per block, `ankora.spice` holds only the wiring |
 | rtl | Control logic (SystemVerilog) |
-| benches | ngspice testbenches, one per figure of the specification |
+| flow | Configuration and constraints of the control logic's OpenROAD flow |
+| benches | ngspice testbenches, one per figure of the specification, and the logic testbench (benches/logic) |
 | ankora | Measurement code used by the benches (SNDR, settling, wake, sleep current) |
-| tools | gm/ID sweep, logic synthesis scripts and netlist writers |
+| tools | gm/ID sweep, logic synthesis scripts, netlist writers and the flow script |
 | signoff | CI's sign-off configuration, the part it shares with the full sign-off (parts/), the locked limits and the pending list |
 | full | The full sign-off configuration and, once a full run has completed, its results |
 | doc | Design review table, design notes |
