@@ -16,10 +16,12 @@
 * Gaussian of s2 about 0.4 of the supply (width 0.1 of it), gated off while CLK is high, so the
 * truncation error holds the step to tens of picoseconds in the nanosecond in which s2 falls
 * through the sharpening stage's threshold (about 0.3 of the supply at tt) and the strobe fires.
+* The Gaussian follows the supply node, so the guard also sits on the threshold while the
+* supply ramps up, and the CLK gate uses vsup, the clock's own amplitude.
 * It loads no node of the circuit: the B source only reads.
 * Instantiate it in every bench that holds the clock generator and the flash, with s2 and CLK
-* by their hierarchical names, and vsup the nominal supply.
-.subckt ankora_strobe_guard s2 clk vsup=1.2
-bguard guard 0 v={vsup}*0.5*(1-tanh((v(clk)-0.5*{vsup})/0.05))*exp(-((v(s2)-0.4*{vsup})/(0.1*{vsup}))^2)
+* by their hierarchical names, the block's supply node, and vsup the nominal supply.
+.subckt ankora_strobe_guard s2 clk supply vsup=1.2
+bguard guard 0 v={vsup}*0.5*(1-tanh((v(clk)-0.5*{vsup})/0.05))*exp(-((v(s2)-0.4*max(v(supply),0.2))/(0.1*max(v(supply),0.2)))^2)
 cguard guard 0 1p
 .ends ankora_strobe_guard

@@ -28,7 +28,7 @@ rmode mode_source mode 1k
 xdut inp inn refp refn vcm clk en mode dout0 dout1 dout2 dout3 vdd vss ankora
 
 * Step guard at the strobe (ankora_options.spice); it reads two nodes and loads none
-xguard xdut.xclkgen.s2 clk ankora_strobe_guard vsup={vdd}
+xguard xdut.xclkgen.s2 clk vdd ankora_strobe_guard vsup={vdd}
 
 * Output loads
 cd0 dout0 0 10f

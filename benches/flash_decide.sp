@@ -44,7 +44,7 @@ Rv2n vcm_s v2n 100
 xclkgen clk en clk_buf phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b strobe capture vdd vss ankora_clkgen
 xadder inp inn v1p v1n v2p v2n yp yn clk_buf phi1 phi1_b phi2 phi2_b vcm vdd vss ankora_adder
 xflash yp yn refp refn vcm clk_buf phi1 phi1_b strobe c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 pd vdd vss ankora_flash
-xguard xclkgen.s2 clk ankora_strobe_guard vsup={vdd} ; step guard at the strobe (ankora_options.spice)
+xguard xclkgen.s2 clk vdd ankora_strobe_guard vsup={vdd} ; step guard at the strobe (ankora_options.spice)
 
 * Capture flip-flop inputs on every output
 .include flash_loads.spice

@@ -99,6 +99,12 @@ xsn3 vdd ready_b sx vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1
 xsp1 sy rr vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, limits the crowbar current of the slow ramp
 xsp2 ready_b rr sy vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsp3 vss ready_b sy vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; against xsp1 sets the lower threshold
+
+* Slow the Schmitt stage's flip to about 0.1 us. Unloaded, it regenerates in a fraction of a
+* nanosecond while its input ramps at about 60 mV/us, so a simulator step of tens of
+* nanoseconds spans the whole flip, and the whole-macro runs stopped there with "timestep too
+* small". The inverter after it gives the logic a clean edge.
+xcrb ready_b vss cap_cmim w=18u l=18u ; 0.49 pF, flip over several steps
 xrd ready ready_b vdd vss sg13g2_inv_1
 
 * Wire loads
