@@ -25,3 +25,15 @@
 bguard guard 0 v={vsup}*0.5*(1-tanh((v(clk)-0.5*{vsup})/0.05))*exp(-((v(s2)-0.4*max(v(supply),0.2))/(0.1*max(v(supply),0.2)))^2)
 cguard guard 0 1p
 .ends ankora_strobe_guard
+
+* Ready guard
+* The bias generator's ready detector flips slowly (about 0.1 us) so that the step can follow
+* it, but along that smooth ramp the step grows to the maximum, and the inverters after it and
+* the flip-flops that ready releases would then switch inside one step. The guard reads
+* ready_b and drives 1 pF with a narrow Gaussian about half the supply node's voltage, where
+* the first inverter switches, so the truncation error holds the step to about a nanosecond
+* there. Like the strobe guard it loads no node of the circuit.
+.subckt ankora_ready_guard ready_b supply
+brguard guard 0 v=max(v(supply),0.2)*exp(-((v(ready_b)-0.5*max(v(supply),0.2))/(0.02*max(v(supply),0.2)))^2)
+crguard guard 0 1p
+.ends ankora_ready_guard

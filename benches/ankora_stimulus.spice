@@ -27,8 +27,9 @@ rmode mode_source mode 1k
 
 xdut inp inn refp refn vcm clk en mode dout0 dout1 dout2 dout3 vdd vss ankora
 
-* Step guard at the strobe (ankora_options.spice); it reads two nodes and loads none
+* Step guards at the strobe and the ready detector (ankora_options.spice); they read nodes and load none
 xguard xdut.xclkgen.s2 clk vdd ankora_strobe_guard vsup={vdd}
+xrguard xdut.xbias.ready_b vdd ankora_ready_guard
 
 * Output loads
 cd0 dout0 0 10f

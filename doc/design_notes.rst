@@ -134,7 +134,9 @@ The first CI run with the strobe guard and the 20 ns step (schematic, every benc
 - bias_start stopped at 6.22 us, with the supply ramp at 0.75 V, as the comparators decided. The strobe guard's window was set from the nominal supply, so at 0.75 V it sat away from the strobe chain's threshold.
 - power stopped at 0.51 us, at the comparators' decision after the first strobe that followed EN. The same deck ran past that point without the guard, and also with a 100 ns maximum step, each one draw of the rounding.
 
-The Schmitt stage now carries 0.49 pF on ready_b (a cap_cmim), which spreads its flip over about 0.1 us. With 1 pF the EMG wake deck that had stopped ran through the flip in 33 steps of 1.2 to 8.5 ns, and on to its end. The strobe guard now centres its window on 0.4 of the supply node's voltage rather than of the nominal supply, so it stays on the threshold while the supply ramps. These two changes are in the circuit and the benches that CI runs, and like the strobe guard they remove the stops seen in these draws without proving that no other step will diverge.
+The Schmitt stage now carries 0.49 pF on ready_b (a cap_cmim), which spreads its flip over about 0.1 us. With 1 pF the EMG wake deck that had stopped ran through the flip in 33 steps of 1.2 to 8.5 ns, and on to its end. The strobe guard now centres its window on 0.4 of the supply node's voltage rather than of the nominal supply, so it stays on the threshold while the supply ramps. With these two changes bias_start ran through at tt (27.66 us) and all eight wake runs ran through (signoff sim, full configuration).
+
+The power bench, whose logic is kit cells, then stopped at 12.26 us, again at the ready flip. The whole raw file of the failing run shows why. Along the slowed flip ready_b falls almost linearly, so the truncation error lets the step grow to its 20 ns maximum, and the inverter after ready_b, the inverters and flip-flops behind it all switch inside the one step in which ready_b passes the inverter's threshold. Two inverters added after the first, so that ready reaches the flip-flops with a sharp edge, changed nothing (12.27 us). A second guard in the benches now reads ready_b and holds the step to about a nanosecond while it passes half the supply. With it the power bench ran through the ready edge and stopped later, at 17.17 us, 0.3 ns after a CLK rising edge during the wake count, which has not been traced. These changes remove the stops seen in these draws without proving that no other step will diverge.
 
 Solver and logic input bridges
 ------------------------------
@@ -214,3 +216,8 @@ Clock period of the logic synthesis
 -----------------------------------
 
 OpenROAD-flow-scripts read the clock period as 0 from the flow's constraints, whose two clocks are CLK and the capture edge, so ABC would have mapped without a delay target. The flow sets ABC's target to 15 ns, the COMP to SEL budget, which is the tightest path of the logic. The netlist came out the same either way, and the routed design is timed by OpenSTA against the constraints themselves at both Liberty corners.
+
+Comparator offset under mismatch
+--------------------------------
+
+The model bench measures the flash's trip points in each mismatch sample, and under the kit's mismatch models they lie 1.6 to 4.2 LSB from their thresholds (worst comparator in each run), where flash_dc, which runs without mismatch, reads at most 3/16 LSB. Up to 48 of the bench's 81 strobes decided with bubbles. The comparator's input devices are 2.5 um2 each, about 0.2 LSB of offset on their own. Where the rest comes from has not been traced. The likely place is the latch, whose cross-coupled pair and reset devices are 0.13 um long, because the inputs, with their gates near 0 V, have little gain with which to divide its mismatch down. With the trip points set back to nominal, the same model parameters give 77.9 to 80.2 dB in audio mode against 69.83 to 75.54 dB, so the offset costs 3 to 10 dB and is why sample 4 misses 70 dB at both ss corners. The comparator is not resized yet. A resize must keep the 3 ns decision at ss, 1.08 V, 0 C and the kick balance of the taps, and flash_decide and flash_dc then need a run at every corner.

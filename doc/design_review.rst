@@ -131,7 +131,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - The long runs stop with "timestep too small" about 1 ns before a strobe after 30 to 200 cycles, and flash_decide stops at tt, 1.2 V, 27 C as its first strobe rises.
      - high
      - Traced with the solution vector logged at every Newton iteration. A step that has grown along a slow ramp, or after a long step before a CLK edge, spans the whole cascade from the sharpening stage to the latches' regeneration. PSP through OSDI has no voltage limiting, so the iterates run to hundreds of volts and overflow, and ngspice retries every shorter step from the non-finite iterate. The benches now hold the step short while the strobe chain fires (a guard that reads the chain's last slow node and loads none) and step at most 20 ns; on a stress deck of 33 strobes the guard took the stops from 3 of 8 copies to 0 of 16 over the four corners. The circuit's own fix, a strobe path whose edges sharpen gradually, is not built (design notes, Trials against the stops, and the strobe guard).
-     - flash_decide at every corner (met with the guard); the wake runs at both ss corners (run through with the guard, outside CI); the full sign-off completing its long records (open).
+     - flash_decide at every corner (met with the guard); the eight wake runs and bias_start at tt (run through outside CI, after the ready detector's Schmitt stage, which stopped the EMG wake at tt, was slowed and guarded); the power bench (stops at 17.17 us at tt, open); the full sign-off completing its long records (open).
    * - R22
      - A cost budget in seconds per cycle passes or fails with the machine, because one Newton iteration of the same macro costs 10.8 ms on one machine and 16.5 ms on another.
      - medium

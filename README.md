@@ -61,15 +61,19 @@ Every figure below is a schematic figure (no block is drawn yet), with every blo
 | OTA1 thermal noise in band, audio | budget 6.4e-10 V^2 | 133 % of budget (estimate) | up to 139 % (ff, 1.32 V, 0 C; last CI run) | ota1_noise |
 | OTA1 flicker noise in band, audio | budget 0.3e-10 V^2 | 1721 % of budget (estimate) | up to 2260 % (ff, 1.32 V, 0 C; last CI run) | ota1_noise |
 | Transistor SNDR, audio and EMG | 70 dB, 78 dB | not measured | | tran_audio, tran_emg |
-| Total power, audio | at most 80 uW | not measured | | power |
-| Wake-up and start-up | at most 50 us | wake 22.43 us (audio) and 28.15 us (EMG), by hand past the CI cap without the strobe guard; start-up not measured | with the guard (signoff sim, full configuration): 25.29 / 31.97 us at ss, 1.08 V, 0 C and 23.38 / 28.15 us at ss, 1.08 V, 70 C (audio / EMG); 20.52 us at ff, 1.32 V, 0 C (audio, by hand, without the guard) | wake, bias_start |
-| Model SNDR and model agreement | 70 dB, 78 dB, 10 % | the model is not built | | model |
+| Total power, audio | at most 80 uW | not measured: the run stopped with "timestep too small" at 17.17 us, before its window (full configuration, logic as kit cells) | typical only | power |
+| Wake-up and start-up | at most 50 us | wake 22.43 us (audio) and 28.15 us (EMG); start-up 27.66 us | wake 20.52 (ff, 1.32 V, 0 C, audio) to 31.97 us (ss, 1.08 V, 0 C, EMG); start-up at tt only | wake, bias_start (full configuration) |
+| Loop after the wake, 32 cycles: replay error, held v1 and v2 peaks | at most 0.25, 1.2 and 0.75 LSB | 0.100 / 0.63 / 0.24 LSB (audio), 0.095 / 0.90 / 0.28 LSB (EMG) | at most 0.113 / 0.90 / 0.28 LSB over both modes and all corners | wake (full configuration) |
+| Peak SNDR of the model, audio / EMG, 4 mismatch samples | at least 70 / 78 dB | 72.11 to 75.15 / 80.40 to 80.85 dB | audio 69.83 dB (ss, 1.08 V, 70 C, sample 4) to 75.54 dB, missed in 2 of 16 runs; EMG 78.43 dB (ss, 1.08 V, 70 C) to 81.04 dB, met in all 16 | model |
+| Model against the transistors, held v1 peak | within 10 % | not built | | tran_audio |
 | Control logic against its reference model, with the reset test | no failure, at least 1000 cycles | 0 failures in 3216 cycles | no corner (RTL in Icarus) | logic |
 | Control logic setup and hold slack, routed, 5 % derate | at least 0 ns | 8.29 ns setup, 0.12 ns hold | worst of the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners | flow |
 | Control logic routing violations | none | 0 | | flow |
 | COMP to SEL, capture edge to SEL settled | at most 15 ns | 6.71 ns at the slow Liberty corner | 2.82 ns at the fast corner | flow |
 
-The wake row was not met with the earlier CMFB presets. In whole-macro transients of the schematic run past the wake bench's CI cap (audio mode at tt, ss, 1.08 V, 0 C and ff, 1.32 V, 0 C, EMG mode at tt), the integrators' output common mode, read against VCM 1 ns before each CLK edge as the wake post reads it, settled after the reset and stayed outside 20 mV: the second integrator's in every run, and the first integrator's at ss, 1.08 V, 0 C. A switched-capacitor CMFB settles where the output common mode equals VCM plus the difference between the control voltage that the output branches need and the preset, and the old replicas left that difference at 7.7 to 25.8 mV. The presets now come from replicas of one output branch of each OTA, and cmfb_preset puts the difference at no more than 1.40 mV at every corner. The wake bench's deck for tt in audio mode, as signoff writes it and run with ngspice directly without the cap (schematic), then gave a wake time of 22.43 us with both integrators' common mode within 3.6 mV of VCM at every CLK edge after the reset, and in EMG mode 28.15 us within 2.9 mV. At ff, 1.32 V, 0 C in audio mode it gave 20.52 us, with the second integrator's common mode 18.3 mV below VCM at the first edge after the reset. The same deck at both ss corners stopped with "timestep too small" about 5 us after EN, at the strobe chain (Design notes, Cause of the stops), so the row stays open.
+The model rows come from one `signoff sim` run of the model bench at the four corners with four fixed-seed mismatch samples each (schematic block runs). At each point the bench measures the DAC units and Ci1, OTA1's gain and its noise from `.noise` (an estimate, with kT/C from the measured units), the first integrator's settling on 2 and 6 LSB steps, and the adder's alpha, its weights and the fifteen trip points from a strobed run of the adder and the flash, and then runs the model over -12 to -1 dBFS on 16,384-cycle records in both modes (doc/model.rst). The audio row misses in sample 4 at both ss corners because the flash's trip points lie 1.6 to 4.2 LSB from their thresholds under the kit's mismatch models. With the thresholds set back to nominal, the same parameters give 77.9 to 80.2 dB in audio mode (Design notes, Comparator offset under mismatch).
+
+The wake and start-up rows come from `signoff sim full/ankora.toml wake` and `bias_start` (schematic, the full configuration's 180- and 90-minute caps, this landing's circuits, run before the ready guard was added to the benches), because in CI each run reaches its 10-minute cap. All eight wake runs met every wake row. The wake bench drives a -6 dBFS tone whose peak falls 16 cycles after the expected reset release, and its post replays the first integrator on the run's own sampled input and DOUT for the 32 cycles after the release and compares it with the held v1. The replay error grows steadily, by about 0.003 LSB a cycle, which matches a gain of the input path about 0.1 % away from the ideal one, so a working loop reads about 0.1 LSB after 32 cycles, as expected. The start-up from a supply ramp with EN tied high was run at tt only.
 
 A trip point of flash_dc reads as the midpoint of the two inputs held 1/16 LSB either side of its threshold, or 1/8 LSB further out, and the figure adds half a step, so 0.188 LSB means that every trip point lies within 3/16 LSB of its nominal threshold. At tt, comparators 0 and 1 read 1/8 LSB low and 10 to 14 read 1/8 LSB high, and the rest read on their thresholds, so the outer thresholds sit up to 2 % wider apart than nominal. flash_decide bisects the trip points of comparators 7 and 14 to about 0.01 LSB before it judges its cases about them.
 
@@ -99,9 +103,11 @@ The deck-printed cpu_s_per_cycle needs a whole record, which no run has reached 
 | tran_audio, ss, 1.08 V, 70 C | 56.8 us, then "timestep too small" | 28 s | 505 / 201 | 5.6 |
 | tran_emg, tt, 1.2 V, 27 C, EN at 0.5 us | 32 us | 34 s | 580 / 231 | 5.4 |
 
+The whole-macro benches now print their cost per simulated clock cycle from ngspice's `rusage all`. The eight wake runs above took 2,917 to 3,708 Newton iterations and 586 to 819 accepted time points per clock cycle (16.7 to 24.9 s of CPU on this machine, with other simulations running), and bias_start at tt 3,165 iterations per cycle, against the budget of 1,300 per audio cycle and 1,500 per EMG cycle. The budget is not met.
+
 Nearly every time point falls in the bursts that follow the clock, phase, strobe, capture and phi2d edges (Design notes, Simulation cost of the whole macro). At this cost a 256-cycle audio record with its wake needs about 2.5 hours and a 512-cycle EMG record about 5 hours. These two records therefore run only in the full sign-off (`make full`), and the shorter whole-macro benches (wake, bias_start, power) are capped at 10 minutes in CI, so their rows stay open.
 
-The long runs still stop with "timestep too small" about 1 ns before a strobe, after 30 to 200 cycles. Two stops of flash_decide's circuit at tt were traced iteration by iteration. In each, a single step spans a switching cascade that ends in the latches' regeneration, the Newton iterates of the PSP devices (which have no voltage limiting) overflow, and ngspice retries every shorter step from the non-finite iterate. The benches now carry a strobe guard and step at most 20 ns (Design notes, Trials against the stops, and the strobe guard); with them flash_decide and the wake bench run through at the corners where they stopped, and no long record has been run with them yet. The tt run above also showed the loop losing its feedback after ten cycles of conversion through a fault in the logic model, which is mended (Design notes, DWA select in the logic model). No transistor-level SNDR has been measured yet.
+The long runs still stop with "timestep too small" about 1 ns before a strobe, after 30 to 200 cycles. Two stops of flash_decide's circuit at tt were traced iteration by iteration. In each, a single step spans a switching cascade that ends in the latches' regeneration, the Newton iterates of the PSP devices (which have no voltage limiting) overflow, and ngspice retries every shorter step from the non-finite iterate. The benches now carry a strobe guard and step at most 20 ns (Design notes, Trials against the stops, and the strobe guard); with them flash_decide and the wake bench run through at the corners where they stopped, and no long record has been run with them yet. The first CI run with the guard showed three more stops at tt: at the bias generator's ready detector, whose Schmitt stage flipped inside one 20 ns step, during bias_start's supply ramp, and at the first strobe after EN in the power bench. The Schmitt stage now flips over about 0.1 us, the strobe guard follows the supply node, and a second guard holds the step short where the ready edge enters the inverters after it (Design notes, Stops at the ready detector and during the supply ramp). The tt run above also showed the loop losing its feedback after ten cycles of conversion through a fault in the logic model, which is mended (Design notes, DWA select in the logic model). No transistor-level SNDR has been measured yet.
 
 The whole `.ci/run` on a clean clone of commit 144c716 with an empty HOME took 46 minutes of wall time on 8 cores (the sign-off's spec group 2,704 s, ending in SIGNOFF OPEN with 14 of 34 rows met and both planted faults caught), with one wake run of the schematic at tt on another core beside it. The run on commit fff4c4a, which changed only documents, took 46 minutes as well (spec group 2,718 s) with the same rows met. In both, no whole-macro bench gave a value, and each run that the log names had reached its 10-minute cap. The specification aims at 30 minutes.
 
@@ -137,8 +143,9 @@ Other targets: `make gmid` sweeps the gm/ID tables into `build/gmid/`, and `make
 | rtl | Control logic (SystemVerilog) |
 | flow | Configuration and constraints of the control logic's OpenROAD flow |
 | benches | ngspice testbenches, one per figure of the specification, and the logic testbench (benches/logic) |
-| ankora | Measurement code used by the benches (SNDR, settling, wake, sleep current) |
+| ankora | Measurement code used by the benches (SNDR, settling, wake, sleep current) and the model bench |
 | tools | gm/ID sweep, logic synthesis scripts, netlist writers and the flow script |
+| model | Real-number SystemVerilog model of the loop and its driver (doc/model.rst) |
 | signoff | CI's sign-off configuration, the part it shares with the full sign-off (parts/), the locked limits and the pending list |
 | full | The full sign-off configuration and, once a full run has completed, its results |
 | doc | Design review table, design notes |
