@@ -52,7 +52,10 @@ rselt sel_toggle_source sel_toggle 1k
 * Macro blocks as wired at the top level, control logic inputs left open
 xbias en vcm ib1 ib2 vcmfb1 vcmfb2 vcmi ready vdd vss ankora_bias
 xclkgen clk en clk_buf phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2d phi2d_b strobe capture vdd vss ankora_clkgen
-xguard xclkgen.s2 clk vdd ankora_strobe_guard vsup={vdd} ; step guard at the strobe (ankora_options.spice)
+* The guard's window sits on the nominal supply here, because the supply ramp ends before EN
+* rises. A window on the ramping node moved the rounding and stopped the run at ff, 1.32 V, 0 C.
+vguard guard_supply 0 {vdd}
+xguard xclkgen.s2 clk guard_supply ankora_strobe_guard vsup={vdd} ; step guard at the strobe (ankora_options.spice)
 xdac inp inn refp refn vcmi topp topn sel_high sel_high sel_high sel_high sel_high sel_high sel_high sel_toggle
 + sel_low sel_low sel_low sel_low sel_low sel_low sel_low phi1 phi1e phi2d vdd vss ankora_dac
 xint1 topp topn sum1p sum1n v1p v1n vcmi vcm phi2 rst vdd vss ankora_int1

@@ -136,7 +136,7 @@ The first CI run with the strobe guard and the 20 ns step (schematic, every benc
 
 The Schmitt stage now carries 0.49 pF on ready_b (a cap_cmim), which spreads its flip over about 0.1 us. With 1 pF the EMG wake deck that had stopped ran through the flip in 33 steps of 1.2 to 8.5 ns, and on to its end. The strobe guard now centres its window on 0.4 of the supply node's voltage rather than of the nominal supply, so it stays on the threshold while the supply ramps. With these two changes bias_start ran through at tt (27.66 us) and all eight wake runs ran through (signoff sim, full configuration).
 
-The power bench, whose logic is kit cells, then stopped at 12.26 us, again at the ready flip. The whole raw file of the failing run shows why. Along the slowed flip ready_b falls almost linearly, so the truncation error lets the step grow to its 20 ns maximum, and the inverter after ready_b, the inverters and flip-flops behind it all switch inside the one step in which ready_b passes the inverter's threshold. Two inverters added after the first, so that ready reaches the flip-flops with a sharp edge, changed nothing (12.27 us). A second guard in the benches now reads ready_b and holds the step to about a nanosecond while it passes half the supply. With it the power bench ran through the ready edge and stopped later, at 17.17 us, 0.3 ns after a CLK rising edge during the wake count, which has not been traced. These changes remove the stops seen in these draws without proving that no other step will diverge.
+The power bench, whose logic is kit cells, then stopped at 12.26 us, again at the ready flip. The whole raw file of the failing run shows why. Along the slowed flip ready_b falls almost linearly, so the truncation error lets the step grow to its 20 ns maximum, and the inverter after ready_b, the inverters and flip-flops behind it all switch inside the one step in which ready_b passes the inverter's threshold. Two inverters added after the first, so that ready reaches the flip-flops with a sharp edge, changed nothing (12.27 us). A second guard in the benches now reads ready_b and holds the step to about a nanosecond while it passes half the supply. With it the power bench ran through the ready edge and stopped later, at 17.17 us, 0.3 ns after a CLK rising edge during the wake count, which has not been traced. These changes remove the stops seen in these draws without proving that no other step will diverge. The CI run that followed stopped clkgen_edges at ff, 1.32 V, 0 C at 3.338 us, the instant at which an earlier trial had stopped it too. Its supply ramp ends before EN rises, so its guard now reads a fixed node at the nominal supply, which gives the same guard as before the change.
 
 Solver and logic input bridges
 ------------------------------

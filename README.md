@@ -109,7 +109,7 @@ Nearly every time point falls in the bursts that follow the clock, phase, strobe
 
 The long runs still stop with "timestep too small" about 1 ns before a strobe, after 30 to 200 cycles. Two stops of flash_decide's circuit at tt were traced iteration by iteration. In each, a single step spans a switching cascade that ends in the latches' regeneration, the Newton iterates of the PSP devices (which have no voltage limiting) overflow, and ngspice retries every shorter step from the non-finite iterate. The benches now carry a strobe guard and step at most 20 ns (Design notes, Trials against the stops, and the strobe guard); with them flash_decide and the wake bench run through at the corners where they stopped, and no long record has been run with them yet. The first CI run with the guard showed three more stops at tt: at the bias generator's ready detector, whose Schmitt stage flipped inside one 20 ns step, during bias_start's supply ramp, and at the first strobe after EN in the power bench. The Schmitt stage now flips over about 0.1 us, the strobe guard follows the supply node, and a second guard holds the step short where the ready edge enters the inverters after it (Design notes, Stops at the ready detector and during the supply ramp). The tt run above also showed the loop losing its feedback after ten cycles of conversion through a fault in the logic model, which is mended (Design notes, DWA select in the logic model). No transistor-level SNDR has been measured yet.
 
-The whole `.ci/run` on a clean clone of commit 144c716 with an empty HOME took 46 minutes of wall time on 8 cores (the sign-off's spec group 2,704 s, ending in SIGNOFF OPEN with 14 of 34 rows met and both planted faults caught), with one wake run of the schematic at tt on another core beside it. The run on commit fff4c4a, which changed only documents, took 46 minutes as well (spec group 2,718 s) with the same rows met. In both, no whole-macro bench gave a value, and each run that the log names had reached its 10-minute cap. The specification aims at 30 minutes.
+The whole `.ci/run` on a clean clone of commit ca91889 with an empty HOME took 81 minutes of wall time on 8 cores, with other simulations running beside it (the sign-off's spec group 2,746 s, its faults 1,687 s, all four planted faults caught). It ended in SIGNOFF FAIL: 17 of 37 items passed, every whole-macro bench reached its 10-minute cap, and clkgen_edges stopped with "timestep too small" at 3.338 us at ff, 1.32 V, 0 C, where the strobe guard's window now followed the ramping supply node. clkgen_edges was then given a fixed node at the nominal supply for its guard, as before that change, and run again at that corner with `signoff sim` only; the whole CI was not run again on that commit. The specification aims at 30 minutes, and the model's fault, which reruns the model bench sixteen times two at a time, takes 28 minutes of it.
 
 A record of 256 (audio) or 512 (EMG) cycles holds only four in-band bins, so its SNDR reading of an ideal loop spreads from about 7 dB below to 6 dB above the long-record value. The transistor rows show that the loop works, and the datasheet's SNDR will come from the model's long records.
 
