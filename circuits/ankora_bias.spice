@@ -103,8 +103,9 @@ xsp3 vss ready_b sy vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1
 * Slow the Schmitt stage's flip to about 0.1 us. Unloaded, it regenerates in a fraction of a
 * nanosecond while its input ramps at about 60 mV/us, so a simulator step of tens of
 * nanoseconds spans the whole flip, and the whole-macro runs stopped there with "timestep too
-* small". Three inverters then sharpen the edge stage by stage, so the flip-flops that ready
-* releases never see a slow edge.
+* small". Three inverters then sharpen the edge stage by stage for the flip-flops that ready
+* releases. On their own they did not remove the power bench's stop at this edge; the benches'
+* ready guard holds the step short there (Design notes, Stops at the ready detector).
 xcrb ready_b vss cap_cmim w=18u l=18u ; 0.49 pF, flip over several steps
 xrd1 ready_s1 ready_b vdd vss sg13g2_inv_1
 xrd2 ready_s2 ready_s1 vdd vss sg13g2_inv_1
